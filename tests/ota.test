@@ -302,6 +302,43 @@ test ota-changed-spec "a larger noise total gives less tail current and a narrow
         [expr {[dict get $loose pair w] < [dict get $sizes pair w]}]
 } -result {1 1}
 
+# Corner network and the Rz zero, by hand
+
+# At a resistor ratio of 1.25 and a capacitor ratio of 0.9 the resistors grow
+# by 1.25, the capacitors shrink to 0.9 of their value, and f0 falls by
+# 1.25 x 0.9 = 1.125 to 16000 / 1.125 = 14222.2 Hz.
+test ota-network-corner "the network at a capacitor ratio of 0.9 takes 0.9 C and 1.25 R" -body {
+    set network [dict create Ri 100e3 R1 400e3 R3 50e3 C1 10e-12 C2 2e-12 f0 16000.0 \
+        ff_hot {resistor 1.25 capacitor 0.9}]
+    set values [::ammos::ota::network_at $network ff_hot]
+    lmap name {Ri R1 R3 C1 C2 f0} {format %.6g [dict get $values $name]}
+} -result {125000 500000 62500 9e-12 1.8e-12 14222.2}
+
+# With gm2 = 100 uS, C1 = 1 pF, CL = 5 pF and Cc = 2 pF,
+# Rz = (1 + (C1 + CL) / Cc + C1 CL / Cc^2) / gm2 = (1 + 3 + 1.25) / 100 uS = 52.5 kOhm.
+# The zero 1 / (2 pi Cc (Rz - 1/gm2)) = 1 / (2 pi 2 pF 42.5 kOhm) = 1.8724 MHz then
+# equals the Miller estimate gm2 Cc / (2 pi (C1 CL + Cc (C1 + CL))) = 2e-16 / (2 pi 17e-24).
+test ota-cancel-hand "Rz for gm2 100 uS, C1 1 pF, CL 5 pF and Cc 2 pF is 52.5 kOhm" -body {
+    set point [dict create driver [dict create gm 100e-6] node_cap 1e-12]
+    format %.6g [::ammos::ota::cancel $point 2e-12 5e-12]
+} -result 52500
+
+test ota-zero-on-pole "the Rz zero lies on the Miller estimate of p2 at tt within 1 %" -body {
+    set sizes [ota_first_sizes]
+    set point [::ammos::ota::operating_point $sizes [ota_tables] tt]
+    set gm2 [dict get $point driver gm]
+    set c1 [dict get $point node_cap]
+    set cl [dict get $sizes operating load]
+    set cc [::ammos::ota::cc_value $sizes tt]
+    set rz [::ammos::ota::rz_value $sizes tt]
+    set pi 3.141592653589793
+    set p2 [expr {$gm2 * $cc / (2.0 * $pi * ($c1 * $cl + $cc * ($c1 + $cl)))}]
+    set zero [expr {1.0 / (2.0 * $pi * $cc * ($rz - 1.0 / $gm2))}]
+    puts [format "ota.test: at tt the Rz zero is at %.3f MHz, the Miller p2 at %.3f MHz" \
+        [expr {$zero * 1e-6}] [expr {$p2 * 1e-6}]]
+    expr {abs($zero / $p2 - 1.0) <= 0.01}
+} -result 1
+
 # Second opinion: ngspice on the schematic netlist at tt
 
 test ota-second-gain "DC gain within 3 dB of ngspice" -body {

@@ -52,6 +52,7 @@ def cases(tmp_path_factory):
     "intact_ring_in_pair",
     "intact_label_metal1",
     "intact_label_metal3",
+    "intact_label_topmetal1",
     "gate_just_inside",
     "two_rings_inner_tied",
     "two_rings_outer_tied",
@@ -88,6 +89,7 @@ def test_reports_findings(cases):
     ("pair_twice", "ring not around every gate", []),
     ("untied_no_via", "ring not tied to VSS", []),
     ("untied_no_cont", "ring not tied to VSS", []),
+    ("untied_topvia1_on_mim", "ring not tied to VSS", []),
     ("untied_label_in_pair", "ring not tied to VSS", []),
     ("tied_to_vdd", "ring not tied to VSS", []),
     ("two_rings_none_tied", "ring not tied to VSS", []),
@@ -100,6 +102,16 @@ def test_reports_findings(cases):
 ])
 def test_fails(cases, name, phrase, options):
     assert_fails(cases / f"{name}.gds", phrase, *options)
+
+
+# The wide gap is cut 1 um high from y = 12.5 um across the ring's right side,
+# which runs from x = 29.0 to 29.6 um.
+def test_gap_location(cases):
+    code, lines = run_check(cases / "gap_wide.gds")
+    assert code == 1, f"exit {code}"
+    assert lines[-1] == ("FAIL guard ring: ring open (a gap): substrate tap around the pair at "
+                         "(7.400, 7.100; 29.600, 17.900) um is not closed near "
+                         "(29.000, 12.500; 29.600, 13.500) um")
 
 
 # Files that must not read

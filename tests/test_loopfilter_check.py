@@ -207,6 +207,19 @@ def test_zero_frequency_from_phase():
                                                                                  rel=1e-6)
 
 
+# A double zero at fz2 below the 100 Hz probe leads by 2 atan(100 / fz2):
+# 90.6 degrees at 99 Hz, 118.1 at 60 Hz and 168.6 at 10 Hz.
+@pytest.mark.parametrize("double_zero", [99.0, 60.0, 10.0])
+def test_zero_frequency_lead_past_90_fails(double_zero):
+    lead = 2 * math.degrees(math.atan(100.0 / double_zero))
+    print(f"phase lead of {lead:.1f} degrees at a tenth of f0")
+    frequencies = np.logspace(-3, 7, 20001)
+    s = 2j * math.pi * frequencies
+    response = -100.0 * (1.0 + s / (2 * math.pi * double_zero)) ** 2
+    with pytest.raises(check.CheckFailed, match="gives no zero frequency"):
+        check.zero_frequency(frequencies, response, 1000.0)
+
+
 # Hand-calculated .ac
 
 def test_ac_hand_case(tmp_path, run):

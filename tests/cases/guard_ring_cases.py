@@ -25,7 +25,16 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
+MIM = (36, 0)
 PWELL_BLOCK = (46, 21)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 
 DBU = 0.001
 GRID = 0.005
@@ -34,6 +43,9 @@ PSD_OVERLAP = 0.03
 CONT_SIZE = 0.16
 CONT_PITCH = 1.0
 VIA_SIZE = 0.19
+TOPVIA1_SIZE = 0.42
+PAD_SIZE = 4.0
+MIM_SIZE = 3.0
 DEVICE_PITCH = 3.0
 ROW_PITCH = 4.0
 COLUMNS = 6
@@ -49,6 +61,11 @@ def um(value):
 
 def to_dbu(dbox):
     return db.Box(um(dbox.left), um(dbox.bottom), um(dbox.right), um(dbox.top))
+
+
+def square(center, size):
+    half = size / 2
+    return db.DBox(center.x - half, center.y - half, center.x + half, center.y + half)
 
 
 class Case:
@@ -209,6 +226,20 @@ def draw_tie(case, cell, outer, trans, tie):
         case.label(case.top, METAL2_TEXT, METAL2_PIN, net, bus)
         return
 
+    # Stack up to a TopMetal1 plate, with TopVia1 over a MIM plate if asked
+    if metal == "top":
+        spot = bus.center()
+        for via, pad in ((VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)):
+            case.add(case.top, via, square(spot, VIA_SIZE))
+            case.add(case.top, pad, square(spot, PAD_SIZE))
+        if tie.get("mim"):
+            case.add(case.top, MIM, square(spot, MIM_SIZE))
+        case.add(case.top, TOPVIA1, square(spot, TOPVIA1_SIZE))
+        plate = square(spot, PAD_SIZE)
+        case.add(case.top, TOPMETAL1, plate)
+        case.label(case.top, TOPMETAL1_TEXT, TOPMETAL1_PIN, net, plate)
+        return
+
     # Hop up to Metal3 through Via2
     hop = db.DPoint(bus.left + 1.0, bus.center().y)
     case.add(case.top, VIA2, db.DBox(hop.x - size, hop.y - size, hop.x + size, hop.y + size))
@@ -234,6 +265,7 @@ CASES = {
     "intact_ring_in_pair": {"rings": [{"cell": "pair", "tie": {}}]},
     "intact_label_metal1": {"rings": [{"tie": {"metal": 1}}]},
     "intact_label_metal3": {"rings": [{"tie": {"metal": 3}}]},
+    "intact_label_topmetal1": {"rings": [{"tie": {"metal": "top"}}]},
     "gate_just_inside": {"extra": "just_inside"},
     "no_ring": {"rings": [], "stray_label": "VSS"},
     "ring_in_nwell": {"rings": [{"nwell": True, "tie": {}}]},
@@ -245,6 +277,7 @@ CASES = {
     "gap_corner": {"rings": [{"cut": "corner", "tie": {}}]},
     "untied_no_via": {"rings": [{"tie": {"via": False}}]},
     "untied_no_cont": {"rings": [{"contacts": False, "tie": {}}]},
+    "untied_topvia1_on_mim": {"rings": [{"tie": {"metal": "top", "mim": True}}]},
     "untied_label_in_pair": {"rings": [{"cell": "pair", "pair_label": True}]},
     "tied_to_vdd": {"rings": [{"tie": {"net": "VDD"}}]},
     "gate_outside": {"extra": "outside"},
