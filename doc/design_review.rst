@@ -21,7 +21,7 @@ The plan was reviewed once before any design work. Each finding changed the plan
      - The component mapping took the numerator of equation (1) (n2, n1, n0) where the two stages' r1, r0 and b belong. With n1 = 0.367 in place of r0, R1 comes out 8.7 MOhm instead of 5.7 MOhm and fz 229 kHz instead of 149 kHz, and an ideal .ac test predicting from the same numbers cannot see it.
      - high
      - r0 is the larger root of r0^2 - n1 r0 + n2 n0 = 0, b = n0 / r0, r1 = n2; no real root stops the run.
-     - tests/loopfilter.test (the stages multiplied back into equation (1), the larger root in both orders, ratios of 0.999 and 1.001); the pulse check of ``make loopfilter-report`` (pulse_max_error 1.1e-7 against 1e-3); the swap_a1c_a2c fault, which that check catches with an error of 197. The ideal .ac check also catches the swap through fz (768 %), because Ammos predicts fz from the coefficients and not from the mapping.
+     - tests/loopfilter.test (the stages multiplied back into equation (1), the larger root in both orders, ratios of 0.999 and 1.001); the pulse check of ``make loopfilter-report`` (pulse_max_error 8.7e-7 against 1e-3, in the CI run of commit d7fd946); the swap_a1c_a2c fault, which that check catches with an error of 197. The ideal .ac check also catches the swap through fz (768 %), because Ammos predicts fz from the coefficients and not from the mapping.
    * - 2
      - The rhigh unit value was taken from the square count. A 0.5 x 50 um unit measures 162.2 kOhm in ngspice, not 136 kOhm, so R1 and R3 come out 19 % high and the pole frequency 16 % low at every corner.
      - high

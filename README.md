@@ -1,6 +1,6 @@
 # Ammos
 
-Ammos is a Tcl sizing tool for IHP SG13G2 1.2 V CMOS. You give it one spec file per chip, and it returns a sized, drawn and signed-off block. The first release sizes the single-opamp resonator that forms the input stage of a third-order feed-forward continuous-time sigma-delta modulator for MEMS microphones, and the bandgap beside it. The reference design is the paper "A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones".
+Ammos is a Tcl sizing tool for IHP SG13G2 1.2 V CMOS. You give it one spec file per chip, and it returns a sized, drawn and signed-off block. The first release sizes the single-opamp resonator that forms the input stage of a third-order feed-forward continuous-time sigma-delta modulator for MEMS microphones. The bandgap that sits beside it belongs to the same release and is not built yet. The reference design is the paper "A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones".
 
 This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the spec's noise budget and takes it to a schematic, a layout and its sign-off. It derives every component value of the loop filter from the spec, and predicts the resonator's pole frequency, Q and quantization margin at every corner. The passive network's layout, the whole resonator and the bandgap follow. What is not built yet is listed in signoff/pending.
 

@@ -68,7 +68,7 @@ Every resistor is drawn as equal rhigh segments of continuous length. C2 is a wh
 
 ## Pole frequency over corners
 
-The passive part of the pole frequency at each corner comes from the unit table alone, as the ratio of the corner's rhigh rate and cap_cmim area to typical, never from the drawn set. OA1's finite gain at each corner is added by the sizing step, which is not built yet.
+The passive part of the pole frequency at each corner comes from the unit table alone, as the ratio of the corner's rhigh rate and cap_cmim area to typical, never from the drawn set. The predict step adds OA1's finite gain at each corner, from the gm/ID model of the sized OA1 (doc/resonator.md).
 
 | corner | tt, sf, fs | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -79,11 +79,11 @@ Note that without RC trim the modulator loop is unstable at ff_hot, where its la
 
 ## Independent checks
 
-`make loopfilter-report` checks the mapped values in ngspice against models that share no code with the Tcl. The figures below are from that command on the build of commit afa118c (2026-12-19).
+`make loopfilter-report` checks the mapped values in ngspice against models that share no code with the Tcl. The figures below are from that command in the CI run of commit d7fd946 (2026-12-20).
 
 | figure | value | limit |
 | --- | --- | --- |
-| pulse_max_error: 64 samples of the component-level loop filter (ideal opamps, NRZ DAC delayed by 0.5 Ts) against the zero-order-hold model of the prototype in scipy | 1.1e-7 | 1e-3 |
+| pulse_max_error: 64 samples of the component-level loop filter (ideal opamps, NRZ DAC delayed by 0.5 Ts) against the zero-order-hold model of the prototype in scipy | 8.7e-7 | 1e-3 |
 | pulse_max_error_drawn: the same on the drawn values, reported only | 0.073 | |
 | f0_error_pct: first -90 degree crossing of the resonator on an ideal opamp | -0.017 % | 2 % |
 | fz_error_pct: from the phase at f0/10 | 0.0001 % | 2 % |
