@@ -8,6 +8,9 @@ namespace eval ::ammos::loopfilter {
     variable rhigh_sheet 1360.0
     variable rhigh_width 1.0
     variable cmim_density 1.5e-15
+
+    # Fraction of the band edge that the NTF's zeros were optimized for, near sqrt(3/5)
+    variable zero_position 0.775
 }
 
 # Stop with the loop filter's error code
@@ -356,6 +359,23 @@ proc ::ammos::loopfilter::predict {spec stages} {
         f0 [expr {sqrt($g1) / (2.0 * $pi * $ts)}] \
         fz [expr {$r0 / (2.0 * $pi * $r1 * $ts)}] \
         gdc [expr {$r0 / ($g1 * $scale)}]]
+}
+
+# Place the resonator's pole against the band edge
+proc ::ammos::loopfilter::pole_position {spec} {
+    variable zero_position
+    set ts [lindex [sample_time pole $spec] 0]
+    set g1 [resonance pole $spec]
+    set edge [number pole "band high" [lindex [spec_value pole $spec band] 1]]
+    set f0 [expr {sqrt($g1) / (2.0 * acos(-1.0) * $ts)}]
+    return [dict create f0 $f0 edge $edge ratio [expr {$f0 / $edge}] optimum $zero_position]
+}
+
+proc ::ammos::loopfilter::pole_text {spec} {
+    set position [pole_position $spec]
+    return [format "resonator pole %.4g kHz, %.3f of the band edge at %.4g kHz (the NTF's zeros were optimized for %.3f)" \
+        [expr {[dict get $position f0] * 1e-3}] [dict get $position ratio] \
+        [expr {[dict get $position edge] * 1e-3}] [dict get $position optimum]]
 }
 
 # Compute every loop-filter figure of one spec

@@ -815,12 +815,26 @@ proc ::ammos::ota::check {sizes loopfilter tables} {
 
 # Printed sizing
 
+namespace eval ::ammos::ota {
+    # Command prefix that takes one progress line, or empty for none
+    variable progress {}
+}
+
+proc ::ammos::ota::tell {line} {
+    variable progress
+    if {$progress ne ""} {
+        {*}$progress $line
+    }
+}
+
 proc ::ammos::ota::report {spec loopfilter tables} {
     variable choice
+    tell "sizing OA1 for [dict get $spec chip]"
     set sizes [sizes $spec $loopfilter $tables]
     set network [network $loopfilter]
     set budget [budget $spec $network]
     set text "OA1 sized by gm/ID for [dict get $spec chip]\n\n"
+    append text "[string toupper [::ammos::loopfilter::pole_text $spec] 0 0]\n\n"
 
     # Noise terms at tt
     set typical [model $sizes $loopfilter $tables tt]
@@ -866,12 +880,15 @@ proc ::ammos::ota::report {spec loopfilter tables} {
     append text [format "  %-8s %7s %8s %8s %8s %8s %6s %6s %8s %7s %6s\n" "" dB MHz uS MHz MHz kOhm "" MHz deg uA]
     foreach corner [corner_names] {
         set model [model $sizes $loopfilter $tables $corner]
+        set gain [expr {20.0 * log10([dict get $model a0])}]
+        set q [resonator_q $loopfilter $model $corner]
         append text [format "  %-8s %7.1f %8.2f %8.1f %8.2f %8.2f %6.2f %6.3f %8.2f %7.1f %6.1f %s\n" $corner \
-            [expr {20.0 * log10([dict get $model a0])}] [expr {[dict get $model ugb] * 1e-6}] \
+            $gain [expr {[dict get $model ugb] * 1e-6}] \
             [expr {[dict get $model devices M5 gm] * 1e6}] [expr {[dict get $model p2] * 1e-6}] \
             [expr {[dict get $model zero] * 1e-6}] [expr {[dict get $model rz] * 1e-3}] \
             [dict get $model beta] [expr {[dict get $model crossover] * 1e-6}] [dict get $model pm] \
-            [expr {[dict get $model idd] * 1e6}] [resonator_q $loopfilter $model $corner]]
+            [expr {[dict get $model idd] * 1e6}] $q]
+        tell [format "corner %s: gain %.1f dB, loop margin %.1f deg, Q %s" $corner $gain [dict get $model pm] $q]
     }
     return $text
 }

@@ -20,16 +20,20 @@ namespace eval ::ammos::spec {
         full_scale         number  1 {0.1 2.0}
         bandgap            bandgap 0 {}
     }
+
+    # Longest prefix of UTF-8 text, without control characters other than tab and line ends
+    variable text_pattern {^(?:[\t\n\r\x20-\x7e]|[\xc2-\xdf][\x80-\xbf]|\xe0[\xa0-\xbf][\x80-\xbf]|[\xe1-\xec\xee\xef][\x80-\xbf]{2}|\xed[\x80-\x9f][\x80-\xbf]|\xf0[\x90-\xbf][\x80-\xbf]{2}|[\xf1-\xf3][\x80-\xbf]{3}|\xf4[\x80-\x8f][\x80-\xbf]{2})*}
 }
 
 # Read and check a spec file, return the normalised dictionary
 proc ::ammos::spec::read {path} {
-    if {![file readable $path]} {
+    if {![file readable $path] || [file isdirectory $path]} {
         error "$path: cannot read the spec file"
     }
-    set channel [open $path r]
-    set text [::read $channel]
+    set channel [open $path rb]
+    set bytes [::read $channel]
     close $channel
+    set text [text_of $path $bytes]
 
     # Parse the lines in a safe interpreter that has no commands to run
     set safe [interp create -safe]
@@ -51,18 +55,12 @@ proc ::ammos::spec::read {path} {
             fail $path $line $key "unknown key; allowed keys are [join [dict keys [key_table]] {, }]"
         }
         if {[dict exists $spec $key]} {
-            fail $path $line $key "duplicate key, first given on line [dict get $where $key]"
+            fail $path $line $key "duplicate key, first given on line [dict get $where $key]; each key is allowed once"
         }
         dict set spec $key $value
         dict set where $key $line
     }
-    foreach key [dict keys [key_table]] {
-        lassign [dict get [key_table] $key] kind required
-        if {$required && ![dict exists $spec $key]} {
-            set last [llength [split $text \n]]
-            fail $path $last $key "missing key; every spec file must set $key"
-        }
-    }
+    missing $path $spec $where
 
     # Check each value; some checks need other keys, so vdd comes first
     foreach key [concat vdd [dict keys $spec]] {
@@ -71,6 +69,7 @@ proc ::ammos::spec::read {path} {
         dict set spec $key [check_$kind $path [dict get $where $key] $key \
             [dict get $spec $key] $allowed $spec]
     }
+    check_budget $path $spec $where
     return $spec
 }
 
@@ -84,11 +83,62 @@ proc ::ammos::spec::key_table {} {
 }
 
 proc ::ammos::spec::fail {path line key message} {
-    return -code error -errorcode [list AMMOS SPEC $key] "$path:$line: $key: $message"
+    set place [expr {$key eq "" ? "$path:$line" : "$path:$line: $key"}]
+    return -code error -errorcode [list AMMOS SPEC $key] "$place: $message"
+}
+
+# Decode the file as UTF-8 text, refusing anything else
+#
+# The first byte that is not text is named in hex and never echoed, because a
+# raw control byte can upset the terminal that shows the message.
+proc ::ammos::spec::text_of {path bytes} {
+    variable text_pattern
+    regexp -indices $text_pattern $bytes valid
+    set end [expr {[lindex $valid 1] + 1}]
+    if {$end < [string length $bytes]} {
+        set line [expr {[regexp -all \n [string range $bytes 0 [expr {$end - 1}]]] + 1}]
+        scan [string index $bytes $end] %c code
+        fail $path $line "" [format "the file is not UTF-8 text (byte 0x%02X at offset %d); allowed is UTF-8 text with one key and one value per line" $code $end]
+    }
+    set text [encoding convertfrom utf-8 $bytes]
+    if {[string index $text 0] eq "\uFEFF"} {
+        set text [string range $text 1 end]
+    }
+    return [string map {\r\n \n \r \n} $text]
+}
+
+# Stop on the first required key that is not set
+#
+# The message points at the key that comes before it in the table, or at the
+# first key of the file, so that an editor opens where the key belongs.
+proc ::ammos::spec::missing {path spec where} {
+    set table [key_table]
+    set required {}
+    dict for {key row} $table {
+        if {[lindex $row 1]} {
+            lappend required $key
+        }
+    }
+    if {[dict size $spec] == 0} {
+        fail $path 1 [lindex $required 0] "missing key; the file sets no keys, and every spec file must set [join $required {, }]"
+    }
+
+    set before {}
+    dict for {key row} $table {
+        if {[dict exists $spec $key]} {
+            set before $key
+        } elseif {[lindex $row 1] && $before ne ""} {
+            fail $path [dict get $where $before] $key "missing key; every spec file must set $key, so add it after $before"
+        } elseif {[lindex $row 1]} {
+            lassign [lsort -integer -stride 2 -index 1 $where] first line
+            fail $path $line $key "missing key; every spec file must set $key, so add it before $first"
+        }
+    }
 }
 
 # Split the text into key, value and line number, without substitution
 proc ::ammos::spec::parse_lines {safe path text} {
+    set example "one value, with a list in braces such as {20 20e3}"
     set entries {}
     set number 0
     foreach raw [split $text \n] {
@@ -96,25 +146,36 @@ proc ::ammos::spec::parse_lines {safe path text} {
         set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {![$safe eval [list string is list $line]]} {
-            fail $path $number [lindex [split $line] 0] "the line is not a key and a value (unbalanced braces or quotes)"
+            fail $path $number [lindex [split $line] 0] "the line is not a key and a value (unbalanced braces or quotes); allowed is $example"
         }
         set words [$safe eval [list llength $line]]
         set key [$safe eval [list lindex $line 0]]
         if {$words >= 3 && [string index [$safe eval [list lindex $line 2]] 0] eq "#"} {
             set words 2
         }
-        if {$words != 2} {
-            fail $path $number $key "expected one key and one value on the line, found $words words"
+        if {$words == 1} {
+            fail $path $number $key "the key has no value; allowed is $example"
+        }
+        if {$words > 2} {
+            regexp {^\S+\s+(.*)$} $line -> rest
+            set count [expr {$words - 1}]
+            if {[regexp {^\[([^][]*)\]\s*(#.*)?$} $rest -> inner]} {
+                fail $path $number $key "square brackets do not group a value, so '$rest' reads as $count words; allowed is one value, with a list in braces such as $key {$inner}"
+            }
+            if {[string first \[ $rest] >= 0} {
+                fail $path $number $key "square brackets do not group a value, so '$rest' reads as $count words; allowed is $example"
+            }
+            fail $path $number $key "expected one value after the key, found $count words ('$rest'); allowed is $example, and a comment after #"
         }
         lappend entries $key [$safe eval [list lindex $line 1]] $number
     }
     return $entries
 }
 
-proc ::ammos::spec::number {path line key value {what ""}} {
+proc ::ammos::spec::number {path line key value allowed {what ""}} {
     set result [::ammos::decimal $value]
     if {$result eq ""} {
-        fail $path $line $key "[string trim "$what '$value'"] is not a finite decimal number"
+        fail $path $line $key "[string trim "$what '$value'"] is not a finite decimal number; allowed is $allowed"
     }
     return $result
 }
@@ -142,13 +203,13 @@ proc ::ammos::spec::check_kit {path line key value allowed spec} {
     }
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $value]]} {
         set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(PDK_ROOT is not set)"}]
-        fail $path $line $key "kit '$value' is not installed under $root"
+        fail $path $line $key "kit '$value' is not installed under $root; allowed is a supported kit installed under PDK_ROOT"
     }
     return $value
 }
 
 proc ::ammos::spec::check_number {path line key value allowed spec} {
-    set value [number $path $line $key $value]
+    set value [number $path $line $key $value [join $allowed { to }]]
     range $path $line $key $value {*}$allowed
     return $value
 }
@@ -163,7 +224,7 @@ proc ::ammos::spec::check_integer {path line key value allowed spec} {
 }
 
 proc ::ammos::spec::check_positive {path line key value allowed spec} {
-    set value [number $path $line $key $value]
+    set value [number $path $line $key $value "above 0"]
     if {$value <= 0} {
         fail $path $line $key "$key = $value is out of range; allowed is above 0"
     }
@@ -171,32 +232,34 @@ proc ::ammos::spec::check_positive {path line key value allowed spec} {
 }
 
 proc ::ammos::spec::check_band {path line key value allowed spec} {
+    set allowed "0 < low < high, in Hz"
     if {[llength $value] != 2} {
-        fail $path $line $key "expected two frequencies {low high} in Hz"
+        fail $path $line $key "expected two frequencies {low high}; allowed is $allowed"
     }
     lassign $value low high
-    set low [number $path $line $key $low "the low edge"]
-    set high [number $path $line $key $high "the high edge"]
+    set low [number $path $line $key $low $allowed "the low edge"]
+    set high [number $path $line $key $high $allowed "the high edge"]
     if {$low <= 0 || $low >= $high} {
-        fail $path $line $key "band {$low $high} is out of range; allowed is 0 < low < high"
+        fail $path $line $key "band {$low $high} is out of range; allowed is $allowed"
     }
     return [list $low $high]
 }
 
-# Read a sub-dictionary with exactly the given keys
-proc ::ammos::spec::subdict {path line key value names {optional {}}} {
+# Read a sub-dictionary of numbers; allowed maps each name to its range
+proc ::ammos::spec::subdict {path line key value allowed {optional {}}} {
+    set names [lmap name [dict keys $allowed] {expr {$name in $optional ? [continue] : $name}}]
     if {[llength $value] % 2} {
-        fail $path $line $key "expected pairs of name and value: [join $names { }]"
+        fail $path $line $key "expected pairs of name and value; allowed names are [join [dict keys $allowed] {, }]"
     }
     set result [dict create]
     foreach {name item} $value {
-        if {$name ni [concat $names $optional]} {
-            fail $path $line $key "unknown entry '$name'; allowed are [join [concat $names $optional] {, }]"
+        if {![dict exists $allowed $name]} {
+            fail $path $line $key "unknown entry '$name'; allowed are [join [dict keys $allowed] {, }]"
         }
         if {[dict exists $result $name]} {
-            fail $path $line $key "duplicate entry '$name'"
+            fail $path $line $key "duplicate entry '$name'; each entry is allowed once"
         }
-        dict set result $name [number $path $line $key $item "$name ="]
+        dict set result $name [number $path $line $key $item [dict get $allowed $name] "$name ="]
     }
     foreach name $names {
         if {![dict exists $result $name]} {
@@ -207,7 +270,9 @@ proc ::ammos::spec::subdict {path line key value names {optional {}}} {
 }
 
 proc ::ammos::spec::check_loop {path line key value allowed spec} {
-    set loop [subdict $path $line $key $value {a1 a2 a3 g1}]
+    set coefficient "a decimal number such as 0.92446"
+    set loop [subdict $path $line $key $value [dict create a1 $coefficient a2 $coefficient \
+        a3 $coefficient g1 "above 0, because the resonator needs it"]]
     if {[dict get $loop g1] <= 0} {
         fail $path $line $key "g1 = [dict get $loop g1] is out of range; allowed is above 0, because the resonator needs it"
     }
@@ -215,7 +280,7 @@ proc ::ammos::spec::check_loop {path line key value allowed spec} {
 }
 
 proc ::ammos::spec::check_noise {path line key value allowed spec} {
-    set noise [subdict $path $line $key $value {resistor total}]
+    set noise [subdict $path $line $key $value {resistor "above 0 V rms" total "above 0 V rms"}]
     dict for {name item} $noise {
         if {$item <= 0} {
             fail $path $line $key "$name = $item is out of range; allowed is above 0 V rms"
@@ -241,33 +306,60 @@ proc ::ammos::spec::cm_ranges {vdd} {
 # Compare with the exact bounds, print them rounded
 proc ::ammos::spec::cm_range {path line key value low high label} {
     if {$value < $low || $value > $high} {
-        fail $path $line $key "$label; allowed is [format %.4g $low] to [format %.4g $high]"
+        fail $path $line $key "$label; allowed is [cm_text $low $high]"
     }
 }
 
+proc ::ammos::spec::cm_text {low high} {
+    return "[format %.4g $low] to [format %.4g $high]"
+}
+
 proc ::ammos::spec::check_incm {path line key value allowed spec} {
-    set value [number $path $line $key $value]
     lassign [cm_ranges [dict get $spec vdd]] low high
+    set value [number $path $line $key $value "[cm_text $low $high] V"]
     cm_range $path $line $key $value $low $high \
         "input_cm = $value V is outside the input pair's range at the worst corner"
     return $value
 }
 
 proc ::ammos::spec::check_outcm {path line key value allowed spec} {
-    set value [number $path $line $key $value]
     lassign [cm_ranges [dict get $spec vdd]] - - low high
+    set value [number $path $line $key $value "[cm_text $low $high] V"]
     cm_range $path $line $key $value $low $high \
         "output_cm = $value V is outside OA1's output range at the worst corner"
     return $value
 }
 
 proc ::ammos::spec::check_bandgap {path line key value allowed spec} {
-    set bandgap [subdict $path $line $key $value {vref} {iout}]
+    set bandgap [subdict $path $line $key $value {vref "0.3 to 0.9 V" iout "above 0 A"} {iout}]
     range $path $line $key [dict get $bandgap vref] 0.3 0.9 "vref = [dict get $bandgap vref] V is out of range"
     if {[dict exists $bandgap iout] && [dict get $bandgap iout] <= 0} {
         fail $path $line $key "iout = [dict get $bandgap iout] is out of range; allowed is above 0 A"
     }
     return $bandgap
+}
+
+# Check that Ri, R1 and R3 leave OA1 a share of the noise total
+#
+# The terms come from the loop filter's components, so coefficients that the
+# loop filter step cannot build are refused here as well. The limit is the one
+# the sizing uses, the total less its noise margin.
+proc ::ammos::spec::check_budget {path spec where} {
+    try {
+        set components [dict get [::ammos::loopfilter::run $spec] components]
+    } trap {AMMOS LOOPFILTER} {message} {
+        fail $path [dict get $where loopfilter] loopfilter "$message; allowed are coefficients that split into a resonator and an integrator at this osr and delay"
+    }
+
+    set terms [::ammos::ota::resistor_noise [dict get $spec band] $components]
+    set resistors [expr {sqrt([dict get $terms Ri] + [dict get $terms R1] + [dict get $terms R3])}]
+    set margin [dict get $::ammos::ota::choice noise_margin]
+    set limit [expr {$margin * [dict get $spec noise total]}]
+    if {$resistors >= $limit} {
+        set parts [lmap name {Ri R1 R3} {format "%s %.2f" $name [expr {sqrt([dict get $terms $name]) * 1e6}]}]
+        fail $path [dict get $where noise] noise [format "Ri, R1 and R3 alone give %.3f uV rms (%s), which leaves OA1 nothing; allowed is below %.3f uV rms, the total less the sizing's noise margin of %.0f %%" \
+            [expr {$resistors * 1e6}] [join $parts {, }] [expr {$limit * 1e6}] [expr {(1.0 - $margin) * 100.0}]]
+    }
 }
 
 # Normalised spec, one key per line

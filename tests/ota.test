@@ -401,7 +401,9 @@ test ota-greatest-order "the greatest of unequal values in both orders" -body {
 } -result {b b}
 
 test ota-noise-refused "a noise total the resistors nearly fill is refused" -body {
-    set spec [ota_variant tight.spec {^noise .*$} {noise {resistor 5.6e-6 total 6.5e-6}}]
+    # Set the total past the reader, which refuses it with the same limit
+    set spec [ota_first_spec]
+    dict set spec noise total 6.5e-6
     ota_code {::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]}
 } -result {AMMOS SIZE noise}
 
@@ -576,5 +578,40 @@ test ota-tables-missing-folder "a missing table folder fails" -body {
     ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] \
         [::ammos::gmid::read [file join [temporaryDirectory] nofolder]]}
 } -result {AMMOS GMID MISSING}
+
+# Progress of ammos size
+
+# Run ammos size on the case at 16 kHz and OSR 96 once, keeping stdout and stderr apart
+proc ota_size_command {} {
+    if {![info exists ::ota_test::size_command]} {
+        puts "ota.test: running ammos size"
+        set errors [makeFile {} size_stderr.txt]
+        set output [exec [info nameofexecutable] [file join $::home bin ammos] size \
+            [file join $::home tests cases spec band16k_osr96.spec] 2> $errors]
+        set channel [open $errors r]
+        set ::ota_test::size_command [list $output [split [string trim [read $channel]] \n]]
+        close $channel
+    }
+    return $::ota_test::size_command
+}
+
+test ota-progress-corners "ammos size prints a progress line per corner on stderr, in order" -body {
+    lassign [ota_size_command] output progress
+    foreach line $progress {
+        puts "ota.test: $line"
+    }
+    set corners {}
+    foreach line $progress {
+        if {[regexp {^ammos: corner ([a-z_]+): gain [0-9.]+ dB, loop margin [0-9.]+ deg, Q [0-9.]+$} $line -> corner]} {
+            lappend corners $corner
+        }
+    }
+    list [lrange $progress 0 1] $corners
+} -result [list {{ammos: reading the gm/ID tables} {ammos: sizing OA1 for mems_mic_20k}} $::ota_test::corners]
+
+test ota-progress-stdout "ammos size keeps progress off stdout and prints the pole against the band edge" -body {
+    lassign [ota_size_command] output progress
+    list [regexp -line {^ammos:} $output] [regexp -line -inline {^Resonator pole .*$} $output]
+} -result {0 {{Resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz (the NTF's zeros were optimized for 0.775)}}}
 
 cleanupTests

@@ -19,8 +19,12 @@ proc reject {name} {
 # Each bad case: file, line, key and what is allowed
 foreach {name expected} {
     unknown_key     {unknown_key.spec:7: gain: unknown key; allowed keys are chip, kit,*}
-    missing_key     {missing_key.spec:15: osr: missing key;*}
-    not_a_number    {not_a_number.spec:4: vdd: '1.2V' is not a finite decimal number}
+    missing_key     {missing_key.spec:5: osr: missing key; every spec file must set osr, so add it after band}
+    missing_chip    {missing_chip.spec:2: chip: missing key; every spec file must set chip, so add it before kit}
+    missing_chip_reordered {missing_chip_reordered.spec:2: chip: missing key; every spec file must set chip, so add it before vdd}
+    empty           {empty.spec:1: chip: missing key; the file sets no keys, and every spec file must set chip, kit,*}
+    comments_only   {comments_only.spec:1: chip: missing key; the file sets no keys,*}
+    not_a_number    {not_a_number.spec:4: vdd: '1.2V' is not a finite decimal number; allowed is 0.9 to 1.5}
     vdd_high        {vdd_high.spec:4: vdd: *allowed is 0.9 to 1.5}
     vdd_low         {vdd_low.spec:4: vdd: *allowed is 0.9 to 1.5}
     osr_high        {osr_high.spec:6: osr: *allowed is 8 to 1024}
@@ -29,23 +33,35 @@ foreach {name expected} {
     delay_high      {delay_high.spec:8: delay: *allowed is 0 to 1}
     full_scale_high {full_scale_high.spec:14: full_scale: *allowed is 0.1 to 2.0}
     scale_zero      {scale_zero.spec:9: scale: *allowed is above 0}
-    duplicate_key   {duplicate_key.spec:7: vdd: duplicate key, first given on line 4}
+    duplicate_key   {duplicate_key.spec:7: vdd: duplicate key, first given on line 4; each key is allowed once}
     g1_zero         {g1_zero.spec:7: loopfilter: g1 = 0.0 is out of range; allowed is above 0*}
     g1_missing      {g1_missing.spec:7: loopfilter: missing entry 'g1'*}
     nokit           {nokit.spec:3: kit: kit 'nokit' is not supported; allowed is ihp-sg13g2}
-    band_reversed   {band_reversed.spec:5: band: *allowed is 0 < low < high}
+    band_reversed   {band_reversed.spec:5: band: *allowed is 0 < low < high, in Hz}
     noise_order     {noise_order.spec:10: noise: *allowed is below total*}
     input_cm_low    {input_cm_low.spec:11: input_cm: *allowed is 0.5 to 0.93}
     input_cm_high   {input_cm_high.spec:11: input_cm: *allowed is 0.5 to 0.93}
     output_cm_high  {output_cm_high.spec:12: output_cm: *allowed is 0.45 to 0.78}
     bad_chip        {bad_chip.spec:2: chip: *allowed are letters, digits and underscore}
     unbalanced      {unbalanced.spec:5: band: *unbalanced braces*}
-    extra_word      {extra_word.spec:6: osr: expected one key and one value*}
+    extra_word      {extra_word.spec:6: osr: expected one value after the key, found 2 words ('75 76'); allowed is one value, with a list in braces*}
+    brackets        {brackets.spec:5: band: square brackets do not group a value, so '\[20 20e3\]' reads as 2 words; allowed is one value, with a list in braces such as band {20 20e3}}
+    no_value        {no_value.spec:6: osr: the key has no value; allowed is one value*}
     command_text    {command_text.spec:2: chip: '\[exec touch ammos_spec_injection\]' is not a name*}
-    scale_infinite  {scale_infinite.spec:9: scale: 'Infinity' is not a finite decimal number}
-    noise_infinite  {noise_infinite.spec:10: noise: total = 'Infinity' is not a finite decimal number}
-    scale_overflow  {scale_overflow.spec:9: scale: '1e400' is not a finite decimal number}
-    vdd_hex         {vdd_hex.spec:4: vdd: '0x1' is not a finite decimal number}
+    scale_infinite  {scale_infinite.spec:9: scale: 'Infinity' is not a finite decimal number; allowed is above 0}
+    noise_infinite  {noise_infinite.spec:10: noise: total = 'Infinity' is not a finite decimal number; allowed is above 0 V rms}
+    scale_overflow  {scale_overflow.spec:9: scale: '1e400' is not a finite decimal number; allowed is above 0}
+    vdd_hex         {vdd_hex.spec:4: vdd: '0x1' is not a finite decimal number; allowed is 0.9 to 1.5}
+    band_word       {band_word.spec:5: band: the high edge '20k' is not a finite decimal number; allowed is 0 < low < high, in Hz}
+    input_cm_word   {input_cm_word.spec:12: input_cm: '0.6V' is not a finite decimal number; allowed is 0.5 to 0.93 V}
+    a1_word         {a1_word.spec:8: loopfilter: a1 = '0.92446x' is not a finite decimal number; allowed is a decimal number*}
+    vref_word       {vref_word.spec:17: bandgap: vref = '0.6V' is not a finite decimal number; allowed is 0.3 to 0.9 V}
+    binary          {binary.spec:1: the file is not UTF-8 text (byte 0x89 at offset 0); allowed is UTF-8 text*}
+    nul_byte        {nul_byte.spec:4: the file is not UTF-8 text (byte 0x00 at offset 86); allowed is*}
+    latin1_comment  {latin1_comment.spec:4: the file is not UTF-8 text (byte 0xE9 at offset 103); allowed is*}
+    noise_budget    {noise_budget.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms (Ri 5.60, R1 0.40, R3 0.30), which leaves OA1 nothing; allowed is below 4.980 uV rms, the total less the sizing's noise margin of 17 %}
+    noise_budget_past {noise_budget_past.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms*allowed is below 5.619 uV rms*}
+    loopfilter_split {loopfilter_split.spec:8: loopfilter: loop filter split: the filter cannot be built*; allowed are coefficients that split into a resonator and an integrator*}
     margin_high     {margin_high.spec:13: quantization_margin: *allowed is 0 to 60}
     margin_low      {margin_low.spec:13: quantization_margin: *allowed is 0 to 60}
     full_scale_low  {full_scale_low.spec:14: full_scale: *allowed is 0.1 to 2.0}
@@ -57,7 +73,93 @@ foreach {name expected} {
 } {
     test spec-reject-$name "spec case $name is refused with file, line and key" \
         -body {reject $name} -match glob -result $expected
+    lappend refused $name
 }
+
+test spec-allowed "every refusal says what is allowed or required" -body {
+    set silent {}
+    foreach name $refused {
+        if {![regexp {allowed|must set|required} [reject $name]]} {
+            lappend silent $name
+        }
+    }
+    puts "spec.test: [llength $refused] refusals read"
+    set silent
+} -result {}
+
+test spec-binary-printable "a file that is not text is refused without its raw bytes" -body {
+    lmap name {binary nul_byte latin1_comment} {regexp {^[\x20-\x7e]+$} [reject $name]}
+} -result {1 1 1}
+
+test spec-utf8-comment "a comment in UTF-8 reads" -body {
+    dict get [::ammos::spec::read [file join $cases utf8_comment.spec]] chip
+} -result mems_mic_20k
+
+test spec-directory "a folder in place of a spec file is refused" -body {
+    catch {::ammos::spec::read $cases} message
+    string map [list $cases {}] $message
+} -result {: cannot read the spec file}
+
+test spec-kit-not-installed "a kit missing under PDK_ROOT is refused with the allowed kit" -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [makeDirectory nopdk]
+} -body {
+    reject valid
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -match glob -result {valid.spec:3: kit: kit 'ihp-sg13g2' is not installed under *; allowed is a supported kit installed under PDK_ROOT}
+
+# Noise budget of Ri, R1 and R3
+
+test spec-noise-inside "a noise total just large enough for Ri, R1 and R3 reads" -body {
+    dict get [::ammos::spec::read [file join $cases noise_budget_inside.spec]] noise total
+} -result 6.78e-6
+
+test spec-noise-sizing "the reader's noise limit is the sizing's, on both sides" -body {
+    set spec [::ammos::spec::read [file join $cases noise_budget_inside.spec]]
+    set components [dict get [::ammos::loopfilter::run $spec] components]
+    lmap total {6.77e-6 6.78e-6} {
+        dict set spec noise total $total
+        if {[catch {::ammos::ota::budget $spec $components} message options]} {
+            lrange [dict get $options -errorcode] 0 2
+        } else {
+            format "share %.3f uV" [expr {sqrt([dict get [::ammos::ota::budget $spec $components] share]) * 1e6}]
+        }
+    }
+} -result {{AMMOS SIZE noise} {share 0.242 uV}}
+
+# Resonator pole against the band edge
+
+test spec-pole-first-chip "the first chip's pole sits at 0.775 of the band edge" -body {
+    set position [::ammos::loopfilter::pole_position [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]]
+    format "%.1f Hz, %.4f" [dict get $position f0] [dict get $position ratio]
+} -result {15500.3 Hz, 0.7750}
+
+test spec-pole-band16k "the first chip's coefficients at 16 kHz and OSR 96 put the pole at 0.992" -body {
+    set position [::ammos::loopfilter::pole_position [::ammos::spec::read [file join $cases band16k_osr96.spec]]]
+    format "%.1f Hz, %.4f" [dict get $position f0] [dict get $position ratio]
+} -result {15872.3 Hz, 0.9920}
+
+test spec-pole-no-band "the pole position of a spec without a band is refused" -body {
+    set spec [::ammos::spec::read [file join $cases valid.spec]]
+    dict unset spec band
+    catch {::ammos::loopfilter::pole_position $spec} message options
+    list [dict get $options -errorcode] $message
+} -result {{AMMOS LOOPFILTER pole} {loop filter pole: the spec has no band}}
+
+test spec-check-command "ammos check prints the pole against the band edge" -body {
+    lmap path [list [file join $home specs mems_mic_20k.spec] [file join $cases band16k_osr96.spec]] {
+        set output [exec [info nameofexecutable] [file join $home bin ammos] check $path]
+        puts "spec.test: [lindex [split $output \n] end]"
+        lindex [split $output \n] end
+    }
+} -result {{ammos: resonator pole 15.5 kHz, 0.775 of the band edge at 20 kHz (the NTF's zeros were optimized for 0.775)} {ammos: resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz (the NTF's zeros were optimized for 0.775)}}
+
+test spec-check-command-refusal "ammos check on the issue's noise budget fails with file, line and key" -body {
+    set path [file join $cases noise_budget.spec]
+    list [catch {exec [info nameofexecutable] [file join $home bin ammos] check $path} message] \
+        [string map [list $cases/ {}] $message]
+} -match glob -result {1 {ammos: noise_budget.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms*}}
 
 test spec-no-substitution "a command in a value never runs" -body {
     set here [pwd]

@@ -35,7 +35,7 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 
 ## Spec file
 
-A spec file holds one key and one value per line, with `#` comments. Ammos parses it as data and never runs it as code.
+A spec file holds one key and one value per line, with `#` comments. It must be UTF-8 text. A value with more than one word goes in braces, as in `band {20 20e3}`, because square brackets do not group words. Ammos parses the file as data and never runs it as code.
 
 | key | unit | example | allowed |
 | --- | --- | --- | --- |
@@ -44,10 +44,10 @@ A spec file holds one key and one value per line, with `#` comments. Ammos parse
 | vdd | V | 1.2 | 0.9 to 1.5 |
 | band | Hz | {20 20e3} | low below high |
 | osr | | 75 | whole number, 8 to 1024 |
-| loopfilter | | {a1 ... a2 ... a3 ... g1 ...} | all four, g1 above 0 |
+| loopfilter | | {a1 ... a2 ... a3 ... g1 ...} | all four, g1 above 0, and a filter that splits into a resonator and an integrator |
 | delay | Ts | 0.5 | 0 to 1 |
 | scale | | 2 | above 0 |
-| noise | V rms | {resistor 5.6e-6 total 8e-6} | resistor below total |
+| noise | V rms | {resistor 5.6e-6 total 8e-6} | resistor below total, and Ri, R1 and R3 together below 0.83 of total |
 | input_cm | V | 0.6 | the input pair's range at the low supply corner |
 | output_cm | V | 0.6 | OA1's output range at the low supply corner |
 | quantization_margin | dB | 15 | 0 to 60 |
@@ -55,6 +55,12 @@ A spec file holds one key and one value per line, with `#` comments. Ammos parse
 | bandgap | | {vref 0.6} | optional; vref 0.3 to 0.9 V |
 
 The common-mode ranges come from OA1's headroom at ss, 0.9 vdd and -40 C, using the kit facts in kit/sg13g2/facts.tcl. At 1.2 V the input range is 0.5 to 0.93 V and the output range 0.45 to 0.78 V.
+
+The resistor entry sets Ri, whose noise equals it. R1 and R3 add their own noise, and the three together must stay below 0.83 of total, because the sizing holds 17 % of the total in reserve and OA1 needs a share of the rest. The reader maps the loop filter to find R1 and R3, so coefficients that the loop filter step cannot build are refused here too. For the first chip's coefficients, band and OSR the three come to 5.622 uV rms (`bin/ammos check tests/cases/spec/noise_budget.spec`), so total must be above 5.622 / 0.83 = 6.774 uV.
+
+A file that is not UTF-8 text is refused at the line of its first bad byte, which the message gives in hex. A missing key is reported at the line of the key that comes before it in the table above, or at the first key of the file when none does.
+
+`bin/ammos check` and `bin/ammos size` also print where the resonator's pole sits against the band edge, as f0 over the band's high edge. The first chip's coefficients place it at 0.775, where the NTF's zeros were optimized, but only at the band and OSR they were made for. At 16 kHz and OSR 96 the same coefficients put it at 0.992 (`bin/ammos check tests/cases/spec/band16k_osr96.spec`), so you should derive new coefficients whenever you change band or osr.
 
 ## Tools
 
