@@ -53,6 +53,12 @@ namespace eval ::ammos::ota {
     # first-stage output, where the tables' cgg gives only the driver's gate
     variable drain_cap 0.6e-9
 
+    # Widest finger in um. The kit's xschem device check warns above it. The
+    # kit's process specification measures every MOS parameter on transistors
+    # at most 10 um wide (SG13G2 Process Specification, Sections 2.1 and 2.2,
+    # and Attachment A, A.h1), so a wider finger lies outside that range.
+    variable widest_finger 10.0
+
     variable boltzmann 1.380649e-23
     variable pi 3.141592653589793
     variable passive_table {}
@@ -194,10 +200,20 @@ proc ::ammos::ota::finger {width} {
     return [expr {max(ceil($width * 100.0 - 1e-6), 30) / 100.0}]
 }
 
+# MOS record of ng fingers of some width, each split into equal fingers
+# within the widest where it is wider
 proc ::ammos::ota::mos {width length ng {m 1}} {
-    set finger [finger $width]
+    set split [split_count [finger $width]]
+    set finger [finger [expr {$width / $split}]]
+    set ng [expr {$ng * $split}]
     return [dict create w [expr {round($finger * $ng * 100) / 100.0}] \
         l [expr {round($length * 100) / 100.0}] ng $ng m $m]
+}
+
+# Fewest equal fingers that one finger of some width splits into
+proc ::ammos::ota::split_count {width} {
+    variable widest_finger
+    return [expr {max(1, int(ceil($width / $widest_finger - 1e-9)))}]
 }
 
 # Total width of a record in um

@@ -577,4 +577,28 @@ test ota-tables-missing-folder "a missing table folder fails" -body {
         [::ammos::gmid::read [file join [temporaryDirectory] nofolder]]}
 } -result {AMMOS GMID MISSING}
 
+# Finger width
+
+puts "ota.test: finger width"
+
+test ota-finger-limit "a finger of 10 um stays whole and one of 10.01 um splits in two" -body {
+    list [::ammos::ota::mos 10.0 6.0 1] [::ammos::ota::mos 10.01 6.0 2 4]
+} -result {{w 10.0 l 6.0 ng 1 m 1} {w 20.04 l 6.0 ng 4 m 4}}
+
+test ota-finger-garbled "a finger width that is not a number fails" -body {
+    catch {::ammos::ota::mos 9,5 6.0 1}
+} -result 1
+
+test ota-finger-widest "no finger of the first chip is wider than 10 um" -body {
+    set wide {}
+    foreach record [::ammos::ota::devices [ota_first_sizes]] {
+        if {[dict get $record model] ni {sg13_lv_nmos sg13_lv_pmos}} continue
+        set params [dict get $record params]
+        if {[dict get $params w] / [dict get $params ng] > 10.0} {
+            lappend wide [dict get $record name]
+        }
+    }
+    set wide
+} -result {}
+
 cleanupTests

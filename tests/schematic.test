@@ -381,5 +381,147 @@ test schematic-netlist-no-subckt "a netlist without .subckt fails and is deleted
     }
 } -result {1 1 0}
 
+puts "schematic: kit device checks"
+
+# Kit warnings from netlisting dir/CELL.sch with the kit's xschemrc
+#
+# A batch run of xschem skips the device checks that the kit's symbols carry,
+# so the run calls xschem drc_check between two markers. A run in which the
+# kit's checks were never loaded, or that stops before the second marker, fails.
+proc kit_warnings {cell dir {rcfile {}}} {
+    if {$rcfile eq ""} {
+        set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    }
+    set probe {
+        if {[info procs fet_drc] eq ""} {
+            puts stderr "ammos: no kit device checks"
+        } else {
+            puts stderr "ammos: device checks begin"
+            xschem drc_check
+            puts stderr "ammos: device checks end"
+        }
+    }
+    set netlist [file join $dir $cell.spice]
+    file delete $netlist
+
+    # Netlist as the build does, with the checks added
+    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
+    set ::env(PDK) ihp-sg13g2
+    try {
+        set status [catch {
+            exec xschem -n -s -q -x -r --rcfile $rcfile \
+                --tcl {set undo_type memory; set top_is_subckt 1} --command $probe \
+                -o $dir -N $cell.spice [file join $dir $cell.sch] </dev/null 2>@1
+        } log]
+    } finally {
+        if {[llength $saved]} {
+            set ::env(PDK) [lindex $saved 0]
+        } else {
+            unset ::env(PDK)
+        }
+    }
+    if {$status} {
+        error "xschem failed on $cell: [string trim $log]"
+    }
+
+    # Take every line between the markers, and any other line that warns
+    set lines [lmap line [split $log \n] {string trim $line}]
+    set begin [lsearch -exact $lines "ammos: device checks begin"]
+    set end [lsearch -exact $lines "ammos: device checks end"]
+    if {$begin < 0 || $end < $begin} {
+        error "xschem ran no kit device checks on $cell: [string trim $log]"
+    }
+    set warnings {}
+    foreach line [lrange $lines $begin+1 $end-1] {
+        if {$line ne ""} {
+            lappend warnings $line
+        }
+    }
+    foreach line [concat [lrange $lines 0 $begin-1] [lrange $lines $end+1 end]] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend warnings $line
+        }
+    }
+    if {![file exists $netlist]} {
+        error "xschem wrote no netlist of $cell"
+    }
+    return $warnings
+}
+
+# Kit warnings of the small cell with some records changed, each up to its first comma
+proc small_warnings {name records} {
+    set dir [file join $::scratch kit $name]
+    ::ammos::schematic::write small $records $::small_ports $dir
+    return [lmap line [kit_warnings small $dir] {lindex [split $line ,] 0}]
+}
+
+test schematic-kit-ota1 "netlisting the sized OA1 with the kit's xschemrc prints no kit warning" -body {
+    set dir [file join $scratch kit ota1]
+    ::ammos::schematic::write ota1 $ota [::ammos::ota::ports] $dir
+    kit_warnings ota1 $dir
+} -result {}
+
+test schematic-kit-ota1-view "netlisting the committed OA1 schematic prints no kit warning" -body {
+    set dir [file join $scratch kit view]
+    file mkdir $dir
+    foreach extension {sch sym} {
+        file copy -force [file join $home views mems_mic_20k ota1.$extension] $dir
+    }
+    kit_warnings ota1 $dir
+} -result {}
+
+test schematic-kit-small "the small cell prints no kit warning" -body {
+    small_warnings clean $small
+} -result {}
+
+test schematic-kit-finger "a finger of 10 um passes the kit's check and one of 10.01 um does not" -body {
+    list [small_warnings finger_at [changed MN1 params {w 10.0 l 0.5 ng 1 m 2}]] \
+        [small_warnings finger_past [changed MP1 params {w 20.02 l 1.0 ng 2 m 1}]]
+} -result {{} {{MP1 (sg13_lv_pmos): finger width is too big}}}
+
+test schematic-kit-other-checks "the kit's length, resistor and capacitor checks run in batch" -body {
+    set records [changed MN1 {params l} 10.01]
+    set records [lmap record $records {
+        switch -- [dict get $record name] {
+            R1 {dict set record params w 0.45}
+            C1 {dict set record params {w 75.01 l 75.0 m 1}}
+        }
+        set record
+    }]
+    lsort [small_warnings others $records]
+} -result {{C1 (cap_cmim): MiM capacitor area is too big} {MN1 (sg13_lv_nmos): length is too big} {R1 (rppd): resistor width is too small}}
+
+test schematic-kit-not-loaded "an xschemrc that leaves out the kit's checks fails" -body {
+    set rcfile [file join $scratch kit norc]
+    file mkdir [file dirname $rcfile]
+    set channel [open $rcfile w]
+    puts $channel [list append XSCHEM_LIBRARY_PATH \
+        :[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]]
+    close $channel
+    kit_warnings small $small_dir $rcfile
+} -returnCodes error -match glob -result {xschem ran no kit device checks on small:*ammos: no kit device checks*}
+
+test schematic-kit-cut-short "xschem stopping inside the checks fails" -body {
+    with_fake_xschem {echo "ammos: device checks begin"; exit 0} {
+        kit_warnings small $small_dir
+    }
+} -returnCodes error -match glob -result {xschem ran no kit device checks on small:*}
+
+test schematic-kit-no-netlist "a check run that writes no netlist fails" -body {
+    with_fake_xschem {printf 'ammos: device checks begin\nammos: device checks end\n'; exit 0} {
+        kit_warnings small $small_dir
+    }
+} -returnCodes error -result {xschem wrote no netlist of small}
+
+test schematic-kit-no-tool "a missing xschem fails" -body {
+    set path $env(PATH)
+    set env(PATH) [file join $scratch empty]
+    try {
+        kit_warnings small $small_dir
+    } finally {
+        set env(PATH) $path
+    }
+} -returnCodes error -match glob -result {xschem failed on small: couldn't execute "xschem"*}
+
 file delete -force $scratch
 cleanupTests
