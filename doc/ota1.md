@@ -38,7 +38,10 @@ The sizing runs in the steps below. A mirror unit is one finger of the NMOS bias
 3. The quiet loads M3 and M4 have L = 8 um and gm/ID 15. Their total noise changes by less than 5 % between gm/ID 12 and 26 at this length. The CMFB loads M17 to M20 have L = 4 um and gm/ID 18.5 and carry one unit each. When a device is left short of headroom, the quiet loads move to gm/ID 18, 21 and then 24, which raises vbp, and the sizing starts again.
 4. The second stage starts with enough units that gm of the driver over the 5 pF load reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17, and the cascode L = 2 um and gm/ID 18. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the 5 pF load. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
 5. MB2, MB3, MT, M9, M10, M15 and M16 are fingers of the mirror unit (L = 8 um, gm/ID 15 at tt). IBIAS is 2 uA at tt and follows an rppd-set reference, so every current is scaled at each corner by the rppd factor (0.90 at ss_hot to 1.12 at ff_cold). This step is done before step 4 in the code, because the margin search solves the whole operating point.
-6. Every device must keep at least 50 mV between |Vds| and the tables' vdsat at every corner, with the node voltages that the sizing predicts. The predicted DC gain must be at least 69 dB and the supply current at most 57 uA at every corner, and the total noise must meet its limit. Otherwise `sizes` stops with an error (errorcode AMMOS SIZE saturation, gain, supply or noise) that names the device or the figure and the corner.
+6. No finger is wider than 10 um. A finger that the steps above make wider is split into the fewest equal fingers within 10 um, so the device keeps its width to the 10 nm grid and the sizing is unchanged. For the first chip this gives the pair, MB4 and M11 to M14 one finger width of 8.23 um.
+7. Every device must keep at least 50 mV between |Vds| and the tables' vdsat at every corner, with the node voltages that the sizing predicts. The predicted DC gain must be at least 69 dB and the supply current at most 57 uA at every corner, and the total noise must meet its limit. Otherwise `sizes` stops with an error (errorcode AMMOS SIZE saturation, gain, supply or noise) that names the device or the figure and the corner.
+
+The 10 um limit is that of the kit's xschem device check, which warns "finger width is too big" above it. The kit's process specification measures every MOS parameter on transistors at most 10 um wide (SG13G2 Process Specification, Sections 2.1 and 2.2, and Attachment A, A.h1), and the layout rules set no maximum gate width. A batch run of xschem skips these checks, so tests/schematic.test netlists the sized OA1 and the committed schematic with the kit's xschemrc, runs the checks through `xschem drc_check` and fails on any kit warning. The kit's length, resistor and MIM checks pass on OA1 as well.
 
 The Miller estimate leaves RZ out, so the zero does not land on the exact second pole. The poles of the same small-signal circuit with RZ in it put the second pole at 7.60 MHz at tt, against the estimate of 5.39 MHz, and at 11.7 MHz against 6.05 MHz at ss_cold. The zero therefore sits below the second pole. The phase margin is computed from the full transfer function with RZ in it, so it holds for the RZ that is drawn. The model reports the estimate as p2, and the predict step reads it. With the exact poles in its place, the pole frequency, Q and quantization margin of every corner move by less than 0.1 %, and the largest closed-loop pole at ff_hot falls from 1.109 to 1.1025, which is still unstable. These figures come from a one-off Tcl script that is not kept in the repository. It factors the circuit's cubic denominator at every corner for the first chip and runs `::ammos::resonator::predict` on both sets of poles.
 
@@ -46,28 +49,28 @@ The Miller estimate leaves RZ out, so the zero does not land on the exact second
 
 ## Devices
 
-Widths and lengths are in um. `w` is the width of one instance with `ng` fingers, and an instance with `m` > 1 is drawn as m parallel units. The current is from the .op of the ota_ac configuration on the schematic netlist at tt, and gm/ID is the sizing's prediction at tt. The sizes are those for specs/mems_mic_20k.spec.
+Widths and lengths are in um. `w` is the width of one instance with `ng` fingers, and an instance with `m` > 1 is drawn as m parallel units. The current is from the .op of the ota_ac configuration on the schematic netlist at tt, and gm/ID is the sizing's prediction at tt. The sizes are those for specs/mems_mic_20k.spec. The currents here and the headroom figures below come from one-off ngspice runs, not kept in the repository, of the ota_ac bench on the schematic netlist that `make` writes on commit b9c3f1a, with the models of each corner.
 
 | device | role | model | w | l | ng | m | current at tt | gm/ID at tt |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | MB1 | bias | nmos | 1.92 | 2 | 1 | 1 | 2.00 uA | 14.4 |
 | MB2 | bias | nmos | 8.38 | 8 | 2 | 1 | 2.00 uA | 15.0 |
-| MB3 | bias | nmos | 8.38 | 8 | 2 | 1 | 2.09 uA | 15.0 |
-| MB4 | bias | nmos | 65.8 | 6 | 4 | 1 | 2.09 uA | 26.8 |
-| MB5 | pbias | pmos | 33.6 | 8 | 6 | 1 | 2.08 uA | 15.0 |
-| MT | tail | nmos | 50.28 | 8 | 12 | 1 | 12.55 uA | 15.0 |
-| M1, M2 | pair | nmos | 49.34 | 6 | 2 | 4 | 6.28 uA | 26.8 |
-| M3, M4 | load | pmos | 84 | 8 | 15 | 1 | 5.21 uA | 15.0 |
+| MB3 | bias | nmos | 8.38 | 8 | 2 | 1 | 2.07 uA | 15.0 |
+| MB4 | bias | nmos | 65.84 | 6 | 8 | 1 | 2.07 uA | 26.8 |
+| MB5 | pbias | pmos | 33.6 | 8 | 6 | 1 | 2.07 uA | 15.0 |
+| MT | tail | nmos | 50.28 | 8 | 12 | 1 | 12.45 uA | 15.0 |
+| M1, M2 | pair | nmos | 49.38 | 6 | 6 | 4 | 6.22 uA | 26.8 |
+| M3, M4 | load | pmos | 84 | 8 | 15 | 1 | 5.18 uA | 15.0 |
 | M5, M6 | driver | pmos | 57.72 | 1.5 | 12 | 1 | 13.16 uA | 17.0 |
 | M7, M8 | casc | nmos | 24.96 | 2 | 13 | 1 | 13.16 uA | 18.0 |
 | M9, M10 | sink | nmos | 54.47 | 8 | 13 | 1 | 13.16 uA | 15.0 |
-| M11 to M14 | cmfb | nmos | 16.45 | 6 | 1 | 1 | 0.51 to 0.53 uA | 26.8 |
+| M11 to M14 | cmfb | nmos | 16.46 | 6 | 2 | 1 | 0.52 uA | 26.8 |
 | M15, M16 | cmtail | nmos | 4.19 | 8 | 1 | 1 | 1.04 uA | 15.0 |
-| M17 to M20 | cmload | pmos | 15.8 | 4 | 4 | 1 | 1.02 to 1.07 uA | 18.5 |
-| CC1, CC2 | comp | cap_cmim | 26.59 | 26.59 | | 4 | 4.26 pF | |
-| RZ1, RZ2 | comp | rppd | 0.5 | 22.29 | | 1 | 11.46 kOhm | |
+| M17 to M20 | cmload | pmos | 15.8 | 4 | 4 | 1 | 1.03 to 1.04 uA | 18.5 |
+| CC1, CC2 | comp | cap_cmim | 26.58 | 26.58 | | 4 | 4.26 pF | |
+| RZ1, RZ2 | comp | rppd | 0.5 | 22.3 | | 1 | 11.46 kOhm | |
 
-For the first chip OA1 is allotted 3.53 uV rms. The tail takes 12 uA, the least current whose pair keeps the loop factor (3.56 pF of gate capacitance against 3.64 pF allowed), and the pair is 197 um wide per side.
+For the first chip OA1 is allotted 3.53 uV rms. The tail takes 12 uA, the least current whose pair keeps the loop factor (3.56 pF of gate capacitance against 3.64 pF allowed), and the pair is 197.5 um wide per side, in four units of six fingers.
 
 ## Headroom at the worst corners
 
@@ -77,52 +80,52 @@ The table lists Vds, the model's saturation voltage (vdss) and their difference 
 | --- | --- | --- | --- | --- | --- | --- |
 | MB1 | 0.431 | 0.116 | 0.314 | 0.297 | 0.177 | 0.120 |
 | MB2 | 0.338 | 0.115 | 0.223 | 0.231 | 0.174 | 0.057 |
-| MB3 | 0.339 | 0.115 | 0.224 | 0.481 | 0.174 | 0.306 |
-| MB4 | 0.244 | 0.088 | 0.155 | 0.478 | 0.132 | 0.345 |
-| MB5 | 0.497 | 0.115 | 0.383 | 0.362 | 0.166 | 0.196 |
-| MT | 0.350 | 0.115 | 0.235 | 0.491 | 0.174 | 0.317 |
-| M1, M2 | 0.246 | 0.088 | 0.158 | 0.493 | 0.132 | 0.361 |
-| M3, M4 | 0.484 | 0.115 | 0.370 | 0.336 | 0.166 | 0.170 |
-| M5, M6 | 0.479 | 0.106 | 0.372 | 0.718 | 0.154 | 0.564 |
-| M7, M8 | 0.238 | 0.105 | 0.134 | 0.324 | 0.155 | 0.169 |
+| MB3 | 0.322 | 0.115 | 0.207 | 0.464 | 0.174 | 0.290 |
+| MB4 | 0.261 | 0.088 | 0.173 | 0.495 | 0.132 | 0.362 |
+| MB5 | 0.497 | 0.114 | 0.383 | 0.361 | 0.166 | 0.196 |
+| MT | 0.322 | 0.115 | 0.207 | 0.465 | 0.174 | 0.290 |
+| M1, M2 | 0.273 | 0.088 | 0.185 | 0.520 | 0.132 | 0.388 |
+| M3, M4 | 0.484 | 0.114 | 0.370 | 0.336 | 0.166 | 0.170 |
+| M5, M6 | 0.480 | 0.106 | 0.374 | 0.719 | 0.154 | 0.566 |
+| M7, M8 | 0.237 | 0.105 | 0.133 | 0.323 | 0.155 | 0.168 |
 | M9, M10 | 0.363 | 0.115 | 0.248 | 0.278 | 0.174 | 0.103 |
-| M11, M13 | 0.273 | 0.088 | 0.184 | 0.520 | 0.132 | 0.387 |
-| M12, M14 | 0.275 | 0.088 | 0.187 | 0.523 | 0.132 | 0.390 |
-| M15, M16 | 0.340 | 0.115 | 0.225 | 0.482 | 0.174 | 0.308 |
-| M17 | 0.467 | 0.101 | 0.366 | 0.318 | 0.148 | 0.169 |
-| M18 | 0.465 | 0.100 | 0.365 | 0.315 | 0.147 | 0.168 |
-| M19, M20 | 0.484 | 0.101 | 0.383 | 0.336 | 0.148 | 0.187 |
+| M11, M13 | 0.292 | 0.088 | 0.203 | 0.538 | 0.132 | 0.406 |
+| M12, M14 | 0.292 | 0.088 | 0.204 | 0.539 | 0.132 | 0.407 |
+| M15, M16 | 0.323 | 0.115 | 0.208 | 0.465 | 0.174 | 0.291 |
+| M17 | 0.466 | 0.100 | 0.365 | 0.317 | 0.148 | 0.169 |
+| M18 | 0.466 | 0.100 | 0.365 | 0.316 | 0.148 | 0.168 |
+| M19, M20 | 0.484 | 0.100 | 0.384 | 0.336 | 0.148 | 0.188 |
 
-Every device keeps more than 50 mV. The smallest margin is that of the diode MB2 at ff_hot (57 mV), where the low threshold brings its Vgs close to the model's vdss. The sizing predicted 54 mV for it. Over all seven corners the smallest margin besides MB2 is that of MB4 at ss_hot (79 mV measured, 60 mV predicted), whose drain is vbp.
+Every device keeps more than 50 mV. The smallest margin is that of the diode MB2 at ff_hot (57 mV), where the low threshold brings its Vgs close to the model's vdss. The sizing predicted 54 mV for it. Over all seven corners the smallest margin besides MB2 is that of MB4 at ss_hot (97 mV measured, 60 mV predicted), whose drain is vbp.
 
 | node | ss_cold | ff_hot |
 | --- | --- | --- |
 | input common mode | 0.600 | 0.600 |
-| tail (MT drain) | 0.350 | 0.491 |
+| tail (MT drain) | 0.322 | 0.465 |
 | first-stage output o1 | 0.596 | 0.984 |
-| output common mode | 0.601 | 0.602 |
+| output common mode | 0.600 | 0.601 |
 | cascode source xp (M9 drain) | 0.363 | 0.278 |
 | IBIAS pin (cascode gate) | 0.769 | 0.528 |
 
-At these two corners the sizing predicts o1, vbp and the cascode source within 6 mV. It puts the tail and vbm up to 31 mV high and the IBIAS pin 43 to 59 mV low, because the pair, MB4 and MB1 have their sources above ground while the tables hold the source at the bulk. The high tail makes the predicted margin of M1 smaller than the real one and that of MT larger, and MT keeps more than 200 mV at every corner.
+At these two corners the sizing predicts o1, vbp and the cascode source within 6 mV. It puts the tail and vbm 25 to 48 mV high and the IBIAS pin 43 to 59 mV low, because the pair, MB4 and MB1 have their sources above ground while the tables hold the source at the bulk. Before the fingers were split the tail came within 21 mV, because the kit's model gives a wide finger a lower |Vgs| at the same current, which hid part of this error. In a one-off ngspice run at tt of one 49.38 um NMOS at L = 6 um, diode-connected at 6.2 uA, |Vgs| rose by 27 mV from 2 to 6 fingers. The high tail makes the predicted margin of M1 smaller than the real one and that of MT larger, and MT keeps more than 200 mV at every corner.
 
 ## Results
 
-DC gain and unity-gain frequency come from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 (9.31 MOhm) to the input common mode and 5 pF. IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The figures below are from the sign-off run of `make test` on commit 5f1d250 (2026-12-19), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met.
+DC gain and unity-gain frequency come from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 (9.31 MOhm) to the input common mode and 5 pF. IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The figures below are from `make` and then `signoff run signoff/resonator.toml` on commit b9c3f1a (2026-12-20), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met.
 
 | corner | DC gain, extracted | unity-gain frequency, extracted | unity-gain frequency, sizing |
 | --- | --- | --- | --- |
-| tt | 79.5 dB | 6.49 MHz | 6.50 MHz |
-| ss_cold | 78.1 dB | 8.89 MHz | 9.70 MHz |
-| ss_hot | 75.3 dB | 4.30 MHz | 4.17 MHz |
-| ff_cold | 83.8 dB | 10.60 MHz | 11.23 MHz |
-| ff_hot | 80.9 dB | 5.62 MHz | 5.49 MHz |
-| sf | 79.8 dB | 6.46 MHz | 6.53 MHz |
-| fs | 79.3 dB | 6.52 MHz | 6.48 MHz |
+| tt | 79.2 dB | 6.35 MHz | 6.51 MHz |
+| ss_cold | 77.8 dB | 8.65 MHz | 9.71 MHz |
+| ss_hot | 75.0 dB | 4.22 MHz | 4.18 MHz |
+| ff_cold | 83.5 dB | 10.31 MHz | 11.24 MHz |
+| ff_hot | 80.5 dB | 5.52 MHz | 5.49 MHz |
+| sf | 79.5 dB | 6.32 MHz | 6.54 MHz |
+| fs | 79.0 dB | 6.39 MHz | 6.49 MHz |
 
-The worst corner, ss_hot, keeps 9.3 dB above the 66 dB row. An earlier run with R1 at 5.7 MOhm, a heavier load than the loop filter needs, gave 74.8 dB there.
+The worst corner, ss_hot, keeps 9.0 dB above the 66 dB row. Every corner lost 0.3 to 0.4 dB of gain when the fingers of the pair, MB4 and M11 to M14 were split to 8.23 um (79.5 dB at tt and 75.3 dB at ss_hot in the sign-off run on commit 5f1d250). An earlier run with R1 at 5.7 MOhm, a heavier load than the loop filter needs, gave 74.8 dB at ss_hot.
 
-The figures in the next table are not signed off. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built.
+The figures in the next table are not signed off. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built. They were run before the fingers were split and have not been repeated since.
 
 | corner | differential crossover | phase margin | CMFB crossover | CMFB phase margin | output CM error | supply current |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -136,12 +139,12 @@ The figures in the next table are not signed off. They come from design testbenc
 
 The supply current includes IBIAS, which the testbench draws from VDD. At tt it splits into 12.6 uA of tail, 2 x 13.2 uA in the second stage, 2.1 uA in the CMFB tails, 2.1 uA for vbp and 2 uA of IBIAS. The sizing's three-pole model puts the differential margin 1 to 11 degrees above these figures (91.3 deg at tt, 86.1 deg at ff_cold), partly because it loads each output with 5 pF rather than with the network and 3 pF.
 
-The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.48 uV rms, from a .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm. The pair devices give 1.55 uV each, the loads M3 and M4 1.59 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit.
+The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from a one-off .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm on the schematic netlist of commit b9c3f1a. The pair devices give 1.55 uV each, the loads M3 and M4 1.61 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit.
 
-tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with R1 = 9.31 MOhm and 5 pF. In the run on these sizes the DC gain was 79.89 dB against 79.55 dB, the unity-gain frequency 6.50 MHz against 7.11 MHz, the supply current 44.0 uA against 45.0 uA and the input noise 3.54 uV against 3.48 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
+tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with R1 = 9.31 MOhm and 5 pF. In the `make check` run on commit b9c3f1a the DC gain was 79.89 dB against 79.22 dB, the unity-gain frequency 6.51 MHz against 6.99 MHz, the supply current 44.0 uA against 44.9 uA and the input noise 3.54 uV against 3.50 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
 
 ## Bias current over corners
 
-OA1's bias must not follow rhigh. A bandgap current set by rhigh, as the DAC reference is, rises to 1.53 times typical at ff_hot (res_bcs, 85 C) and falls to 0.69 at ss_cold, from one-device .op runs of a 0.5 x 50 um rhigh at 0.6 V. An .op of the sized OA1 at ff_hot with IBIAS scaled that way draws 69.2 uA, against the 60 uA row. Set by rppd, the same current moves only to 1.10 times typical at ff_hot, and OA1 draws 50.0 uA there. Over all corners the rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, because rppd has a positive temperature coefficient. The benches therefore drive IBIAS from an rppd-set reference at each corner, and the bandgap must give OA1 an output of its own set by rppd.
+OA1's bias must not follow rhigh. A bandgap current set by rhigh, as the DAC reference is, rises to 1.53 times typical at ff_hot (res_bcs, 85 C) and falls to 0.69 at ss_cold, from one-device .op runs of a 0.5 x 50 um rhigh at 0.6 V. An .op of the sized OA1 at ff_hot with IBIAS scaled that way draws 69.0 uA, against the 60 uA row. Set by rppd, the same current moves only to 1.10 times typical at ff_hot, and OA1 draws 49.9 uA there (both on the schematic netlist of commit b9c3f1a). Over all corners the rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, because rppd has a positive temperature coefficient. The benches therefore drive IBIAS from an rppd-set reference at each corner, and the bandgap must give OA1 an output of its own set by rppd.
