@@ -6,21 +6,25 @@ BUILD := $(if $(AMMOS_BUILD),$(AMMOS_BUILD),build)/$(CHIP)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+FIRST_CHIP := mems_mic_20k
+PYTHON ?= .venv/bin/python
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 
-.PHONY: all check test units gmid loopfilter-report pulse-check guard-ring signoff pending clean
+# Python environment, made from requirements.txt unless PYTHON names another
+VENV := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
+
+.PHONY: all check test venv units gmid loopfilter-report table1-doc pulse-check guard-ring views signoff pending clean
 
 all:
 	tclsh bin/ammos build $(SPEC)
 
 # Unit tests only
-check:
+check: $(VENV)
 	tclsh tests/all.tcl -notfile build.test
 	$(PYTEST) tests --ignore=tests/test_guard_ring_layout.py --ignore=tests/test_loopfilter_build.py --ignore=tests/test_predict.py --ignore=tests/test_resonator_scipy.py
 
 # Everything CI runs; every part runs, and any failure fails the target
-test:
+test: $(VENV)
 	@status=0; \
 	$(MAKE) --no-print-directory all || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
@@ -32,6 +36,15 @@ test:
 	if [ $$status -ne 0 ]; then echo "make test: FAILED"; else echo "make test: passed"; fi; \
 	exit $$status
 
+# Make .venv and install requirements.txt into it
+venv: $(VENV)
+
+.venv/installed: requirements.txt
+	@echo "make: installing requirements.txt into .venv"
+	@python3 -m venv .venv || { echo "make: python3 -m venv failed; install the Debian package python3-venv"; exit 1; }
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # Kit unit table of rhigh, rppd and cap_cmim
 units:
 	tclsh kit/sg13g2/units/sweep.tcl
@@ -40,17 +53,31 @@ units:
 gmid:
 	tclsh kit/sg13g2/gmid/sweep.tcl
 
-# Independent checks of the loop filter, and the Table I report
-loopfilter-report:
+# Independent checks of the loop filter, and the Table I report in the build
+loopfilter-report: $(VENV)
 	$(PYTHON) ammos/loopfilter_check.py report $(BUILD)
 
+# Table I report of the first chip, the only one kept in doc/reports/table1.md
+table1-doc: $(VENV)
+	@echo "table1-doc: writing the Table I report of build/$(FIRST_CHIP) into doc/reports/table1.md"
+	$(PYTHON) ammos/loopfilter_check.py table1 build/$(FIRST_CHIP) --output doc/reports/table1.md
+
 # Pulse response of the mapped loop filter against the scipy model
-pulse-check:
+pulse-check: $(VENV)
 	$(PYTHON) ammos/loopfilter_check.py pulse $(BUILD)
 
 # Input pair's guard ring in the built layout
 guard-ring:
 	$(PYTHON_EXE) ammos/guard_ring.py $(BUILD)/ota1.gds
+
+# Build, then copy the schematic, symbol and benches into views/CHIP for committing
+views: all
+	@test -n "$(CHIP)"
+	@echo "views: copying $(BUILD) into views/$(CHIP)"
+	rm -rf views/$(CHIP)
+	mkdir -p views/$(CHIP)/benches
+	cp $(BUILD)/*.sch $(BUILD)/*.sym views/$(CHIP)/
+	cp $(BUILD)/benches/*.sp views/$(CHIP)/benches/
 
 signoff:
 	signoff run signoff/resonator.toml

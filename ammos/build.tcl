@@ -21,24 +21,32 @@ proc ::ammos::build::root {} {
 #
 # The spec is read and checked before anything is written. Every step writes
 # into a fresh folder beside build/CHIP, which replaces the old one only when
-# all steps succeed.
+# all steps succeed. A later step reads what earlier steps wrote, so rerunning
+# a step reruns every step after it, and a rerun from read starts empty.
 proc ::ammos::build::run {specfile {only {}}} {
     variable order
+    set first [llength $order]
     foreach step $only {
-        if {$step ni $order} {
+        set index [lsearch -exact $order $step]
+        if {$index < 0} {
             error "unknown step '$step'; steps are [join $order {, }]"
         }
+        set first [expr {min($first, $index)}]
     }
+    if {![llength $only]} {
+        set first 0
+    }
+    set steps [lrange $order $first end]
     set spec [::ammos::spec::read $specfile]
     set chip [dict get $spec chip]
     set final [file join [root] $chip]
     set fresh [file join [root] .$chip.new.[pid]]
-    if {[llength $only] && ![file isdirectory $final]} {
+    if {$first > 0 && ![file isdirectory $final]} {
         error "$final does not exist; build every step first"
     }
 
-    # Rerun steps only on the spec the build was made from, unless read reruns
-    if {[llength $only] && "read" ni $only} {
+    # Rerun steps only on the spec the build was made from
+    if {$first > 0} {
         set built [read_data [file join $final spec.tcl]]
         if {[::ammos::spec::format_spec $built] ne [::ammos::spec::format_spec $spec]} {
             error "$specfile differs from the spec that $final was built from; rerun the read step and every step after it"
@@ -46,15 +54,15 @@ proc ::ammos::build::run {specfile {only {}}} {
     }
 
     file mkdir [root]
+    sweep [root]
     file delete -force $fresh
-    if {[llength $only]} {
+    if {$first > 0} {
         file copy $final $fresh
     } else {
         file mkdir $fresh
     }
     try {
-        foreach step $order {
-            if {[llength $only] && $step ni $only} continue
+        foreach step $steps {
             puts "ammos: $step"
             step_$step $fresh $spec
         }
@@ -64,6 +72,26 @@ proc ::ammos::build::run {specfile {only {}}} {
         return -options $options $message
     }
     return $final
+}
+
+# Delete the temporary folders of builds whose process no longer runs
+#
+# A build ended by a signal leaves its .CHIP.new.PID or .CHIP.old.PID behind.
+# Without /proc a live build cannot be told from a dead one, so nothing is
+# deleted then.
+proc ::ammos::build::sweep {root} {
+    if {![file isdirectory /proc/[pid]]} {
+        return
+    }
+    foreach path [glob -nocomplain -directory $root -types {d hidden} .*] {
+        if {![regexp {^\.[A-Za-z0-9_]+\.(?:new|old)\.([0-9]+)$} [file tail $path] -> owner]} {
+            continue
+        }
+        if {![file isdirectory /proc/$owner]} {
+            puts "ammos: deleting [file tail $path], left by process $owner"
+            file delete -force $path
+        }
+    }
 }
 
 # Swap a new build into place

@@ -8,6 +8,9 @@ namespace eval ::ammos::layout {
     # Wall-clock bound on one Magic run, in seconds
     variable limit 300
 
+    # Timestamp of every written cell, in seconds after 1970
+    variable stamp 1
+
     # Drawing rules in um, all on the 5 nm grid
     variable rule {
         grid          0.005
@@ -887,6 +890,7 @@ proc ::ammos::layout::row_rings {plan} {
 
 # Draw ota1 and write its views into dir (runs inside Magic)
 proc ::ammos::layout::draw_ota1 {records ports dir} {
+    variable stamp
     drc off
     units microns
     set bboxes [measure $records]
@@ -925,9 +929,21 @@ proc ::ammos::layout::draw_ota1 {records ports dir} {
         port make $index
     }
 
-    # Drop the probe cell and write the views
+    # Drop the probe cell and Magic's empty start-up cell
     cellname delete ammos_probe
+    cellname delete (UNNAMED)
     select clear
+
+    # Stamp every cell with one fixed time, so equal builds write equal .mag files
+    #
+    # Magic also takes the GDS creation date from here but writes the clock's
+    # time as the modification date, which the marker step clears.
+    foreach cell [cellname list allcells] {
+        cellname timestamp $cell $stamp
+    }
+    gds datestamp $stamp
+
+    # Write the views
     cd $dir
     writeall force
     gds write [file join $dir ota1.gds]
@@ -950,10 +966,11 @@ proc ::ammos::layout::build_ota1 {records ports dir} {
     # Check the records before Magic starts
     blocks $records
 
+    # Delete the views of an earlier run, whose cells may have other names
     file mkdir $dir
     set dir [file normalize $dir]
     set gds [file join $dir ota1.gds]
-    file delete -force $gds
+    file delete -force $gds {*}[glob -nocomplain -directory $dir *.mag]
 
     # Run in an empty folder, so no old cell is read back from disk
     set work [file join $dir ota1.magic]
@@ -999,6 +1016,9 @@ quit -noprompt}
     }
     if {[regexp -line {^ammos layout error: (.*)$} $text -> line]} {
         error "$line (log $log)"
+    }
+    if {[regexp -line {^(?:Can't write|Must specify name|Error).*$} $text line]} {
+        error "ota1 layout: Magic reported '$line' (log $log)"
     }
     if {![file exists $gds] || ![file exists [file join $dir ota1.mag]]} {
         error "ota1 layout: Magic wrote no GDS or no ota1.mag\n[string range $text end-2000 end]"

@@ -15,7 +15,8 @@ from scipy import constants, signal
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE1_FIXTURE = ROOT / "tests" / "fixtures" / "table1.md"
-TABLE1_REPORT = ROOT / "doc" / "reports" / "table1.md"
+TABLE1_NAME = "table1.md"
+TABLE1_DOC = ROOT / "doc" / "reports" / TABLE1_NAME
 REFERENCE_TITLE = ("A 106-dB A-Weighted DR Low-Power Continuous-Time "
                    "Sigma-Delta Modulator for MEMS Microphones")
 
@@ -680,14 +681,16 @@ def read_table1(path):
 
 
 def display_command(build, output):
+    def shown(path):
+        return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+    output = Path(output).resolve()
+    if output == TABLE1_DOC:
+        return "make table1-doc"
     folder = Path(build.folder).resolve()
-    try:
-        folder = folder.relative_to(ROOT)
-    except ValueError:
-        pass
-    text = f".venv/bin/python ammos/loopfilter_check.py table1 {folder}"
-    if Path(output).resolve() != TABLE1_REPORT:
-        text += f" --output {output}"
+    text = f".venv/bin/python ammos/loopfilter_check.py table1 {shown(folder)}"
+    if output != folder / TABLE1_NAME:
+        text += f" --output {shown(output)}"
     return text
 
 
@@ -723,7 +726,7 @@ def table1_text(build, parts, paper, output):
     return "\n".join(lines)
 
 
-def check_table1(build, output=TABLE1_REPORT, fixture=TABLE1_FIXTURE):
+def check_table1(build, output=None, fixture=TABLE1_FIXTURE):
     result = Result()
     parts = build.components(TABLE1_PARTS)
     report(f"table1: reading {fixture}")
@@ -732,7 +735,8 @@ def check_table1(build, output=TABLE1_REPORT, fixture=TABLE1_FIXTURE):
         value, unit = paper[name]
         figure(f"table1_ratio_{name}", parts[name] / (value * UNIT_SCALE[unit]), 4)
 
-    output = Path(output)
+    # Write into the build unless told otherwise
+    output = Path(output) if output else build.folder / TABLE1_NAME
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(table1_text(build, parts, paper, output), encoding="utf-8")
     report(f"table1: wrote {output}")
@@ -771,8 +775,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop-filter checks in ngspice")
     parser.add_argument("check", choices=list(CHECKS) + ["report"])
     parser.add_argument("build", help="build folder, for example build/mems_mic_20k")
-    parser.add_argument("--output", default=str(TABLE1_REPORT),
-                        help="where table1 writes its report")
+    parser.add_argument("--output",
+                        help="where table1 writes its report (default: BUILD/table1.md)")
     parser.add_argument("--fixture", default=str(TABLE1_FIXTURE),
                         help="Table I as extracted from the reference text")
     arguments = parser.parse_args(argv)

@@ -43,7 +43,10 @@ def mark(path, expected):
     if expected and not marked:
         print(f"markers: {path} has no resistor cell to mark")
         return 1
-    layout.write(path)
+    # Write without the clock's time, so equal builds give equal files
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
     print(f"markers: {marked} resistor cells in {path}")
     return 0
 

@@ -417,6 +417,14 @@ proc ::ammos::schematic::netlist {cell dir} {
         file delete $output
         return -options $options $message
     }
+
+    # Name the schematic without its folder, which may be a temporary one
+    set text [read_text $output]
+    if {![regsub {^\*\* sch_path: [^\n]*} $text "** sch_path: $cell.sch" text]} {
+        file delete $output
+        fail "$output does not begin with the schematic's path"
+    }
+    write_text $output $text
     return $output
 }
 

@@ -440,6 +440,17 @@ def test_table1_report(tmp_path, run):
     assert "| R1 | 9.31 MOhm | 5.7 MOhm | 1.63 |" in text
 
 
+def test_table1_report_stays_in_the_build(tmp_path, run):
+    print("Table I report without --output goes into the build, not doc/")
+    folder = copy_case("first_chip", tmp_path)
+    tracked = (ROOT / "doc" / "reports" / "table1.md").read_bytes()
+    code, _, _ = run("table1", folder)
+    assert code == 0
+    assert (folder / "table1.md").is_file()
+    assert (ROOT / "doc" / "reports" / "table1.md").read_bytes() == tracked
+    assert check.display_command(check.Build(folder), check.TABLE1_DOC) == "make table1-doc"
+
+
 def test_table1_missing_fixture_fails(tmp_path, fails):
     print("table1 without its fixture")
     folder = copy_case("first_chip", tmp_path)

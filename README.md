@@ -6,12 +6,16 @@ This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the s
 
 ## Getting started
 
-On a fresh machine with the tools below, two commands build and test everything:
+Ammos runs on Debian with the EDA tools and the kit listed under Tools, and with the Debian packages tcl, make, patch, rsync, util-linux and python3-venv. CI runs `.ci/run`, which installs these packages with apt-get (as root), checks that every tool answers and then runs `make test`. On a machine that has them, two commands build and test everything:
 
     make        # sizes and draws specs/mems_mic_20k.spec into build/mems_mic_20k/
     make test   # builds, runs every test and the sign-off, prints the open items
 
-`make check` runs the unit tests alone. `make loopfilter-report` runs the independent checks of the loop filter on the build (the pulse response against a scipy model, an ideal .ac of the resonator and the input-resistor noise, each in ngspice) and writes the Table I comparison. `make units` remakes the kit's unit table and `make gmid` the gm/ID tables, both from one-device ngspice runs. xschem needs a folder `~/.xschem`, so create it once in a new HOME. CI runs `.ci/run`, which installs the Debian and Python packages that Ammos uses and checks that every tool answers before it runs `make test`.
+The first target that runs Python makes a virtual environment in .venv and installs requirements.txt into it, which needs no root but does need access to the Python package index. `make venv` does this step alone, and `PYTHON=python3` uses a Python that already has pytest, numpy and scipy. xschem needs a folder `~/.xschem`, so create it once in a new HOME.
+
+`make check` runs the unit tests alone. `make loopfilter-report` runs the independent checks of the loop filter on the build (the pulse response against a scipy model, an ideal .ac of the resonator and the input-resistor noise, each in ngspice) and writes the Table I comparison into the build as table1.md. `make table1-doc` writes the first chip's comparison into doc/reports/table1.md, the only copy that is committed. `make units` remakes the kit's unit table and `make gmid` the gm/ID tables, both from one-device ngspice runs.
+
+The sign-off compares the schematic, symbol and benches in views/CHIP/ with the build. After you change a spec file or the code that writes these files, run `make views` (with `SPEC=` for another chip) and commit views/CHIP/ with the change.
 
 ## Command line
 
@@ -19,9 +23,9 @@ On a fresh machine with the tools below, two commands build and test everything:
     bin/ammos size SPEC                print OA1's sizing: noise terms, currents, and gain,
                                        unity-gain frequency and phase margin at every corner
     bin/ammos build SPEC               run every step into build/CHIP/
-    bin/ammos build SPEC layout        rerun one or more steps on an existing build
+    bin/ammos build SPEC benches       rerun a step and every step after it on an existing build
 
-The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` and `layout`. A later step reads only what earlier steps wrote. Each run writes into a fresh folder beside build/CHIP, which replaces the old build only when every step has succeeded. A spec file that fails its checks stops the run before anything is written, with a message that names the file, the line and the key and says what is allowed.
+The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` and `layout`. A later step reads only what earlier steps wrote, so a rerun starts at the earliest step named and runs every step after it. A rerun that starts after `read` is refused when the spec file differs from the one the build was made from, and a rerun from `read` builds into an empty folder as a full build does. Each run writes into a fresh folder beside build/CHIP (build/.CHIP.new.PID), which replaces the old build only when every step has succeeded. A run deletes the fresh folders that earlier runs left behind when they were stopped. A spec file that fails its checks stops the run before anything is written, with a message that names the file, the line and the key and says what is allowed. Two builds of one spec file give the same files, GDS and .mag included.
 
 | output | written by |
 | --- | --- |
@@ -32,6 +36,7 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 | ota1.sch, ota1.sym, ota1.spice | schematic (xschem netlists the schematic) |
 | benches/ota_ac.sp | benches |
 | ota1.mag, ota1.gds | layout (Magic, then the marker step) |
+| table1.md | `make loopfilter-report`, after the steps (the Table I comparison) |
 
 ## Spec file
 

@@ -1,4 +1,4 @@
-<!-- Written by Ammos (loop-filter checks); `.venv/bin/python ammos/loopfilter_check.py table1 build/mems_mic_20k` rebuilds it -->
+<!-- Written by Ammos (loop-filter checks); `make table1-doc` rebuilds it -->
 # Table I comparison
 
 The table sets the component values of this build (K = 2) beside Table I of "A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones" (Section III-B), where K = 2. The build values are the mapped values before rounding to drawable units, and the ratio is the build value over the paper's value.
