@@ -394,28 +394,23 @@ proc ::ammos::schematic::netlist {cell dir} {
     }
     file delete $output
 
-    # Run xschem in batch mode
-    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
-    set ::env(PDK) $kit
-    try {
-        set status [catch {
-            exec xschem -n -s -q -x -r --rcfile $rcfile \
-                --tcl {set undo_type memory; set top_is_subckt 1} \
-                -o $dir -N $cell.spice $schematic </dev/null 2>@1
-        } log]
-    } finally {
-        if {[llength $saved]} {
-            set ::env(PDK) [lindex $saved 0]
-        } else {
-            unset ::env(PDK)
-        }
-    }
-
+    # Run xschem in batch mode, with the kit's device checks
+    lassign [run_xschem $cell $dir $rcfile] status log
     try {
         check_netlist $cell $schematic $symbol $output $status $log
     } on error {message options} {
         file delete $output
         return -options $options $message
+    }
+
+    # Refuse every kit warning
+    if {[catch {kit_warnings $cell $log} warnings options]} {
+        file delete $output
+        return -options $options $warnings
+    }
+    if {[llength $warnings]} {
+        file delete $output
+        fail "the kit's device checks warn on $cell: [join $warnings {; }]"
     }
 
     # Name the schematic without its folder, which may be a temporary one
@@ -426,6 +421,62 @@ proc ::ammos::schematic::netlist {cell dir} {
     }
     write_text $output $text
     return $output
+}
+
+# Netlist dir/CELL.sch with xschem, running the kit's device checks
+#
+# A batch run of xschem skips the device checks that the kit's symbols carry,
+# so the run calls xschem drc_check between two markers. PDK must be set, or
+# the kit's xschemrc never loads the checks.
+proc ::ammos::schematic::run_xschem {cell dir rcfile} {
+    variable kit
+    set probe {
+        if {[info procs fet_drc] eq ""} {
+            puts stderr "ammos: no kit device checks"
+        } else {
+            puts stderr "ammos: device checks begin"
+            xschem drc_check
+            puts stderr "ammos: device checks end"
+        }
+    }
+    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
+    set ::env(PDK) $kit
+    try {
+        set status [catch {
+            exec xschem -n -s -q -x -r --rcfile $rcfile \
+                --tcl {set undo_type memory; set top_is_subckt 1} --command $probe \
+                -o $dir -N $cell.spice [file join $dir $cell.sch] </dev/null 2>@1
+        } log]
+    } finally {
+        if {[llength $saved]} {
+            set ::env(PDK) [lindex $saved 0]
+        } else {
+            unset ::env(PDK)
+        }
+    }
+    return [list $status $log]
+}
+
+# Kit warnings in an xschem log: every line between the markers, and any other line that warns
+proc ::ammos::schematic::kit_warnings {cell log} {
+    set lines [lmap line [split $log \n] {string trim $line}]
+    set begin [lsearch -exact $lines "ammos: device checks begin"]
+    set end [lsearch -exact $lines "ammos: device checks end"]
+    if {$begin < 0 || $end < $begin} {
+        fail "xschem ran no kit device checks on $cell: [string trim $log]"
+    }
+    set warnings {}
+    foreach line [lrange $lines $begin+1 $end-1] {
+        if {$line ne ""} {
+            lappend warnings $line
+        }
+    }
+    foreach line [concat [lrange $lines 0 $begin-1] [lrange $lines $end+1 end]] {
+        if {[regexp -nocase {warning} $line]} {
+            lappend warnings $line
+        }
+    }
+    return $warnings
 }
 
 proc ::ammos::schematic::check_netlist {cell schematic symbol output status log} {

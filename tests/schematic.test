@@ -384,64 +384,17 @@ test schematic-netlist-no-subckt "a netlist without .subckt fails and is deleted
 puts "schematic: kit device checks"
 
 # Kit warnings from netlisting dir/CELL.sch with the kit's xschemrc
-#
-# A batch run of xschem skips the device checks that the kit's symbols carry,
-# so the run calls xschem drc_check between two markers. A run in which the
-# kit's checks were never loaded, or that stops before the second marker, fails.
 proc kit_warnings {cell dir {rcfile {}}} {
     if {$rcfile eq ""} {
         set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     }
-    set probe {
-        if {[info procs fet_drc] eq ""} {
-            puts stderr "ammos: no kit device checks"
-        } else {
-            puts stderr "ammos: device checks begin"
-            xschem drc_check
-            puts stderr "ammos: device checks end"
-        }
-    }
     set netlist [file join $dir $cell.spice]
     file delete $netlist
-
-    # Netlist as the build does, with the checks added
-    set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
-    set ::env(PDK) ihp-sg13g2
-    try {
-        set status [catch {
-            exec xschem -n -s -q -x -r --rcfile $rcfile \
-                --tcl {set undo_type memory; set top_is_subckt 1} --command $probe \
-                -o $dir -N $cell.spice [file join $dir $cell.sch] </dev/null 2>@1
-        } log]
-    } finally {
-        if {[llength $saved]} {
-            set ::env(PDK) [lindex $saved 0]
-        } else {
-            unset ::env(PDK)
-        }
-    }
+    lassign [::ammos::schematic::run_xschem $cell $dir $rcfile] status log
     if {$status} {
         error "xschem failed on $cell: [string trim $log]"
     }
-
-    # Take every line between the markers, and any other line that warns
-    set lines [lmap line [split $log \n] {string trim $line}]
-    set begin [lsearch -exact $lines "ammos: device checks begin"]
-    set end [lsearch -exact $lines "ammos: device checks end"]
-    if {$begin < 0 || $end < $begin} {
-        error "xschem ran no kit device checks on $cell: [string trim $log]"
-    }
-    set warnings {}
-    foreach line [lrange $lines $begin+1 $end-1] {
-        if {$line ne ""} {
-            lappend warnings $line
-        }
-    }
-    foreach line [concat [lrange $lines 0 $begin-1] [lrange $lines $end+1 end]] {
-        if {[regexp -nocase {warning|error} $line]} {
-            lappend warnings $line
-        }
-    }
+    set warnings [::ammos::schematic::kit_warnings $cell $log]
     if {![file exists $netlist]} {
         error "xschem wrote no netlist of $cell"
     }
@@ -478,6 +431,14 @@ test schematic-kit-finger "a finger of 10 um passes the kit's check and one of 1
     list [small_warnings finger_at [changed MN1 params {w 10.0 l 0.5 ng 1 m 2}]] \
         [small_warnings finger_past [changed MP1 params {w 20.02 l 1.0 ng 2 m 1}]]
 } -result {{} {{MP1 (sg13_lv_pmos): finger width is too big}}}
+
+test schematic-kit-refused "the netlist step refuses a schematic that the kit warns on" -body {
+    set dir [file join $scratch kit refused]
+    ::ammos::schematic::write small [changed MP1 params {w 20.02 l 1.0 ng 2 m 1}] $small_ports $dir
+    list [catch {::ammos::schematic::netlist small $dir} message] \
+        [string match "the kit's device checks warn on small: MP1 (sg13_lv_pmos): finger width is too big*" $message] \
+        [file exists [file join $dir small.spice]]
+} -result {1 1 0}
 
 test schematic-kit-other-checks "the kit's length, resistor and capacitor checks run in batch" -body {
     set records [changed MN1 {params l} 10.01]

@@ -4,7 +4,7 @@ OA1 is a fully differential two-stage Miller opamp with a continuous-time common
 
     tclsh bin/ammos size specs/mems_mic_20k.spec
 
-The printout gives every noise term, the current of each branch, the devices, and the DC gain, unity-gain frequency and phase margin at every corner.
+The printout gives the resonator's pole against the band edge, every noise term, the current of each branch, the devices, and the DC gain, unity-gain frequency and phase margin at every corner. Progress lines, one per corner, go to stderr while it runs.
 
 ## Ports
 
@@ -34,7 +34,7 @@ MB4, the CMFB pairs and the input pair run at one current density with their gat
 The sizing runs in the steps below. A mirror unit is one finger of the NMOS bias device and carries half of IBIAS (1 uA at tt). The tables hold every figure at Vsb = 0, so the sizing predicts a slightly low |Vgs| for a device whose source sits above ground.
 
 1. The total input noise is held at 0.83 of its limit. Ri, R1 and R3 take their thermal terms at 27 C, and OA1 gets the rest of the power.
-2. The tail current is the least even number of mirror units for which an input pair sized for the noise keeps its gate capacitance below C1 (1/0.76 - 1), so that the loop factor stays at 0.76 or more. The pair has L = 6 um. Its width is the least that brings the thermal noise of the first stage and the flicker noise of the pair and the loads within OA1's share. A wider pair runs at a higher gm/ID, which lowers every other term, so the width is found by bisection. The pair never runs below gm/ID 20.
+2. The tail current is the least even number of mirror units for which an input pair sized for the noise keeps its gate capacitance below C1 (1/0.76 - 1), so that the loop factor is at least 0.76 at tt. The rule is applied at tt only. At the other corners the gate capacitance and the network move, and `ammos size` on commit 21bcbea gives a loop factor at crossover from 0.726 (ff_hot) to 0.778 (ss_cold and ss_hot), against 0.761 at tt. The pair has L = 6 um. Its width is the least that brings the thermal noise of the first stage and the flicker noise of the pair and the loads within OA1's share. A wider pair runs at a higher gm/ID, which lowers every other term, so the width is found by bisection. The pair never runs below gm/ID 20.
 3. The quiet loads M3 and M4 have L = 8 um and gm/ID 15. Their total noise changes by less than 5 % between gm/ID 12 and 26 at this length. The CMFB loads M17 to M20 have L = 4 um and gm/ID 18.5 and carry one unit each. When a device is left short of headroom, the quiet loads move to gm/ID 18, 21 and then 24, which raises vbp, and the sizing starts again.
 4. The second stage starts with enough units that gm of the driver over the 5 pF load reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17, and the cascode L = 2 um and gm/ID 18. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the 5 pF load. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
 5. MB2, MB3, MT, M9, M10, M15 and M16 are fingers of the mirror unit (L = 8 um, gm/ID 15 at tt). IBIAS is 2 uA at tt and follows an rppd-set reference, so every current is scaled at each corner by the rppd factor (0.90 at ss_hot to 1.12 at ff_cold). This step is done before step 4 in the code, because the margin search solves the whole operating point.
@@ -70,7 +70,7 @@ Widths and lengths are in um. `w` is the width of one instance with `ng` fingers
 | CC1, CC2 | comp | cap_cmim | 26.58 | 26.58 | | 4 | 4.26 pF | |
 | RZ1, RZ2 | comp | rppd | 0.5 | 22.3 | | 1 | 11.46 kOhm | |
 
-For the first chip OA1 is allotted 3.53 uV rms. The tail takes 12 uA, the least current whose pair keeps the loop factor (3.56 pF of gate capacitance against 3.64 pF allowed), and the pair is 197.5 um wide per side, in four units of six fingers.
+For the first chip OA1 is allotted 3.53 uV rms. The pair width is set against this share at a nominal drain voltage, so at the solved operating point the model gives 3.54 uV, and the sizing holds the total (6.64 uV) to the 8 uV limit rather than OA1 to its share. The tail takes 12 uA, the least current whose pair keeps the loop factor (3.56 pF of gate capacitance against 3.64 pF allowed), and the pair is 197.5 um wide per side, in four units of six fingers.
 
 ## Headroom at the worst corners
 

@@ -15,19 +15,19 @@ tests/test_predict.py holds every corner of the first chip to the last two rules
 
 ## First chip
 
-The figures come from predict.tcl of `tclsh bin/ammos build specs/mems_mic_20k.spec` on 2026-12-19, with OA1 as sized by gm/ID (6.5 MHz into 5 pF at typical). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
+The figures come from predict.tcl of `tclsh bin/ammos build specs/mems_mic_20k.spec` at commit 21bcbea, with OA1 as sized by gm/ID (6.5 MHz into 5 pF at typical). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
 
 | corner | pole frequency | passive part | shift | Q | margin | largest pole |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15165 Hz | 15500 Hz | -2.16 % | 2.00 | 11.2 dB | 0.867 |
-| ss_cold | 9624 Hz | 9691 Hz | -0.69 % | 3.31 | -1.8 dB | 0.915 |
-| ss_hot | 12616 Hz | 12900 Hz | -2.20 % | 1.67 | 5.2 dB | 0.889 |
+| tt | 15166 Hz | 15500 Hz | -2.16 % | 2.01 | 11.2 dB | 0.867 |
+| ss_cold | 9624 Hz | 9691 Hz | -0.69 % | 3.32 | -1.8 dB | 0.915 |
+| ss_hot | 12617 Hz | 12900 Hz | -2.20 % | 1.67 | 5.2 dB | 0.889 |
 | ff_cold | 19350 Hz | 19741 Hz | -1.98 % | 2.47 | 15.4 dB | 0.834 |
-| ff_hot | 25122 Hz | 26278 Hz | -4.40 % | 1.25 | unstable | 1.109 |
+| ff_hot | 25123 Hz | 26278 Hz | -4.40 % | 1.25 | unstable | 1.109 |
 | sf | 15162 Hz | 15500 Hz | -2.18 % | 2.00 | 11.2 dB | 0.867 |
 | fs | 15169 Hz | 15500 Hz | -2.14 % | 2.01 | 11.2 dB | 0.867 |
 
-The finite-gain shift at ff_hot is twice that at typical, because f0 rises to 1.7 times typical there while OA1's unity-gain frequency falls. The thermal floor is 6.66 uV (Ri 5.60 uV, OA1 3.57 uV, R1 0.40 uV, R3 0.30 uV).
+The finite-gain shift at ff_hot is twice that at typical, because f0 rises to 1.7 times typical there while OA1's unity-gain frequency falls. The thermal floor is 6.66 uV (Ri 5.60 uV, OA1 3.57 uV, R1 0.40 uV, R3 0.30 uV). OA1's term here is its own input noise of 3.54 uV, as the sizing gives it, raised by the stage's noise gain 1 + Ri (1/R1 + s C1 + s C2/(1 + s R3 C2)), which grows with frequency.
 
 ## Margin out of reach
 
