@@ -6,18 +6,35 @@ namespace eval ::ammos::benches {
 
 # Open-loop gain of ota1 with the resonator's R1 as load
 #
-# R1 is the loop filter's exact value per side. The 5 pF per side stands for
-# the next stage and the wiring, so the printed unity-gain frequency is that
-# of OA1 in place.
+# R1 is the loop filter's exact value at tt, scaled at each corner by the
+# current of one drawn R1 segment against its tt value in the unit table. One
+# kit instance of the whole R1 would lump its body capacitance at the output,
+# so the load is behavioural. The 5 pF per side stands for the next stage and
+# the wiring, so the printed unity-gain frequency is that of OA1 in place.
 #
 # IBIAS follows a bandgap output whose current is set by an rppd resistor,
 # because a current set by rhigh rises to 1.5 times typical at ff_hot. The
 # bench scales the sized current by the corner's current through the same
 # rppd; 229.05 uA is that current at res_typ and 27 C, from a one-device .op.
 proc ::ammos::benches::ota_ac {spec loopfilter sizes} {
+    if {![dict exists $loopfilter components R1] || ![dict exists $loopfilter drawn R1]} {
+        error "benches ota_ac: the loop filter has no exact and drawn R1"
+    }
     set r1 [dict get $loopfilter components R1]
+    set segment [dict get $loopfilter drawn R1]
+    foreach key {device width length} {
+        if {![dict exists $segment $key]} {
+            error "benches ota_ac: the drawn R1 has no $key"
+        }
+    }
+    dict with segment {}
+    set typical [::ammos::passives::resistance [::ammos::passives::read] tt $device $width $length]
     set values [dict create \
         @R1@ [format %.6g $r1] \
+        @R1DEVICE@ $device \
+        @R1W@ [format %.6g $width] \
+        @R1L@ [format %.6g $length] \
+        @R1SEGMENT@ [format %.8g $typical] \
         @CLOAD@ 5e-12 \
         @IBIAS@ [dict get $sizes ibias] \
         @IREF@ 229.05e-6 \
@@ -40,9 +57,11 @@ bib VDD IBIAS i = @IBIAS@ * (-i(vrb)) / @IREF@
 
 xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
-* loads
-rl1 OUTP cmin @R1@
-rl2 OUTN cmin @R1@
+* loads; R1 follows one drawn segment, @R1SEGMENT@ Ohm at tt
+vr1 nr1 0 0.1
+xr1 nr1 0 0 @R1DEVICE@ w=@R1W@ l=@R1L@ m=1 b=0
+bl1 OUTP cmin i = v(OUTP, cmin) * (-i(vr1)) * @R1SEGMENT@ / (0.1 * @R1@)
+bl2 OUTN cmin i = v(OUTN, cmin) * (-i(vr1)) * @R1SEGMENT@ / (0.1 * @R1@)
 cl1 OUTP 0 @CLOAD@
 cl2 OUTN 0 @CLOAD@
 

@@ -4,9 +4,7 @@ namespace eval ::ammos::loopfilter {
     variable boltzmann 1.380649e-23
     variable temperature 300.15
 
-    # rhigh and cap_cmim at typical, for the area rule of R4 (ohm per square, um, F/um2)
-    variable rhigh_sheet 1360.0
-    variable rhigh_width 1.0
+    # cap_cmim at typical, for the area rule of R4 (F/um2)
     variable cmim_density 1.5e-15
 
     # Fraction of the band edge that the NTF's zeros were optimized for, near sqrt(3/5)
@@ -307,12 +305,19 @@ proc ::ammos::loopfilter::positive {what dictionary names label} {
 }
 
 # Map the stages to components, per side of the differential circuit
-proc ::ammos::loopfilter::map {spec stages compensated} {
+proc ::ammos::loopfilter::map {spec stages compensated {device {}}} {
     variable boltzmann
     variable temperature
-    variable rhigh_sheet
-    variable rhigh_width
     variable cmim_density
+
+    # Read the network resistor's sheet and R4 width, in Ohm per square and um
+    if {[catch {
+        set device [::ammos::passives::device $device]
+        set sheet [::ammos::kit::sheet $device]
+        set width [expr {[::ammos::passives::resistor_width $device R4] * 1e6}]
+    } message]} {
+        fail map $message
+    }
 
     lassign [sample_time map $spec] ts bandwidth
     set scale [scale map $spec]
@@ -333,11 +338,12 @@ proc ::ammos::loopfilter::map {spec stages compensated} {
 
     # Size the integrator/adder
     #
-    # R4 C4 = Ts/(K b) fixes the product. R4 is chosen so that its rhigh body at
-    # 1 um width (R4 w^2 / sheet resistance) covers the same area as C4 in
-    # cap_cmim (C4 / density), which gives C4 = sqrt(R4 C4 density w^2 / sheet).
+    # R4 C4 = Ts/(K b) fixes the product. R4 is chosen so that its body in the
+    # network resistor at its drawn width (R4 w^2 / sheet resistance) covers the
+    # same area as C4 in cap_cmim (C4 / density), which gives
+    # C4 = sqrt(R4 C4 density w^2 / sheet).
     set product [expr {$ts / ($scale * $b)}]
-    set c4 [expr {sqrt($product * $cmim_density * $rhigh_width * $rhigh_width / $rhigh_sheet)}]
+    set c4 [expr {sqrt($product * $cmim_density * $width * $width / $sheet)}]
     set r4 [expr {$product / $c4}]
 
     # Split the direct path into the input and DAC paths, each a0c C4

@@ -3,15 +3,38 @@
 namespace eval ::ammos::passives {
     variable table_path [file normalize [file join [file dirname [info script]] .. kit sg13g2 units.tcl]]
     variable corner_names {tt ss_cold ss_hot ff_cold ff_hot sf fs}
-    variable widths {rhigh {0.5e-6 1e-6 2e-6} rppd {0.5e-6}}
+    variable widths {rhigh {0.5e-6 1e-6 2e-6} rppd {0.5e-6 2e-6}}
 
-    # Ri is 2 um wide, because its flicker noise reaches the input in full.
-    # R1 is 1 um wide to halve its area, since its noise is divided by R1/Ri.
-    # R3 matches R1 so that R3/R1, which sets the lossless condition, tracks
-    # the narrowing. R4 is 1 um wide, as the loop filter's area rule assumes.
-    variable resistor_widths {Ri 2e-6 R1 1e-6 R3 1e-6 R4 1e-6}
+    # Widths per part for each network resistor
+    #
+    # rhigh: Ri is 2 um wide, because its flicker noise reaches the input in
+    # full. R1 is 1 um wide to halve its area, since its noise is divided by
+    # R1/Ri. R3 matches R1 so that R3/R1, which sets the lossless condition,
+    # tracks the narrowing. R4 is 1 um wide, as the loop filter's area rule
+    # assumes.
+    #
+    # rppd: R1 is several MOhm per side and takes most of the network's area,
+    # which grows with the square of the width, so it is drawn at the kit's
+    # least width of 0.5 um (about 18 mm and 9100 um2 per side, against 36 mm
+    # and 36000 um2 at 1 um). The kit's local variation still leaves R1 within
+    # about 0.02 % there. R3 matches R1 for the lossless condition. Ri stays
+    # 2 um wide for its flicker noise, at about 730 um2. The total area of R4
+    # and C4 under the area rule grows with R4's width, so R4 is 0.5 um wide.
+    variable resistor_widths {
+        rhigh {Ri 2e-6 R1 1e-6 R3 1e-6 R4 1e-6}
+        rppd  {Ri 2e-6 R1 0.5e-6 R3 0.5e-6 R4 0.5e-6}
+    }
     variable longest_segment 100e-6
-    variable shortest_segment 0.96e-6
+
+    # Shortest segment that the kit's xschem device check accepts
+    variable shortest_segment {rhigh 0.96e-6 rppd 0.5e-6}
+
+    # Corner order of each resistor's rate. rhigh falls with temperature, so its
+    # cold corners lie outside its hot ones, and rppd rises with it.
+    variable rate_orders {
+        rhigh {ss_cold ss_hot tt ff_cold ff_hot}
+        rppd  {ss_hot ss_cold tt ff_hot ff_cold}
+    }
 
     # MIM rules and the largest value of the kit's cap_cmim generator
     variable unit_side 20e-6
@@ -128,16 +151,15 @@ proc ::ammos::passives::match_width {where device width} {
 }
 
 # Check the corners fall in the kit's order, which a swapped line would break.
-# rhigh falls with temperature, so its cold corners lie outside its hot ones;
-# rppd and cap_cmim are only held to slow above typical above fast.
+# cap_cmim is only held to slow above typical above fast.
 proc ::ammos::passives::check_order {path table} {
     variable widths
+    variable rate_orders
     set quantities {}
-    foreach width [dict get $widths rhigh] {
-        lappend quantities "rhigh rate at $width m" [list rhigh $width rate] {ss_cold ss_hot tt ff_cold ff_hot}
-    }
-    foreach width [dict get $widths rppd] {
-        lappend quantities "rppd rate at $width m" [list rppd $width rate] {{ss_cold ss_hot} tt {ff_cold ff_hot}}
+    dict for {device list} $widths {
+        foreach width $list {
+            lappend quantities "$device rate at $width m" [list $device $width rate] [dict get $rate_orders $device]
+        }
     }
     lappend quantities "cap_cmim area" {cap_cmim area} {{ss_cold ss_hot} tt {ff_cold ff_hot}}
 
@@ -197,23 +219,43 @@ proc ::ammos::passives::components {components names} {
     return $values
 }
 
-# Draw a resistor as the fewest equal segments no longer than the limit
-proc ::ammos::passives::draw_resistor {table name exact} {
+# Network resistor: the kit fact, or a device given for a comparison
+proc ::ammos::passives::device {{device {}}} {
     variable resistor_widths
+    if {$device eq ""} {
+        if {[catch {::ammos::kit::network_resistor} device]} {
+            fail device $device
+        }
+    }
+    if {![dict exists $resistor_widths $device]} {
+        fail device "'$device' is not a network resistor Ammos can draw; allowed are [join [dict keys $resistor_widths] {, }]"
+    }
+    return $device
+}
+
+proc ::ammos::passives::resistor_width {device name} {
+    variable resistor_widths
+    return [dict get $resistor_widths [device $device] $name]
+}
+
+# Draw a resistor as the fewest equal segments no longer than the limit
+proc ::ammos::passives::draw_resistor {table device name exact} {
     variable longest_segment
     variable shortest_segment
-    set width [dict get $resistor_widths $name]
-    set entry [dict get $table tt rhigh $width]
+    set width [resistor_width $device $name]
+    set shortest [dict get $shortest_segment $device]
+    set entry [dict get $table tt $device $width]
     set rate [dict get $entry rate]
     set ends [dict get $entry ends]
 
     set count [expr {max(1, int(ceil($exact / ($rate * $longest_segment + $ends))))}]
     set length [snap [expr {($exact / $count - $ends) / $rate}]]
-    if {$length < $shortest_segment} {
-        fail draw "$name = $exact Ohm needs segments of $length m, shorter than $shortest_segment m"
+    if {$length < $shortest} {
+        fail draw [format "%s = %s Ohm needs %s segments of %.3f um, shorter than %.3f um" \
+            $name $exact $device [expr {$length * 1e6}] [expr {$shortest * 1e6}]]
     }
-    set value [expr {$count * [resistance $table tt rhigh $width $length]}]
-    return [dict create device rhigh width $width length $length count $count \
+    set value [expr {$count * [resistance $table tt $device $width $length]}]
+    return [dict create device $device width $width length $length count $count \
         value $value exact $exact]
 }
 
@@ -339,12 +381,13 @@ proc ::ammos::passives::check_q {q} {
 }
 
 # Return the drawn set: per part its device, size, count, drawn and exact value
-proc ::ammos::passives::draw {components table} {
+proc ::ammos::passives::draw {components table {device {}}} {
+    set device [device $device]
     set values [components $components {Ri R1 R3 C1 C2 C4 Cf R4 Ca1 Ca2}]
 
     set drawn [dict create]
     foreach name {Ri R1 R3 R4} {
-        dict set drawn $name [draw_resistor $table $name [dict get $values $name]]
+        dict set drawn $name [draw_resistor $table $device $name [dict get $values $name]]
     }
 
     lassign [draw_resonator_caps $table $values $drawn] c1 c2
@@ -360,10 +403,11 @@ proc ::ammos::passives::draw {components table} {
     return $drawn
 }
 
-# Passive pole frequency at every corner from the rhigh rate and cap area ratios
-proc ::ammos::passives::corners {components table} {
+# Passive pole frequency at every corner from the network resistor's rate and
+# the cap area ratios
+proc ::ammos::passives::corners {components table {device {}}} {
     variable corner_names
-    variable resistor_widths
+    set device [device $device]
     set values [components $components {R1 R3 C1 C2}]
     dict with values {}
     set pi [expr {acos(-1.0)}]
@@ -373,9 +417,9 @@ proc ::ammos::passives::corners {components table} {
     foreach corner $corner_names {
         set product 1.0
         foreach name {R1 R3} {
-            set width [dict get $resistor_widths $name]
-            set product [expr {$product * [dict get $table $corner rhigh $width rate]
-                / [dict get $table tt rhigh $width rate]}]
+            set width [resistor_width $device $name]
+            set product [expr {$product * [dict get $table $corner $device $width rate]
+                / [dict get $table tt $device $width rate]}]
         }
         set resistor [expr {sqrt($product)}]
         set capacitor [expr {[dict get $table $corner cap_cmim area] / [dict get $table tt cap_cmim area]}]

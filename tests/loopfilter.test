@@ -238,24 +238,40 @@ test loopfilter-split-limit-inside "ratios of 1.001 and exactly 1 pass" -body {
 #   R1 = Ri x 0.4 / (0.001 x 2) = 200 Ri = 9.4689 Mohm
 #   r0^2 / (r1^2 g1) = 0.16 / 0.00144 = 111.11, R3 = R1 / 112.11 = 84460 ohm
 #   C2 = Ts x 1.2 / (0.4 R3) = 1e-6 / 84460 = 11.840 pF, C1 = C2 x 111.11 / 112.11 = 11.734 pF
-#   R4 C4 = Ts / (2 x 0.16) = 1.0417 us, C4 = sqrt(1.0417e-6 x 1.5e-15 / 1360) = 1.0719 pF
+#   R4 C4 = Ts / (2 x 0.16) = 1.0417 us
+# In rhigh, 1 um wide at 1360 ohm per square:
+#   C4 = sqrt(1.0417e-6 x 1.5e-15 x 1^2 / 1360) = 1.0719 pF
 #   R4 = 1.0417 us / C4 = 971.83 kohm, Cf = 2 C4 = 2.1437 pF, Ca1 = Ca2 = 0.5 C4 = 0.53593 pF
-test loopfilter-map-hand "the mapping matches a hand calculation" -body {
-    set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated]
-    set result {}
-    foreach {name expected} {
-        Ri 47344 R1 9.4689e6 R3 84460 C2 11.840e-12 C1 11.734e-12
-        C4 1.0719e-12 R4 971.83e3 Cf 2.1437e-12 Ca1 0.53593e-12 Ca2 0.53593e-12
-    } {
-        set value [dict get $components $name]
-        set error [expr {abs($value / $expected - 1.0)}]
-        report "$name = [format %.5g $value] against [format %.5g $expected] by hand"
-        if {$error > 1e-4} {
-            lappend result $name
+# In rppd, 0.5 um wide at 260 ohm per square:
+#   C4 = sqrt(1.0417e-6 x 1.5e-15 x 0.5^2 / 260) = 1.2257 pF
+#   R4 = 1.0417 us / C4 = 849.84 kohm, Cf = 2 C4 = 2.4515 pF, Ca1 = Ca2 = 0.5 C4 = 0.61286 pF
+set hand_resonator {Ri 47344 R1 9.4689e6 R3 84460 C2 11.840e-12 C1 11.734e-12}
+set hand_integrators {
+    rhigh {C4 1.0719e-12 R4 971.83e3 Cf 2.1437e-12 Ca1 0.53593e-12 Ca2 0.53593e-12}
+    rppd  {C4 1.2257e-12 R4 849.84e3 Cf 2.4515e-12 Ca1 0.61286e-12 Ca2 0.61286e-12}
+}
+foreach device {rhigh rppd} {
+    test loopfilter-map-hand-$device "the mapping in $device matches a hand calculation" -body {
+        set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated $device]
+        set result {}
+        foreach {name expected} [concat $hand_resonator [dict get $hand_integrators $device]] {
+            set value [dict get $components $name]
+            set error [expr {abs($value / $expected - 1.0)}]
+            report "$device $name = [format %.5g $value] against [format %.5g $expected] by hand"
+            if {$error > 1e-4} {
+                lappend result $name
+            }
         }
-    }
-    set result
-} -result {}
+        set result
+    } -result {}
+}
+
+test loopfilter-map-kit-device "the mapping without a device takes the kit's network resistor" -body {
+    set device [::ammos::kit::network_resistor]
+    report "kit network resistor: $device"
+    expr {[::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated] eq
+        [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated $device]}
+} -result 1
 
 # Circuit transfer with the full denominator 1 + s (R1 C1 + R3 C2 - R1 C2) + s^2 R1 R3 C1 C2
 proc circuit_gain {components omega} {
@@ -309,16 +325,18 @@ test loopfilter-map-resonator "the mapped resonator has the target transfer func
     set result
 } -result {1 1}
 
-test loopfilter-map-integrator "the integrator/adder holds Cf/C4 = K, R4 C4 = Ts/(K b) and the area rule" -body {
-    set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated]
-    dict with components {
-        set ratio [expr {$Cf / $C4}]
-        set product [expr {$R4 * $C4 * 2.0 * 0.16 / (1.0 / (2.0 * 20e3 * 75))}]
-        set areas [expr {($R4 * 1.0 / 1360.0) / ($C4 / 1.5e-15)}]
-    }
-    report "Cf/C4 = [format %.6f $ratio], R4 C4 K b / Ts = [format %.6f $product], R4 area over C4 area = [format %.6f $areas]"
-    list [format %.9f $ratio] [format %.9f $product] [format %.9f $areas]
-} -result {2.000000000 1.000000000 1.000000000}
+foreach {device sheet width} {rhigh 1360.0 1.0 rppd 260.0 0.5} {
+    test loopfilter-map-integrator-$device "the integrator/adder in $device holds Cf/C4 = K, R4 C4 = Ts/(K b) and the area rule" -body {
+        set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated $device]
+        dict with components {
+            set ratio [expr {$Cf / $C4}]
+            set product [expr {$R4 * $C4 * 2.0 * 0.16 / (1.0 / (2.0 * 20e3 * 75))}]
+            set areas [expr {($R4 * $width * $width / $sheet) / ($C4 / 1.5e-15)}]
+        }
+        report "$device: Cf/C4 = [format %.6f $ratio], R4 C4 K b / Ts = [format %.6f $product], R4 area over C4 area = [format %.6f $areas]"
+        list [format %.9f $ratio] [format %.9f $product] [format %.9f $areas]
+    } -result {2.000000000 1.000000000 1.000000000}
+}
 
 # Predictions
 
@@ -367,6 +385,7 @@ set cases [list \
     map-g1-zero         [list ::ammos::loopfilter::map [with $hand_spec loopfilter [with $chip g1 0]] $hand_stages $hand_compensated] {*g1 = 0.0 is out of range*} \
     map-negative        [list ::ammos::loopfilter::map [with $hand_spec loopfilter $negative] $hand_stages $hand_compensated] {*g1 = -0.001 is negative*} \
     map-coefficient     [list ::ammos::loopfilter::map [with $hand_spec loopfilter $garbled] $hand_stages $hand_compensated] {*a2 = '0.5x' is not a number} \
+    map-device          [list ::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated nodevice] {loop filter map: passives device: 'nodevice' is not a network resistor Ammos can draw; allowed are rhigh, rppd} \
     predict-missing     [list ::ammos::loopfilter::predict $hand_spec {r0 0.4}] {*missing stage r1*} \
     predict-garbled     [list ::ammos::loopfilter::predict $hand_spec {r1 1.2 r0 0.5x}] {*r0 = '0.5x' is not a number} \
     run-missing         [list ::ammos::loopfilter::run [with $hand_spec loopfilter $missing]]  {*missing coefficient a3*} \

@@ -93,6 +93,26 @@ proc swap {lines first second} {
     return $lines
 }
 
+# Run a script with the kit facts' network_resistor line replaced
+proc with_network_resistor {device script} {
+    set folder [makeDirectory kit_$device]
+    file mkdir [file join $folder sg13g2]
+    set channel [open [file join $::home kit sg13g2 facts.tcl] r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^network_resistor .*$} $text "network_resistor  $device" text
+    set channel [open [file join $folder sg13g2 facts.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    set saved $::ammos::kit::root
+    set ::ammos::kit::root $folder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::ammos::kit::root $saved
+    }
+}
+
 # First chip: drawn against exact
 test passives-first-report "first chip drawn set, printed" -body {
     set drawn [::ammos::passives::draw [first_chip] [table]]
@@ -156,6 +176,57 @@ test passives-first-trim "C1 is whole units plus one trim on the 5 nm grid" -bod
     list [expr {[dict get $c1 width] == [dict get $c2 width]}] $nm \
         [expr {abs([dict get $c2 width] - 20e-6) < 1e-6 && abs([dict get $c2 length] - 20e-6) < 1e-6}]
 } -result {1 {1 1} 1}
+
+test passives-first-device "every resistor of the first chip is drawn in the kit's network resistor" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    set result {}
+    foreach name {Ri R1 R3 R4} {
+        lappend result $name [dict get $drawn $name device] [dict get $drawn $name width]
+    }
+    list [::ammos::kit::network_resistor] $result
+} -result {rppd {Ri rppd 2e-6 R1 rppd 0.5e-6 R3 rppd 0.5e-6 R4 rppd 0.5e-6}}
+
+# One resistor by hand from the tt line of rppd at 0.5 um: rate 507812552.5 Ohm/m,
+# ends 140.0012801 Ohm. For 100 kOhm a 100 um segment gives 50921.3 Ohm, so two
+# segments of (50000 - 140.0013) / 507812552.5 = 98.1858 um, 98.185 um on the
+# 5 nm grid, drawn as 2 x (507812552.5 x 98.185e-6 + 140.0013) = 99999.15 Ohm.
+test passives-draw-rppd-hand "a 100 kOhm R3 in rppd matches the hand drawing" -body {
+    set part [::ammos::passives::draw_resistor [table] rppd R3 100e3]
+    list [dict get $part device] [dict get $part width] [dict get $part count] \
+        [format %.3f [expr {[dict get $part length] * 1e6}]] [format %.2f [dict get $part value]]
+} -result {rppd 0.5e-6 2 98.185 99999.15}
+
+# Segments just either side of each device's shortest, from the tt lines: rppd
+# 0.495 and 0.505 um at 0.5 um wide (391.37 and 396.45 Ohm), rhigh 0.955 and
+# 0.965 um at 1 um wide (1571.74 and 1586.52 Ohm)
+test passives-draw-shortest "segments just under each device's shortest are refused, just over are not" -body {
+    set result {}
+    foreach {device short long} {rppd 391.37 396.45 rhigh 1571.74 1586.52} {
+        lappend result [refusal {::ammos::passives::draw_resistor [table] $device R3 $short}] \
+            [format %.3f [expr {[dict get [::ammos::passives::draw_resistor [table] $device R3 $long] length] * 1e6}]]
+    }
+    set result
+} -match glob -result {{AMMOS PASSIVES draw: *R3 = 391.37 Ohm needs rppd segments of 0.495 um, shorter than 0.500 um} 0.505 {AMMOS PASSIVES draw: *R3 = 1571.74 Ohm needs rhigh segments of 0.955 um, shorter than 0.960 um} 0.965}
+
+test passives-draw-rhigh "the first chip drawn in rhigh keeps rhigh's widths" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table] rhigh]
+    set result {}
+    foreach name {Ri R1 R3 R4} {
+        lappend result $name [dict get $drawn $name device] [dict get $drawn $name width]
+    }
+    set result
+} -result {Ri rhigh 2e-6 R1 rhigh 1e-6 R3 rhigh 1e-6 R4 rhigh 1e-6}
+
+test passives-draw-nodevice "a network resistor that Ammos cannot draw is refused" -body {
+    list [refusal {::ammos::passives::draw [first_chip] [table] nodevice}] \
+        [refusal {::ammos::passives::corners [first_chip] [table] nodevice}]
+} -result [lrepeat 2 {AMMOS PASSIVES device: passives device: 'nodevice' is not a network resistor Ammos can draw; allowed are rhigh, rppd}]
+
+test passives-fact-nodevice "a kit fact naming an unknown network resistor is refused" -body {
+    with_network_resistor nodevice {
+        refusal {::ammos::passives::draw [first_chip] [table]}
+    }
+} -result {AMMOS PASSIVES device: passives device: kit facts of ihp-sg13g2: network_resistor 'nodevice' is not a device Ammos can draw; allowed are rhigh, rppd}
 
 # Passive Q by hand: R1 = 1 MOhm, R3 = 10 kOhm, C2 = 10 pF, C1 = 9.91 pF.
 # R1 R3 C1 C2 = 1e6 * 1e4 * 9.91e-12 * 1e-11 = 9.91e-13 s^2, root 9.9549e-7 s.
@@ -228,6 +299,10 @@ foreach {name script expected} {
         set index [line_index $lines ff_hot rhigh 1e-6]
         lreplace $lines $index $index
     } {*no rhigh entry at width 1e-6 m for corner ff_hot}
+    missing_rppd_width {
+        set index [line_index $lines ss_hot rppd 2e-6]
+        lreplace $lines $index $index
+    } {*no rppd entry at width 2e-6 m for corner ss_hot}
     garbled_number {
         set index [line_index $lines tt rhigh 2e-6]
         lset lines $index [lreplace [lindex $lines $index] 3 3 708.3k]
@@ -277,6 +352,12 @@ foreach {name script expected} {
     swapped_cold_hot {
         swap $lines {ss_cold rhigh 2e-6} {ss_hot rhigh 2e-6}
     } {*rhigh rate at 2e-6 m is not ordered*}
+    swapped_rppd_cold_hot {
+        swap $lines {ss_cold rppd 0.5e-6} {ss_hot rppd 0.5e-6}
+    } {*rppd rate at 0.5e-6 m is not ordered ss_hot > ss_cold > tt > ff_hot > ff_cold*}
+    swapped_rppd_ff {
+        swap $lines {ff_cold rppd 2e-6} {ff_hot rppd 2e-6}
+    } {*rppd rate at 2e-6 m is not ordered*}
     swapped_cap {
         swap $lines {ss_cold cap_cmim} {ff_cold cap_cmim}
     } {*cap_cmim area is not ordered*}
@@ -300,14 +381,34 @@ test passives-table-no-substitution "a command in the table never runs" -body {
 } -result 0
 
 # Corners
-test passives-corners-direction "ss_cold is slower and ff_hot faster than typical" -body {
+test passives-corners-direction "slow corners are slower and fast ones faster than typical" -body {
     set corners [::ammos::passives::corners [first_chip] [table]]
     puts [format "%-8s %-10s %s" corner f0 ratio]
     dict for {corner values} $corners {
         puts [format "%-8s %-10.1f %.4f" $corner [dict get $values f0] [dict get $values ratio]]
     }
-    list [expr {[dict get $corners ss_cold ratio] < 1}] [expr {[dict get $corners ff_hot ratio] > 1}]
-} -result {1 1}
+    set result {}
+    foreach corner {ss_cold ss_hot ff_cold ff_hot} {
+        lappend result [expr {[dict get $corners $corner ratio] < 1}]
+    }
+    set result
+} -result {1 1 0 0}
+
+# Printed for the table of time-constant factors in the resonator document
+test passives-corners-factors "time-constant factor R C / (R C at tt) of both devices, printed" -body {
+    puts [format "%-8s %-7s %s" corner rhigh rppd]
+    set factors {}
+    foreach corner $::ammos::passives::corner_names {
+        set line {}
+        foreach device {rhigh rppd} {
+            set values [dict get [::ammos::passives::corners [first_chip] [table] $device] $corner]
+            lappend line [format %.3f [expr {[dict get $values resistor] * [dict get $values capacitor]}]]
+        }
+        puts [format "%-8s %-7s %s" $corner {*}$line]
+        lappend factors $line
+    }
+    lrange $factors 0 4
+} -result {{1.000 1.000} {1.599 1.198} {1.202 1.224} {0.785 0.802} {0.590 0.819}}
 
 # By hand from the kit's model cards: rhigh sheet 1700/1360 at wcs and
 # 1020/1360 at bcs, with tc1 -2300e-6 and tc2 2.1e-6 per K; cap_cmim area 1.1
@@ -316,19 +417,53 @@ test passives-corners-direction "ss_cold is slower and ff_hot faster than typica
 # ratio 1 / (1.4544086 * 1.0997446) = 0.625204.
 # ff_hot, dT = 58 K: rate 0.75 * 0.8736644 = 0.6552483, area 0.9 * 1.0002155 = 0.9001940,
 # ratio 1 / (0.6552483 * 0.9001940) = 1.695346.
-test passives-corners-hand "corner ratios match the model cards by hand" -body {
-    set corners [::ammos::passives::corners [first_chip] [table]]
+test passives-corners-hand "rhigh corner ratios match the model cards by hand" -body {
+    set corners [::ammos::passives::corners [first_chip] [table] rhigh]
     list [format %.4f [dict get $corners ss_cold ratio]] [format %.4f [dict get $corners ff_hot ratio]]
 } -result {0.6252 1.6953}
 
-test passives-corners-order "f0 ordered ss_cold < ss_hot < tt < ff_cold < ff_hot" -body {
-    set corners [::ammos::passives::corners [first_chip] [table]]
-    set ratios {}
-    foreach corner {ss_cold ss_hot tt ff_cold ff_hot} {
-        lappend ratios [dict get $corners $corner ratio]
+# rppd by hand: sheet 286/260 at wcs and 234/260 at bcs, with tc1 170e-6 and
+# tc2 0.4e-6 per K.
+# ss_hot, dT = 58 K: rate 1.1 * 1.0112056 = 1.1123262, area 1.1 * 1.0002155 = 1.1002371,
+# ratio 1 / (1.1123262 * 1.1002371) = 0.817112.
+# ff_cold, dT = -67 K: rate 0.9 * 0.9904056 = 0.8913650, area 0.9 * 0.9997678 = 0.8997910,
+# ratio 1 / (0.8913650 * 0.8997910) = 1.246817.
+test passives-corners-hand-rppd "rppd corner ratios match the model cards by hand" -body {
+    set corners [::ammos::passives::corners [first_chip] [table] rppd]
+    list [format %.4f [dict get $corners ss_hot ratio]] [format %.4f [dict get $corners ff_cold ratio]]
+} -result {0.8171 1.2468}
+
+# Resistor ratios by hand as above: rppd 1.1 * 0.9904056 = 1.0894462 at ss_cold
+# and 0.8913650 at ff_cold, rhigh 1.4544086 at ss_cold
+test passives-corners-follow-fact "the corner ratios follow the kit's network resistor" -body {
+    set result {}
+    foreach device {rppd rhigh} {
+        set corners [with_network_resistor $device {::ammos::passives::corners [first_chip] [table]}]
+        set line [list $device]
+        foreach corner {ss_cold ff_cold} {
+            lappend line [format %.4f [dict get $corners $corner resistor]]
+        }
+        puts "network resistor $line"
+        lappend result $line
     }
-    expr {$ratios eq [lsort -real $ratios] && [llength [lsort -unique -real $ratios]] == 5}
-} -result 1
+    set result
+} -result {{rppd 1.0894 0.8914} {rhigh 1.4544 0.8726}}
+
+test passives-corners-order "f0 follows each device's corner order" -body {
+    set result {}
+    foreach {device order} {
+        rhigh {ss_cold ss_hot tt ff_cold ff_hot}
+        rppd  {ss_hot ss_cold tt ff_hot ff_cold}
+    } {
+        set corners [::ammos::passives::corners [first_chip] [table] $device]
+        set ratios {}
+        foreach corner $order {
+            lappend ratios [dict get $corners $corner ratio]
+        }
+        lappend result [expr {$ratios eq [lsort -real $ratios] && [llength [lsort -unique -real $ratios]] == 5}]
+    }
+    set result
+} -result {1 1}
 
 test passives-corners-typical "f0 at tt is that of the exact components" -body {
     set components [first_chip]

@@ -42,7 +42,8 @@ proc ::resonator_test::chip {} {
     variable chip
     if {![info exists chip]} {
         set chip [::ammos::loopfilter::run [spec]]
-        dict set chip corners [::ammos::passives::corners [dict get $chip components] [::ammos::passives::read]]
+        # Hold the corners to rhigh, for which the hand and scipy figures below were worked
+        dict set chip corners [::ammos::passives::corners [dict get $chip components] [::ammos::passives::read] rhigh]
     }
     return $chip
 }

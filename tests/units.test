@@ -11,6 +11,8 @@ source $sweep
 set conditions {
     tt      {res_typ cap_typ 27}
     ss_cold {res_wcs cap_wcs -40}
+    ss_hot  {res_wcs cap_wcs 85}
+    ff_cold {res_bcs cap_bcs -40}
     ff_hot  {res_bcs cap_bcs 85}
 }
 
@@ -126,6 +128,11 @@ foreach {name corner device width length} {
     rhigh_2u_sscold  ss_cold rhigh 2e-6   66.725e-6
     rppd_0.5u_tt     tt      rppd  0.5e-6 20e-6
     rppd_0.5u_sscold ss_cold rppd  0.5e-6 12.5e-6
+    rppd_0.5u_sshot  ss_hot  rppd  0.5e-6 99.9e-6
+    rppd_0.5u_ffcold ff_cold rppd  0.5e-6 98.37e-6
+    rppd_2u_tt       tt      rppd  2e-6   91.32e-6
+    rppd_2u_sshot    ss_hot  rppd  2e-6   150e-6
+    rppd_2u_ffcold   ff_cold rppd  2e-6   37.5e-6
 } {
     test units-$name "$device $width x $length m at $corner within 0.5 % of ngspice" -body {
         compare "$device $width x $length at $corner" \

@@ -1,4 +1,4 @@
-# Kit facts of IHP SG13G2 used by the spec checks
+# Kit facts of IHP SG13G2
 # Values from the headroom table of OA1 at ss, 1.08 V, -40 C, in volts.
 supply_tolerance  0.10
 pair_vgs_max      0.40
@@ -8,3 +8,10 @@ vth_n_min         0.35
 driver_vsd_min    0.10
 cascode_load_min  0.25
 swing_max         0.20
+
+# Resistor device of the resonator and loop-filter network
+network_resistor  rppd
+
+# Sheet resistance at typical from the kit's model cards, in Ohm per square
+rhigh_sheet       1360
+rppd_sheet        260

@@ -17,12 +17,15 @@ namespace eval ::ammos::units {
         fs      res_typ cap_typ  27
     }
 
-    # Device, width, the two fitted lengths and the checked one, in um
+    # Device, width, the two fitted lengths and the checked one, in um. rppd is
+    # swept at the widths that are drawn: 0.5 um for R1, R3, R4 and OA1's Rz,
+    # and 2 um for Ri.
     variable resistors {
         rhigh 0.5 {10 200 50}
         rhigh 1   {10 200 50}
         rhigh 2   {10 200 50}
         rppd  0.5 {5 40 20}
+        rppd  2   {10 200 50}
     }
 
     # Capacitor sizes W x L in um, the first two fitted

@@ -1,0 +1,167 @@
+# Bench deck tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set home [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $home ammos]
+package require ammos
+
+namespace eval ::benches_test {
+    variable home $::home
+
+    # Corner, resistor section of the kit and temperature in C
+    variable corners {
+        tt      {res_typ 27}
+        ss_hot  {res_wcs 85}
+        ff_cold {res_bcs -40}
+        ff_hot  {res_bcs 85}
+    }
+    variable sizes {ibias 2e-6}
+}
+
+proc ::benches_test::report {text} {
+    puts "    $text"
+}
+
+# First chip's spec and loop filter, drawn in a device
+proc ::benches_test::chip {device} {
+    variable home
+    variable chips
+    if {![info exists chips($device)]} {
+        set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+        set loopfilter [::ammos::loopfilter::run $spec]
+        dict set loopfilter drawn [::ammos::passives::draw [dict get $loopfilter components] \
+            [::ammos::passives::read] $device]
+        set chips($device) [list $spec $loopfilter]
+    }
+    return $chips($device)
+}
+
+proc ::benches_test::bench {device} {
+    variable sizes
+    lassign [chip $device] spec loopfilter
+    return [::ammos::benches::ota_ac $spec $loopfilter $sizes]
+}
+
+# The R1 load lines of a bench
+proc ::benches_test::load_lines {bench} {
+    set lines {}
+    foreach line [split $bench \n] {
+        if {[regexp {^(vr1|xr1|bl1|bl2) } $line]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] != 4} {
+        error "the bench has [llength $lines] of the 4 R1 load lines"
+    }
+    return $lines
+}
+
+# Drive the load lines at 0.1 V in ngspice and return the R1 of each side, DC and at 10 Hz
+proc ::benches_test::measure {name bench corner} {
+    global env
+    variable corners
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    lassign [dict get $corners $corner] section temperature
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set deck [join [concat [list \
+        "R1 load of the ota_ac bench at $corner" \
+        ".lib [file join $models cornerRES.lib] $section" \
+        ".temp $temperature" \
+        "vic cmin 0 0.6" \
+        "vtp OUTP cmin dc 0.1 ac 1" \
+        "vtn OUTN cmin dc 0.1 ac 1"] \
+        [load_lines $bench] [list \
+        ".control" "set num_threads=1" "set numdgt=12" \
+        "op" "let dcp = 0.1 / (-i(vtp))" "let dcn = 0.1 / (-i(vtn))" "print dcp dcn" \
+        "ac lin 1 10 10" "let acp = 1 / mag(i(vtp))" "let acn = 1 / mag(i(vtn))" "print acp acn" \
+        ".endc" ".end"]] \n]
+
+    set folder [makeDirectory benches_$name]
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set values {}
+    foreach quantity {dcp dcn acp acn} {
+        if {![regexp -line "^$quantity = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            error "no value of $quantity in the ngspice output of $name"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# R1 at a corner from the unit table, by the rate and ends of its drawn segment
+proc ::benches_test::expected {device corner} {
+    lassign [chip $device] spec loopfilter
+    set table [::ammos::passives::read]
+    set segment [dict get $loopfilter drawn R1]
+    dict with segment {}
+    set ratio [expr {[::ammos::passives::resistance $table $corner $device $width $length]
+        / [::ammos::passives::resistance $table tt $device $width $length]}]
+    return [expr {[dict get $loopfilter components R1] * $ratio}]
+}
+
+test benches-r1-segment "the R1 load probes one drawn segment of the network resistor" -body {
+    set result {}
+    foreach device {rppd rhigh} {
+        set line [lindex [benches_test::load_lines [benches_test::bench $device]] 1]
+        benches_test::report $line
+        lappend result [lrange $line 4 5]
+    }
+    set result
+} -result {{rppd w=5e-07} {rhigh w=1e-06}}
+
+foreach {device corner} {rppd tt rppd ss_hot rppd ff_cold rhigh ff_hot} {
+    test benches-r1-$device-$corner "the R1 load drawn in $device at $corner is R1 times the table's ratio within 0.05 %" -body {
+        set expected [benches_test::expected $device $corner]
+        set measured [benches_test::measure ${device}_$corner [benches_test::bench $device] $corner]
+        set worst 0.0
+        foreach value $measured {
+            set worst [expr {max($worst, abs($value / $expected - 1.0))}]
+        }
+        benches_test::report [format "%s %s: expected %.6g Ohm, ngspice %s, worst %.2e" \
+            $device $corner $expected [join [lmap value $measured {format %.6g $value}] { }] $worst]
+        expr {$worst <= 5e-4}
+    } -result 1
+}
+
+# Near the limit: a load 0.1 % off fails the same comparison
+test benches-r1-off "an R1 load 0.1 % off is told apart" -body {
+    set bench [benches_test::bench rppd]
+    set bench [string map [list "(0.1 * " "(0.1001 * "] $bench]
+    set measured [lindex [benches_test::measure off $bench tt] 0]
+    expr {abs($measured / [benches_test::expected rppd tt] - 1.0) <= 5e-4}
+} -result 0
+
+test benches-no-drawn "a loop filter without a drawn R1 is refused" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    list [catch {::ammos::benches::ota_ac $spec [dict remove $loopfilter drawn] $benches_test::sizes} message] $message
+} -result {1 {benches ota_ac: the loop filter has no exact and drawn R1}}
+
+test benches-garbled-drawn "a drawn R1 without its length is refused" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    dict unset loopfilter drawn R1 length
+    list [catch {::ammos::benches::ota_ac $spec $loopfilter $benches_test::sizes} message] $message
+} -result {1 {benches ota_ac: the drawn R1 has no length}}
+
+test benches-ngspice-fails "a load that ngspice cannot run fails the measurement" -body {
+    set bench [string map {"xr1 nr1 0 0 rppd" "xr1 nr1 0 0 nodevice"} [benches_test::bench rppd]]
+    catch {benches_test::measure broken $bench tt} message
+    expr {$message ne "" && ![string is double $message]}
+} -result 1
+
+cleanupTests
