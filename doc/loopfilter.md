@@ -42,52 +42,70 @@ With the scaling factor K (paper, Section III-B) the resonator of the paper's Fi
 | R3 | R1 / (r0^2 / (r1^2 g1) + 1) | 84.36 kOhm |
 | C2 | Ts r1 / (r0 R3) | 11.639 pF |
 | C1 | C2 (R1 - R3) / R1 | 11.534 pF |
-| Cf, C4 | Cf / C4 = K | 2.148 pF, 1.074 pF |
-| R4 | 1 / (R4 C4) = K b / Ts, with R4 in 1 um rhigh as large as C4 in cap_cmim | 973.8 kOhm |
-| Ca1, Ca2 | a0c C4, the input and the DAC path of a0c | 0.5753 pF each |
+| Cf, C4 | Cf / C4 = K | 2.457 pF, 1.228 pF |
+| R4 | 1 / (R4 C4) = K b / Ts, with the body of R4 as large as C4 in cap_cmim | 851.6 kOhm |
+| Ca1, Ca2 | a0c C4, the input and the DAC path of a0c | 0.6579 pF each |
 
 The predictions are f0 = sqrt(g1)/(2 pi Ts) = 15.500 kHz, fz = r0/(2 pi r1 Ts) = 162.09 kHz and G_DC = r0/(g1 K) = 196.6.
 
+The area rule of R4 takes the body of R4 at its drawn width w as R4 w^2 / sheet, so C4 = sqrt(R4 C4 density w^2 / sheet) with the cap_cmim density of 1.5 fF/um2. The sheet resistance at typical comes from the kit facts (rppd 260 Ohm per square, rhigh 1360), and w is the width at which R4 is drawn (0.5 um in rppd, 1 um in rhigh).
+
+## Network resistor
+
+Every resistor of the network (Ri, R1, R3 and R4) is drawn in one device, which kit/sg13g2/facts.tcl names as `network_resistor`. The first chip uses rppd, because its time constants spread far less over the corners than those of rhigh ("Resonator Q and quantization margin", section Time constants over corners). Ammos refuses a device that it cannot draw, so only rhigh and rppd are allowed. The mapping, the drawing, the corner ratios and the ota_ac testbench all read the same fact, and you change the device for every step by changing that line.
+
+The widths per part are set in ammos/passives.tcl, each with its reason.
+
+| part | rppd | rhigh |
+| --- | --- | --- |
+| Ri | 2 um | 2 um |
+| R1, R3 | 0.5 um | 1 um |
+| R4 | 0.5 um | 1 um |
+
+R1 takes most of the network's area, and at a fixed value that area grows with the square of the width. In rppd it is therefore drawn at the kit's least width of 0.5 um, about 18.3 mm and 9100 um2 per side. The kit's xschem device check flags an rppd narrower or shorter than 0.5 um and an rhigh shorter than 0.96 um, and Ammos refuses a segment below those limits.
+
 ## Drawn values
 
-kit/sg13g2/units.tcl holds the unit values of rhigh (0.5, 1 and 2 um wide), rppd (0.5 um) and cap_cmim at every corner, from one-device ngspice runs (`make units`). A resistor is R(L) = rate L + ends and a capacitor C = area W L + perimeter 2 (W + L). The rhigh model narrows the body by 0.08 um, so a 0.5 x 50 um segment measures 162.2 kOhm at tt, 19 % above its square count.
+kit/sg13g2/units.tcl holds the unit values of rhigh (0.5, 1 and 2 um wide), rppd (0.5 and 2 um) and cap_cmim at every corner, from one-device ngspice runs (`make units`). A resistor is R(L) = rate L + ends and a capacitor C = area W L + perimeter 2 (W + L). The rhigh model narrows the body by 0.08 um, so a 0.5 x 50 um segment measures 162.2 kOhm at tt, 19 % above its square count. The rppd model widens it by 0.012 um.
 
-Every resistor is drawn as equal rhigh segments of continuous length. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 999. Ammos refuses a drawn set whose passive Q, sqrt(R1 R3 C1 C2) / (R1 C1 + R3 C2 - R1 C2), is below 100 or negative.
+Every resistor is drawn as equal segments of continuous length, at most 100 um long, in the network resistor. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 1000. Ammos refuses a drawn set whose passive Q, sqrt(R1 R3 C1 C2) / (R1 C1 + R3 C2 - R1 C2), is below 100 or negative.
+
+The drawn set below is from build/mems_mic_20k/loopfilter.tcl of `make` at commit ce58374.
 
 | part | exact | drawn | drawn as |
 | --- | --- | --- | --- |
-| Ri | 47344.4 Ohm | 47343.5 Ohm | 1 segment, rhigh 2 x 66.725 um |
-| R1 | 9.30950 MOhm | 9.30962 MOhm | 63 segments, rhigh 1 x 99.855 um |
-| R3 | 84357.5 Ohm | 84354.4 Ohm | 1 segment, rhigh 1 x 56.955 um |
-| R4 | 973832 Ohm | 973816 Ohm | 7 segments, rhigh 1 x 94.0 um |
+| Ri | 47344.4 Ohm | 47343.2 Ohm | 4 segments, rppd 2 x 91.32 um |
+| R1 | 9.30950 MOhm | 9.30930 MOhm | 183 segments, rppd 0.5 x 99.9 um |
+| R3 | 84357.5 Ohm | 84358.5 Ohm | 2 segments, rppd 0.5 x 82.785 um |
+| R4 | 851591 Ohm | 851590 Ohm | 17 segments, rppd 0.5 x 98.37 um |
 | C2 | 11.6394 pF | 11.6394 pF | 19 units of 19.74 x 20.58 um |
-| C1 | 11.5339 pF | 11.5350 pF | 18 units and a trim of 18.16 x 18.55 um |
-| C4 | 1.07408 pF | 1.07408 pF | 26.24 x 27.18 um |
-| Cf | 2.14816 pF | 2.14816 pF | 37.69 x 37.89 um |
-| Ca1, Ca2 | 0.575332 pF | 0.575332 pF | 19.315 x 19.75 um each |
+| C1 | 11.5339 pF | 11.5350 pF | 18 units and a trim of 18.145 x 18.565 um |
+| C4 | 1.22826 pF | 1.22826 pF | 28.155 x 28.975 um |
+| Cf | 2.45651 pF | 2.45651 pF | 40.505 x 40.325 um |
+| Ca1, Ca2 | 0.657917 pF | 0.657917 pF | 20.795 x 20.985 um each |
 
 ## Pole frequency over corners
 
-The passive part of the pole frequency at each corner comes from the unit table alone, as the ratio of the corner's rhigh rate and cap_cmim area to typical, never from the drawn set. The predict step adds OA1's finite gain at each corner, from the gm/ID model of the sized OA1 (doc/resonator.md).
+The passive part of the pole frequency at each corner comes from the unit table alone, as the ratio of the corner's rate of the network resistor and its cap_cmim area to typical, never from the drawn set. The predict step adds OA1's finite gain at each corner, from the gm/ID model of the sized OA1 (doc/resonator.md). The figures are from the same build.
 
 | corner | tt, sf, fs | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| f0 | 15.50 kHz | 9.69 kHz | 12.90 kHz | 19.74 kHz | 26.28 kHz |
-| ratio | 1.000 | 0.625 | 0.832 | 1.274 | 1.695 |
+| f0 | 15.50 kHz | 12.94 kHz | 12.67 kHz | 19.33 kHz | 18.92 kHz |
+| ratio | 1.000 | 0.835 | 0.817 | 1.247 | 1.221 |
 
-Note that without RC trim the modulator loop is unstable at ff_hot, where its largest closed-loop pole is 1.11 (tests/test_corner_stability.py, listed in signoff/pending).
+Because rppd rises with temperature, its hot corners lie outside its cold ones, which is the reverse of rhigh. In rhigh the same network would run from 9.69 kHz (ss_cold) to 26.28 kHz (ff_hot).
 
 ## Independent checks
 
-`make loopfilter-report` checks the mapped values in ngspice against models that share no code with the Tcl. The figures below are from that command in the CI run of commit d7fd946 (2026-12-20).
+`make loopfilter-report` checks the mapped values in ngspice against models that share no code with the Tcl. The figures below are from that command on the build of commit ce58374.
 
 | figure | value | limit |
 | --- | --- | --- |
 | pulse_max_error: 64 samples of the component-level loop filter (ideal opamps, NRZ DAC delayed by 0.5 Ts) against the zero-order-hold model of the prototype in scipy | 8.7e-7 | 1e-3 |
-| pulse_max_error_drawn: the same on the drawn values, reported only | 0.073 | |
+| pulse_max_error_drawn: the same on the drawn values, reported only | 0.078 | |
 | f0_error_pct: first -90 degree crossing of the resonator on an ideal opamp | -0.017 % | 2 % |
 | fz_error_pct: from the phase at f0/10 | 0.0001 % | 2 % |
 | gdc_error_pct: magnitude at the lowest frequency | 0.0000 % | 2 % |
 | ri_noise_uv against ngspice .noise of the two Ri | 5.6000 against 5.6000 uV | 1 % |
 
-The error on the drawn values comes almost all from the positive remainder that the C1 trim leaves, because the response grows to about 107 by sample 64. The swap_a1c_a2c fault, which exchanges r1 and r0 in the mapping, leaves f0 unchanged but raises pulse_max_error to 197, and it also moves fz by 768 % in the .ac check.
+The error on the drawn values comes almost all from the positive remainder that the C1 trim leaves, because the response grows to about 107 by sample 64. The swap_a1c_a2c fault, which exchanges r1 and r0 in the mapping, leaves f0 unchanged but raises pulse_max_error to 197 (196.6 in the sign-off run on commit ce58374), and in an earlier run it also moved fz by 768 % in the .ac check.

@@ -13,6 +13,20 @@ The resonator's Q is set by OA1's gain at the pole frequency, by the resonator g
 
 tests/test_predict.py holds every corner of the first chip to the last two rules. A case that fails is listed in signoff/pending as `ammos:miss:` with its figure.
 
+## Time constants over corners
+
+Every time constant of the loop filter moves with the product R C of the network, so the NTF that the chip realises at a corner is the designed one with its time constants scaled by the factor R C / (R C at tt). The factor comes from the unit table alone, as the corner's rate of the network resistor (at the widths of R1 and R3) times its cap_cmim area, each over typical. The table gives it for both devices that Ammos can draw. The figures are printed by the test passives-corners-factors (`tclsh tests/all.tcl -file passives.test`) at commit ce58374.
+
+| corner | rhigh | rppd |
+| --- | --- | --- |
+| tt, sf, fs | 1.000 | 1.000 |
+| ss_cold | 1.599 | 1.198 |
+| ss_hot | 1.202 | 1.224 |
+| ff_cold | 0.785 | 0.802 |
+| ff_hot | 0.590 | 0.819 |
+
+With rhigh the factor spans 0.590 to 1.599, well beyond the ±30 % of time constant that the reference loop filter was made robust to ("A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones", Section II-C). With rppd it spans 0.802 to 1.224, so the first chip draws its network in rppd (`network_resistor` in kit/sg13g2/facts.tcl). The rppd resistor ratio alone is 1.089 at ss_cold and 0.891 at ff_cold, against 1.454 and 0.873 for rhigh.
+
 ## First chip
 
 The figures come from predict.tcl of `tclsh bin/ammos build specs/mems_mic_20k.spec` at commit 21bcbea, with OA1 as sized by gm/ID (6.5 MHz into 5 pF at typical). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
