@@ -1,6 +1,7 @@
 # Drawn passive network
 
 namespace eval ::ammos::passives {
+    namespace import ::ammos::complex::*
     variable table_path [file normalize [file join [file dirname [info script]] .. kit sg13g2 units.tcl]]
     variable corner_names {tt ss_cold ss_hot ff_cold ff_hot sf fs}
     variable widths {rhigh {0.5e-6 1e-6 2e-6} rppd {0.5e-6 2e-6}}
@@ -92,12 +93,12 @@ proc ::ammos::passives::read {{path {}}} {
         }
         switch -- $device {
             rhigh - rppd {
-                if {[llength $fields] != 3} {
-                    fail table "$where: $device needs width, rate and ends"
+                if {[llength $fields] != 5} {
+                    fail table "$where: $device needs width, rate, ends, body rate and body ends"
                 }
-                lassign $fields width rate ends
+                lassign $fields width rate ends body_rate body_ends
                 set key [list $corner $device [match_width $where $device $width]]
-                set entry [dict create rate $rate ends $ends]
+                set entry [dict create rate $rate ends $ends body_rate $body_rate body_ends $body_ends]
             }
             cap_cmim {
                 if {[llength $fields] != 2} {
@@ -114,10 +115,13 @@ proc ::ammos::passives::read {{path {}}} {
         if {[dict exists $table {*}$key]} {
             fail table "$where: duplicate entry for [join $key { }]"
         }
-        foreach name {rate area} {
+        foreach name {rate area body_rate} {
             if {[dict exists $entry $name] && [dict get $entry $name] <= 0} {
                 fail table "$where: $name [dict get $entry $name] is not positive"
             }
+        }
+        if {[dict exists $entry body_ends] && [dict get $entry body_ends] < 0} {
+            fail table "$where: body_ends [dict get $entry body_ends] is negative"
         }
         dict set table {*}$key $entry
     }
@@ -191,6 +195,12 @@ proc ::ammos::passives::resistance {table corner device width length} {
     return [expr {[dict get $entry rate] * $length + [dict get $entry ends]}]
 }
 
+# Body capacitance of one resistor instance, half of it at each terminal
+proc ::ammos::passives::body {table corner device width length} {
+    set entry [dict get $table $corner $device $width]
+    return [expr {[dict get $entry body_rate] * $length + [dict get $entry body_ends]}]
+}
+
 proc ::ammos::passives::capacitance {table corner width length} {
     set entry [dict get $table $corner cap_cmim]
     return [expr {[dict get $entry area] * $width * $length
@@ -255,8 +265,9 @@ proc ::ammos::passives::draw_resistor {table device name exact} {
             $name $exact $device [expr {$length * 1e6}] [expr {$shortest * 1e6}]]
     }
     set value [expr {$count * [resistance $table tt $device $width $length]}]
+    set body [expr {$count * [body $table tt $device $width $length]}]
     return [dict create device $device width $width length $length count $count \
-        value $value exact $exact]
+        value $value exact $exact body $body]
 }
 
 # Size one capacitor to a value, near square on the grid
@@ -308,7 +319,24 @@ proc ::ammos::passives::draw_resonator_caps {table values drawn} {
     set lossless [expr {$c2_drawn * ($r1 - $r3) / $r1}]
     set shift [expr {$lossless - $C2 * ($R1 - $R3) / $R1}]
     set loss [expr {sqrt($r1 * $r3 * $lossless * $c2_drawn) / $aimed_q / $r1}]
-    set target [expr {$C1 + $shift + $loss}]
+    set lumped [expr {$C1 + $shift + $loss}]
+
+    # Add the first-order effect of the resistors' body capacitance. R1's
+    # segments act as R1 in parallel with -Cb/6 (1 - 1/N^2) across C1, and R3's
+    # half body at the C2 node adds R3 Cb / (2 R1) to the lossless C1.
+    set reference [expr {$lossless + $loss}]
+    set stage [stage_values [dict merge $drawn [dict create C2 $c2 C1 [dict create value $reference]]]]
+    set body1 [dict get $stage body1]
+    set count1 [dict get $stage count1]
+    set first [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2) + $r3 * [dict get $stage body3] / (2.0 * $r1)}]
+
+    # Refine the line share on the pole of the segmented lines. At f0 the real
+    # part of R1's line is also about 5 % below 1/R1 for the first chip, which
+    # the first order misses and which alone would leave a passive Q near 240.
+    # The share is added to the aim from C1 itself, so an error in C1 still
+    # reaches the drawn set.
+    set line [expr {[aim_c1 $stage [expr {$reference + $first}] $loss] - $reference}]
+    set target [expr {$lumped + $line}]
 
     # Fill C1 with whole units and one trim capacitor
     set units [expr {int(floor($target / $unit))}]
@@ -326,8 +354,33 @@ proc ::ammos::passives::draw_resonator_caps {table values drawn} {
     lassign $trim trim_width trim_length
     set value [expr {$units * $unit + [capacitance $table tt $trim_width $trim_length]}]
     set c1 [dict create device cap_cmim width $width length $length count $units \
-        trim [dict create width $trim_width length $trim_length] value $value exact $C1]
+        trim [dict create width $trim_width length $trim_length] value $value exact $C1 \
+        line $line]
     return [list $c1 $c2]
+}
+
+# Find the C1 that puts the stage's passive Q at the aimed value, by secant
+# steps on 1/Q, which is close to linear in C1
+proc ::ammos::passives::aim_c1 {stage start step} {
+    variable aimed_q
+    set goal [expr {1.0 / $aimed_q}]
+    set before $start
+    set error_before [expr {[inverse_q [dict replace $stage C1 $before]] - $goal}]
+    set now [expr {$start + $step}]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set error [expr {[inverse_q [dict replace $stage C1 $now]] - $goal}]
+        if {abs($error) < 1e-9} {
+            return $now
+        }
+        if {$error == $error_before} {
+            break
+        }
+        set next [expr {$now - $error * ($now - $before) / ($error - $error_before)}]
+        set before $now
+        set error_before $error
+        set now $next
+    }
+    fail draw "C1 for a passive Q of $aimed_q did not settle"
 }
 
 # Draw a capacitor as whole units or one sized capacitor, whichever is closer
@@ -360,12 +413,123 @@ proc ::ammos::passives::q {r1 r3 c1 c2} {
     return [expr {$product / $middle}]
 }
 
-proc ::ammos::passives::passive_q {drawn} {
-    set values {}
-    foreach name {R1 R3 C1 C2} {
-        lappend values [dict get $drawn $name value]
+# Two-port of a resistor drawn as equal segments, each with its body
+# capacitance split between its two terminals, at a complex s. Returns the
+# transfer admittance -Y21 and the driving-point admittance Y11 = Y22.
+proc ::ammos::passives::ladder {resistance body count s} {
+    set series [list [expr {double($resistance) / $count}] 0.0]
+    set shunt [multiply $s [list [expr {0.5 * $body / $count}] 0.0]]
+    set diagonal [add {1.0 0.0} [multiply $series $shunt]]
+    set segment [list $diagonal $series [multiply $shunt [add {1.0 0.0} $diagonal]] $diagonal]
+
+    # Raise the segment's ABCD matrix to the count by squaring
+    set chain {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+    set power $segment
+    for {set left $count} {$left > 0} {set left [expr {$left >> 1}]} {
+        if {$left & 1} {
+            set chain [cascade $chain $power]
+        }
+        set power [cascade $power $power]
     }
-    return [q {*}$values]
+    lassign $chain a b
+    return [list [divide {1.0 0.0} $b] [divide $a $b]]
+}
+
+proc ::ammos::passives::cascade {first second} {
+    lassign $first a b c d
+    lassign $second e f g h
+    return [list [add [multiply $a $e] [multiply $b $g]] [add [multiply $a $f] [multiply $b $h]] \
+        [add [multiply $c $e] [multiply $d $g]] [add [multiply $c $f] [multiply $d $h]]]
+}
+
+# Values of the stage from a drawn set: R1, R3, C1 and C2 with the body
+# capacitance and segment count of R1 and R3. With a table, every value is
+# taken again from the drawn sizes at the corner.
+proc ::ammos::passives::stage_values {drawn {table {}} {corner tt}} {
+    set stage [dict create]
+    foreach name {R1 R3 C1 C2} {
+        if {![dict exists $drawn $name]} {
+            fail q "the drawn set has no $name"
+        }
+        set part [dict get $drawn $name]
+        set keys [expr {[string index $name 0] eq "R" ? {value count body} : {value}}]
+        if {$table ne ""} {
+            lappend keys device width length
+        }
+        foreach key $keys {
+            if {![dict exists $part $key]} {
+                fail q "the drawn $name has no $key"
+            }
+        }
+        if {$table eq ""} {
+            dict set stage $name [dict get $part value]
+        } elseif {[string index $name 0] eq "R"} {
+            set size [list [dict get $part device] [dict get $part width] [dict get $part length]]
+            set count [dict get $part count]
+            dict set stage $name [expr {$count * [resistance $table $corner {*}$size]}]
+            dict set part body [expr {$count * [body $table $corner {*}$size]}]
+        } else {
+            set value [expr {[dict get $part count] * [capacitance $table $corner \
+                [dict get $part width] [dict get $part length]]}]
+            if {[dict exists $part trim]} {
+                set value [expr {$value + [capacitance $table $corner \
+                    [dict get $part trim width] [dict get $part trim length]]}]
+            }
+            dict set stage $name $value
+        }
+        if {[string index $name 0] eq "R"} {
+            set index [string index $name 1]
+            dict set stage body$index [dict get $part body]
+            dict set stage count$index [dict get $part count]
+        }
+    }
+    return $stage
+}
+
+# Feedback admittance of one half of the stage with ideal opamps: R1's line
+# and C1 across OA1, and R3's line then C2 from the other half's output
+proc ::ammos::passives::stage_admittance {stage s} {
+    dict with stage {}
+    set feedback [lindex [ladder $R1 $body1 $count1 $s] 0]
+    lassign [ladder $R3 $body3 $count3 $s] transfer own
+    set c2 [multiply $s [list $C2 0.0]]
+    set cross [divide [multiply $transfer $c2] [add $own $c2]]
+    return [subtract [add $feedback [multiply $s [list $C1 0.0]]] $cross]
+}
+
+# Resonator pole of the stage with ideal opamps: q, the natural frequency in
+# Hz and the pole in rad/s, found by Newton steps from the lumped pair
+proc ::ammos::passives::resonance {stage} {
+    dict with stage {}
+    set product [expr {$R1 * $R3 * $C1 * $C2}]
+    set natural [expr {1.0 / sqrt($product)}]
+    set middle [expr {$R1 * $C1 + $R3 * $C2 - $R1 * $C2}]
+    set s [list [expr {-0.5 * $middle / $product}] $natural]
+    set h [list [expr {1e-6 * $natural}] 0.0]
+    set settled 0
+    for {set pass 0} {$pass < 100 && !$settled} {incr pass} {
+        set slope [divide [subtract [stage_admittance $stage [add $s $h]] \
+            [stage_admittance $stage [subtract $s $h]]] [multiply {2.0 0.0} $h]]
+        set step [divide [stage_admittance $stage $s] $slope]
+        set s [subtract $s $step]
+        set settled [expr {[magnitude $step] <= 1e-14 * $natural}]
+    }
+    if {!$settled} {
+        fail q "the resonator pole did not settle in 100 Newton steps"
+    }
+    set radius [magnitude $s]
+    set q [expr {[lindex $s 0] == 0 ? "Inf" : -$radius / (2.0 * [lindex $s 0])}]
+    return [dict create q $q frequency [expr {$radius / (2.0 * acos(-1.0))}] pole $s]
+}
+
+proc ::ammos::passives::inverse_q {stage} {
+    set s [dict get [resonance $stage] pole]
+    return [expr {-2.0 * [lindex $s 0] / [magnitude $s]}]
+}
+
+# Passive Q of the drawn set with its segmented lines, at tt or at a corner
+proc ::ammos::passives::passive_q {drawn {table {}} {corner tt}} {
+    return [dict get [resonance [stage_values $drawn $table $corner]] q]
 }
 
 # Refuse a Q below the limit or negative

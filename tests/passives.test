@@ -46,7 +46,9 @@ proc misses {drawn names limit} {
     return $result
 }
 
-# Draw the first chip with C1 moved so the drawn passive Q lands near a value
+# Draw the first chip with C1 moved so the drawn passive Q lands near a value.
+# The lumped slope of 1/Q in C1 misses the lines' share a little, so take a
+# second step from the Q that the first one gives.
 proc draw_at_q {q} {
     set components [first_chip]
     set drawn [::ammos::passives::draw $components [table]]
@@ -54,11 +56,33 @@ proc draw_at_q {q} {
     set r3 [dict get $drawn R3 value]
     set c1 [dict get $drawn C1 value]
     set c2 [dict get $drawn C2 value]
-    set product [expr {sqrt($r1 * $r3 * $c1 * $c2)}]
+    set slope [expr {$r1 / sqrt($r1 * $r3 * $c1 * $c2)}]
     set now [::ammos::passives::passive_q $drawn]
-    set shift [expr {$product / $r1 * (1.0 / $q - 1.0 / $now)}]
-    dict set components C1 [expr {[dict get $components C1] + $shift}]
+    foreach pass {1 2} {
+        dict set components C1 [expr {[dict get $components C1] + (1.0 / $q - 1.0 / $now) / $slope}]
+        set drawn [drawn_unchecked $components]
+        set now [::ammos::passives::passive_q $drawn]
+    }
     return [::ammos::passives::draw $components [table]]
+}
+
+# Draw the first chip without the final Q check
+proc drawn_unchecked {components} {
+    set table [table]
+    set drawn [dict create]
+    foreach name {R1 R3} {
+        dict set drawn $name [::ammos::passives::draw_resistor $table rppd $name [dict get $components $name]]
+    }
+    lassign [::ammos::passives::draw_resonator_caps $table $components $drawn] c1 c2
+    dict set drawn C1 $c1
+    dict set drawn C2 $c2
+    return $drawn
+}
+
+# Relative difference of two complex numbers
+proc complex_miss {value expected} {
+    expr {[::ammos::complex::magnitude [::ammos::complex::subtract $value $expected]]
+        / [::ammos::complex::magnitude $expected]}
 }
 
 # Copy of the unit table after a text change
@@ -129,17 +153,25 @@ test passives-first-resistors "every resistor of the first chip within 0.01 %" -
     misses [::ammos::passives::draw [first_chip] [table]] {Ri R1 R3 R4} 1e-4
 } -result {}
 
-test passives-first-c1 "C1 of the first chip within 0.1 %" -body {
-    misses [::ammos::passives::draw [first_chip] [table]] {C1} 1e-3
+# C1 is drawn larger by its line share, which cancels the negative capacitance
+# of R1's segments
+test passives-first-c1 "C1 of the first chip less its line share within 0.1 %" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    dict set drawn C1 value [expr {[dict get $drawn C1 value] - [dict get $drawn C1 line]}]
+    misses $drawn {C1} 1e-3
 } -result {}
 
 # Compare with the loop filter's values rather than the draw's own exact field
-test passives-first-exact "first chip: resistors, C2, C4, Cf, Ca1 and Ca2 within 0.01 %, C1 within 0.1 %" -body {
+test passives-first-exact "first chip: resistors, C2, C4, Cf, Ca1 and Ca2 within 0.01 %, C1 less its line share within 0.1 %" -body {
     set drawn [::ammos::passives::draw [first_chip] [table]]
     set result {}
     foreach {names limit} {{Ri R1 R3 R4 C2 C4 Cf Ca1 Ca2} 1e-4 {C1} 1e-3} {
         foreach name $names {
-            set miss [expr {[dict get $drawn $name value] / [dict get [first_chip] $name] - 1.0}]
+            set value [dict get $drawn $name value]
+            if {$name eq "C1"} {
+                set value [expr {$value - [dict get $drawn C1 line]}]
+            }
+            set miss [expr {$value / [dict get [first_chip] $name] - 1.0}]
             if {abs($miss) > $limit} {
                 lappend result $name [format %.3g $miss]
             }
@@ -148,10 +180,120 @@ test passives-first-exact "first chip: resistors, C2, C4, Cf, Ca1 and Ca2 within
     set result
 } -result {}
 
-test passives-first-q "passive Q of the first chip above 100 and positive" -body {
+test passives-first-q "passive Q of the first chip with its lines above 100 and positive" -body {
     set q [::ammos::passives::passive_q [::ammos::passives::draw [first_chip] [table]]]
+    puts "passive Q of the first chip with its lines [format %.1f $q]"
     expr {$q > 100}
 } -result 1
+
+# Aim C1 as if R1 and R3 had no body capacitance, then judge it with their body
+test passives-first-uncorrected "a first-chip C1 aimed without the lines is refused" -body {
+    set drawn [drawn_unchecked [first_chip]]
+    set bare $drawn
+    foreach name {R1 R3} {
+        dict set bare $name body 0.0
+    }
+    lassign [::ammos::passives::draw_resonator_caps [table] [first_chip] $bare] c1
+    dict set drawn C1 $c1
+    dict set bare C1 $c1
+    set q [::ammos::passives::passive_q $drawn]
+    puts [format "C1 aimed without the lines: %.4f pF, passive Q %.2f with the lines, %.1f without" \
+        [expr {[dict get $c1 value] * 1e12}] $q [::ammos::passives::passive_q $bare]]
+    refusal {::ammos::passives::check_q $q}
+} -match glob -result {AMMOS PASSIVES q: *passive Q of the drawn set is -*, negative*}
+
+test passives-first-body "the drawn record of each resistor carries its body capacitance" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    set result {}
+    foreach name {Ri R1 R3 R4} {
+        set part [dict get $drawn $name]
+        set expected [expr {[dict get $part count] * [::ammos::passives::body [table] tt \
+            [dict get $part device] [dict get $part width] [dict get $part length]]}]
+        puts [format "%-2s body %.4f pF" $name [expr {[dict get $part body] * 1e12}]]
+        lappend result [expr {abs([dict get $part body] / $expected - 1.0) < 1e-12}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test passives-first-corner-q "passive Q of the first chip with its lines at every corner, printed" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    foreach corner $::ammos::passives::corner_names {
+        set found [::ammos::passives::resonance [::ammos::passives::stage_values $drawn [table] $corner]]
+        puts [format "%-8s passive Q %8.1f, pole %.1f Hz" $corner [dict get $found q] [dict get $found frequency]]
+    }
+    format %.6f [expr {[::ammos::passives::passive_q $drawn [table] tt] / [::ammos::passives::passive_q $drawn]}]
+} -result 1.000000
+
+test passives-q-missing-body "a drawn resistor without its body capacitance is refused" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    dict unset drawn R3 body
+    refusal {::ammos::passives::passive_q $drawn}
+} -result {AMMOS PASSIVES q: passives q: the drawn R3 has no body}
+
+test passives-q-missing-part "a drawn set without C2 is refused" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    refusal {::ammos::passives::passive_q [dict remove $drawn C2]}
+} -result {AMMOS PASSIVES q: passives q: the drawn set has no C2}
+
+# Segmented resistors
+#
+# Two segments by hand: with the far end grounded, the middle node carries
+# Cb/2 and the ends Cb/4, so -Y21 = 1 / (R (1 + s R Cb / 8)). For R = 1 MOhm,
+# Cb = 1 pF and s R Cb / 8 = 0.1 j, -Y21 = (1 - 0.1 j) / 1.01 uS
+# = 0.9900990 - 0.0990099 j uS.
+test passives-ladder-two "two segments match the hand two-port" -body {
+    set s [list 0.0 [expr {0.8 / (1e6 * 1e-12)}]]
+    lassign [::ammos::passives::ladder 1e6 1e-12 2 $s] transfer
+    expr {[complex_miss $transfer {0.9900990099e-6 -0.0990099010e-6}] < 1e-9}
+} -result 1
+
+# One segment: Y11 = 1/R + s Cb/2 exactly
+test passives-ladder-one "one segment has its own admittance 1/R + s Cb/2" -body {
+    lassign [::ammos::passives::ladder 2e5 4e-13 1 {0.0 1e5}] transfer own
+    list [expr {[complex_miss $transfer {5e-6 0.0}] < 1e-12}] \
+        [expr {[complex_miss $own {5e-6 2e-8}] < 1e-12}]
+} -result {1 1}
+
+# At w R Cb = 1e-4 the first order holds to about 1e-9, so -Y21 = 1/R - s Cb/6
+# (1 - 1/N^2): 4/27 Cb = 0.148148 pF for 3 segments and 0.166662 pF for 183.
+test passives-ladder-first-order "N segments act as R in parallel with -Cb/6 (1 - 1/N^2)" -body {
+    set result {}
+    foreach count {3 183} {
+        set omega [expr {1e-4 / (1e6 * 1e-12)}]
+        lassign [::ammos::passives::ladder 1e6 1e-12 $count [list 0.0 $omega]] transfer
+        lappend result [format %.6f [expr {[lindex $transfer 1] / $omega * 1e12}]] \
+            [format %.9f [expr {1.0 / [lindex $transfer 0] / 1e6}]]
+    }
+    set result
+} -result {-0.148148 1.000000000 -0.166662 1.000000000}
+
+# Printed for comparison with a one-off ngspice .ac of the 183 drawn segments
+# at 15.5 kHz, which gave 9.78 MOhm in parallel with -0.284 pF
+test passives-ladder-first-r1 "R1 of the first chip as a line at 15.5 kHz, printed" -body {
+    set part [dict get [::ammos::passives::draw [first_chip] [table]] R1]
+    set omega [expr {2.0 * acos(-1.0) * 15.5e3}]
+    lassign [::ammos::passives::ladder [dict get $part value] [dict get $part body] [dict get $part count] \
+        [list 0.0 $omega]] transfer
+    set resistance [expr {1.0 / [lindex $transfer 0]}]
+    set capacitance [expr {[lindex $transfer 1] / $omega}]
+    puts [format "R1 line at 15.5 kHz: %.4f MOhm in parallel with %.4f pF" \
+        [expr {$resistance / 1e6}] [expr {$capacitance * 1e12}]]
+    list [format %.2f [expr {$resistance / 1e6}]] [format %.3f [expr {$capacitance * 1e12}]]
+} -result {9.78 -0.284}
+
+test passives-ladder-bare "segments without body capacitance are a plain resistor" -body {
+    lassign [::ammos::passives::ladder 84358.5 0.0 2 {-50.0 95000.0}] transfer own
+    list [expr {[complex_miss $transfer [list [expr {1.0 / 84358.5}] 0.0]] < 1e-12}] \
+        [expr {[complex_miss $own [list [expr {1.0 / 84358.5}] 0.0]] < 1e-12}]
+} -result {1 1}
+
+# Without body capacitance the pole search gives the lumped formula's Q
+test passives-resonance-lumped "the pole search matches the lumped Q of the hand case" -body {
+    set stage {R1 1e6 R3 1e4 C1 9.91e-12 C2 1e-11 body1 0.0 count1 100 body3 0.0 count3 1}
+    set found [::ammos::passives::resonance $stage]
+    list [format %.3f [dict get $found q]] \
+        [format %.4f [expr {[dict get $found frequency] * 2.0 * acos(-1.0) * 9.9549e-7}]]
+} -result {99.549 1.0000}
 
 test passives-first-segments "resistors are equal segments on the 5 nm grid" -body {
     set drawn [::ammos::passives::draw [first_chip] [table]]
@@ -190,11 +332,13 @@ test passives-first-device "every resistor of the first chip is drawn in the kit
 # ends 140.0012801 Ohm. For 100 kOhm a 100 um segment gives 50921.3 Ohm, so two
 # segments of (50000 - 140.0013) / 507812552.5 = 98.1858 um, 98.185 um on the
 # 5 nm grid, drawn as 2 x (507812552.5 x 98.185e-6 + 140.0013) = 99999.15 Ohm.
+# Body: 2 x (9.5e-11 x 98.185e-6 + 1.067e-16) = 18.869 fF.
 test passives-draw-rppd-hand "a 100 kOhm R3 in rppd matches the hand drawing" -body {
     set part [::ammos::passives::draw_resistor [table] rppd R3 100e3]
     list [dict get $part device] [dict get $part width] [dict get $part count] \
-        [format %.3f [expr {[dict get $part length] * 1e6}]] [format %.2f [dict get $part value]]
-} -result {rppd 0.5e-6 2 98.185 99999.15}
+        [format %.3f [expr {[dict get $part length] * 1e6}]] [format %.2f [dict get $part value]] \
+        [format %.3f [expr {[dict get $part body] * 1e15}]]
+} -result {rppd 0.5e-6 2 98.185 99999.15 18.869}
 
 # Segments just either side of each device's shortest, from the tt lines: rppd
 # 0.495 and 0.505 um at 0.5 um wide (391.37 and 396.45 Ohm), rhigh 0.955 and
@@ -330,15 +474,35 @@ foreach {name script expected} {
     short_line {
         set index [line_index $lines tt rppd]
         lset lines $index [lrange [lindex $lines $index] 0 3]
-    } {*.tcl:*: rppd needs width, rate and ends}
+    } {*.tcl:*: rppd needs width, rate, ends, body rate and body ends}
+    no_body {
+        set index [line_index $lines ss_cold rhigh 1e-6]
+        lset lines $index [lrange [lindex $lines $index] 0 4]
+    } {*.tcl:*: rhigh needs width, rate, ends, body rate and body ends}
+    long_line {
+        set index [line_index $lines ff_hot rppd 2e-6]
+        lset lines $index [concat [lindex $lines $index] 1e-16]
+    } {*.tcl:*: rppd needs width, rate, ends, body rate and body ends}
+    garbled_body {
+        set index [line_index $lines tt rppd 0.5e-6]
+        lset lines $index [lreplace [lindex $lines $index] 5 5 0.095f]
+    } {*.tcl:*: '0.095f' is not a finite decimal number}
+    zero_body_rate {
+        set index [line_index $lines ss_hot rppd 0.5e-6]
+        lset lines $index [lreplace [lindex $lines $index] 5 5 0]
+    } {*.tcl:*: body_rate 0 is not positive}
+    negative_body_ends {
+        set index [line_index $lines tt rhigh 2e-6]
+        lset lines $index [lreplace [lindex $lines $index] 6 6 -1e-19]
+    } {*.tcl:*: body_ends -1e-19 is negative}
     unknown_corner {
         lappend lines "nocorner cap_cmim 0.0015 4e-11"
     } {*.tcl:*: unknown corner 'nocorner'}
     unknown_device {
-        lappend lines "tt rsil 0.5e-6 1e7 10"
+        lappend lines "tt rsil 0.5e-6 1e7 10 9.5e-11 1e-16"
     } {*.tcl:*: unknown device 'rsil'}
     unknown_width {
-        lappend lines "tt rhigh 3e-6 4e8 50"
+        lappend lines "tt rhigh 3e-6 4e8 50 3.2e-10 4e-16"
     } {*.tcl:*: rhigh width 3e-6 m is not one of*}
     duplicate {
         lappend lines [lindex $lines [line_index $lines tt cap_cmim]]

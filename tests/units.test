@@ -36,6 +36,11 @@ proc table_resistance {corner device width length} {
     return [expr {$rate * $length + $ends}]
 }
 
+proc table_body {corner device width length} {
+    lassign [entry $corner $device $width] width rate ends body_rate body_ends
+    return [expr {$body_rate * $length + $body_ends}]
+}
+
 proc table_capacitance {corner width length} {
     lassign [entry $corner cap_cmim] area perimeter
     return [expr {$area * $width * $length + $perimeter * 2.0 * ($width + $length)}]
@@ -112,6 +117,21 @@ proc measure_capacitor {name corner width length} {
     return [run_deck $name $deck farads]
 }
 
+# Drive the body at 1 kHz with both terminals grounded and read its current
+proc measure_body {name corner device width length} {
+    lassign [dict get $::conditions $corner] res cap temp
+    set deck [join [list \
+        "$device body $width x $length m at $corner" \
+        ".lib [file join [models] cornerRES.lib] $res" \
+        ".temp $temp" \
+        "vdrive bn 0 dc 0 ac 1" \
+        "xr 0 0 bn $device w=$width l=$length m=1 b=0" \
+        ".ac lin 1 1e3 1e3" \
+        ".control" "set num_threads=1" "set numdgt=12" "run" \
+        "let farads = abs(i(vdrive)) / (2 * pi * 1e3)" "print farads" ".endc" ".end"] \n]
+    return [run_deck $name $deck farads]
+}
+
 # Relative difference between the table and a fresh run, printed
 proc compare {label table measured} {
     set difference [expr {$table / $measured - 1.0}]
@@ -151,6 +171,20 @@ foreach {name corner width length} {
         compare "cap_cmim $width x $length at $corner" \
             [table_capacitance $corner $width $length] \
             [measure_capacitor $name $corner $width $length]
+    } -result 1
+}
+
+foreach {name corner device width length} {
+    body_rppd_0.5u_tt     tt      rppd  0.5e-6 99.9e-6
+    body_rppd_0.5u_ffhot  ff_hot  rppd  0.5e-6 1.5e-6
+    body_rppd_2u_sshot    ss_hot  rppd  2e-6   91.32e-6
+    body_rhigh_1u_sscold  ss_cold rhigh 1e-6   37.5e-6
+    body_rhigh_0.5u_ffcold ff_cold rhigh 0.5e-6 150e-6
+} {
+    test units-$name "$device body capacitance $width x $length m at $corner within 0.5 % of ngspice" -body {
+        compare "$device body $width x $length at $corner" \
+            [table_body $corner $device $width $length] \
+            [measure_body $name $corner $device $width $length]
     } -result 1
 }
 
@@ -203,10 +237,43 @@ test units-sweep-parse-error "an error line fails even with a value" -body {
     set message
 } -result {ngspice reported: Error: unknown parameter ww}
 
+test units-sweep-parse-body "the sweep reads resistance and body capacitance from one output" -body {
+    set output "resistance = 5.074525000000e+04\nbody = 9.505000000000e-15\n"
+    list [::ammos::units::parse $output resistance] [::ammos::units::parse $output body]
+} -result {5.074525000000e+04 9.505000000000e-15}
+
+test units-sweep-parse-body-missing "a resistor output without the body capacitance fails" -body {
+    catch {::ammos::units::parse "resistance = 5.074525000000e+04\n" body} message
+    set message
+} -result {no positive value of body in the ngspice output}
+
+test units-sweep-fit-missing-body "a run without its body capacitance fails the fit" -body {
+    set results [dict create]
+    foreach run [::ammos::units::runs] {
+        lassign $run name corner kind device width length
+        set width [expr {$width * 1e-6}]
+        set length [expr {$length * 1e-6}]
+        if {$kind eq "resistor"} {
+            dict set results $name resistance [expr {1e9 * $length + 100.0}]
+            dict set results $name body [expr {1e-10 * $length + 1e-16}]
+        } else {
+            dict set results $name capacitance [expr {1.5e-3 * $width * $length + 4e-11 * 2.0 * ($width + $length)}]
+        }
+    }
+    dict unset results tt_rppd_w0.5_l20 body
+    catch {::ammos::units::fit $results} message
+    set message
+} -result {unit sweep: no body result for tt_rppd_w0.5_l20}
+
 test units-sweep-line "the line fit returns rate and ends" -body {
     lassign [::ammos::units::line 10e-6 2e4 200e-6 2.1e5 50e-6 6e4] rate ends
     list [format %.6g $rate] [format %.6g $ends]
 } -result {1e+09 10000}
+
+test units-sweep-line-flat "a line that does not rise fails" -body {
+    catch {::ammos::units::line 1.0 2.0 2.0 2.0 3.0 2.0} message
+    set message
+} -result {fitted slope 0.0 is not positive}
 
 test units-sweep-line-inside "a third point 0.009 % off the line passes" -body {
     llength [::ammos::units::line 1.0 1.0 2.0 2.0 3.0 [expr {3.0 / 1.00009}]]

@@ -62,22 +62,30 @@ proc ::ammos::units::conditions {corner} {
     error "unit sweep: unknown corner '$corner'"
 }
 
-# Write the deck of one resistor: 0.1 V across it, body at ground
+# Write the deck of one resistor: 0.1 V across one instance for its
+# resistance, and both terminals of a second instance driven together at
+# 10 kHz, body at ground, for its body capacitance
 proc ::ammos::units::resistor_deck {corner device width length} {
     lassign [conditions $corner] res cap temp
     set models [models]
+    set size "w=${width}e-6 l=${length}e-6 m=1 b=0"
     return [join [list \
         "$device w $width um l $length um at $corner" \
         ".lib [file join $models cornerRES.lib] $res" \
         ".temp $temp" \
         "vdrive a 0 0.1" \
-        "xr a 0 0 $device w=${width}e-6 l=${length}e-6 m=1 b=0" \
+        "xr a 0 0 $device $size" \
+        "vbody b 0 dc 0 ac 1" \
+        "xb b b 0 $device $size" \
         ".control" \
         "set num_threads=1" \
         "set numdgt=12" \
         "op" \
         "let resistance = 0.1 / (-i(vdrive))" \
         "print resistance" \
+        "ac lin 1 10e3 10e3" \
+        "let body = -imag(i(vbody)) / (2 * pi * real(frequency))" \
+        "print body" \
         ".endc" \
         ".end" ""] \n]
 }
@@ -125,8 +133,11 @@ proc ::ammos::units::line {x1 y1 x2 y2 x3 y3} {
     variable tolerance
     set slope [expr {($y2 - $y1) / ($x2 - $x1)}]
     set offset [expr {$y1 - $slope * $x1}]
+    if {$slope <= 0} {
+        error "fitted slope $slope is not positive"
+    }
     set error [expr {abs($slope * $x3 + $offset - $y3) / $y3}]
-    if {$slope <= 0 || $error > $tolerance} {
+    if {$error > $tolerance} {
         error [format "third point off the line by %.3g (allowed %g)" $error $tolerance]
     }
     return [list $slope $offset]
@@ -246,13 +257,17 @@ proc ::ammos::units::gather {folder pipe} {
     puts -nonewline $channel $text
     close $channel
 
-    set quantity [expr {$kind eq "resistor" ? "resistance" : "capacitance"}]
+    set quantities [expr {$kind eq "resistor" ? {resistance body} : {capacitance}}]
     if {$status} {
         lappend failures "$name: ngspice failed: [lindex [split [string trim $message] \n] end]"
-    } elseif {[catch {parse $text $quantity} value]} {
-        lappend failures "$name: $value"
-    } else {
-        dict set results $name $value
+        return
+    }
+    foreach quantity $quantities {
+        if {[catch {parse $text $quantity} value]} {
+            lappend failures "$name: $value"
+            return
+        }
+        dict set results $name $quantity $value
     }
 }
 
@@ -297,6 +312,14 @@ proc ::ammos::units::run_all {folder} {
     return $results
 }
 
+# Look up one measured quantity of a run
+proc ::ammos::units::result {results name quantity} {
+    if {![dict exists $results $name $quantity]} {
+        error "unit sweep: no $quantity result for $name"
+    }
+    return [dict get $results $name $quantity]
+}
+
 # Turn the run results into table lines
 proc ::ammos::units::fit {results} {
     variable corners
@@ -305,32 +328,30 @@ proc ::ammos::units::fit {results} {
     set lines {}
     foreach {corner res cap temp} $corners {
         foreach {device width lengths} $resistors {
-            set points {}
-            foreach length $lengths {
-                set name ${corner}_${device}_w${width}_l$length
-                if {![dict exists $results $name]} {
-                    error "unit sweep: no result for $name"
-                }
+            set fitted {}
+            foreach quantity {resistance body} {
                 # Fit in SI units, lengths in metres
-                lappend points [expr {$length * 1e-6}] [dict get $results $name]
+                set points {}
+                foreach length $lengths {
+                    lappend points [expr {$length * 1e-6}] \
+                        [result $results ${corner}_${device}_w${width}_l$length $quantity]
+                }
+                if {[catch {line {*}$points} line]} {
+                    error "unit sweep: $corner $device w $width um $quantity: $line"
+                }
+                lappend fitted {*}$line
             }
-            if {[catch {line {*}$points} fitted]} {
-                error "unit sweep: $corner $device w $width um: $fitted"
-            }
-            lassign $fitted rate ends
-            lappend lines [format "%-8s %-8s %-7s %.10g %.10g" $corner $device ${width}e-6 $rate $ends]
+            lassign $fitted rate ends body_rate body_ends
+            lappend lines [format "%-8s %-8s %-7s %.10g %.10g %.10g %.10g" \
+                $corner $device ${width}e-6 $rate $ends $body_rate $body_ends]
         }
 
         set sizes {}
         set values {}
         foreach size $capacitors {
             lassign $size width length
-            set name ${corner}_cap_cmim_w${width}_l$length
-            if {![dict exists $results $name]} {
-                error "unit sweep: no result for $name"
-            }
             lappend sizes [list [expr {$width * 1e-6}] [expr {$length * 1e-6}]]
-            lappend values [dict get $results $name]
+            lappend values [result $results ${corner}_cap_cmim_w${width}_l$length capacitance]
         }
         if {[catch {plane $sizes $values} fitted]} {
             error "unit sweep: $corner cap_cmim: $fitted"
@@ -345,9 +366,12 @@ proc ::ammos::units::write {path lines} {
     variable corners
     set header [list \
         "# Written by Ammos' unit sweep; `make units` rebuilds it (tclsh kit/sg13g2/units/sweep.tcl)" \
-        "# Resistors: corner, device, width (m), rate (Ohm/m), ends (Ohm), with R(L) = rate L + ends" \
+        "# Resistors: corner, device, width (m), rate (Ohm/m), ends (Ohm), body rate (F/m), body ends (F)," \
+        "#   with R(L) = rate L + ends and the body capacitance of one instance Cb(L) = body_rate L + body_ends," \
+        "#   half of Cb at each terminal" \
         "# cap_cmim: corner, area (F/m2), perimeter (F/m), with C(W, L) = area W L + perimeter 2 (W + L)" \
-        "# Resistors from ngspice .op at 0.1 V, capacitors from the .ac current at 10 kHz" \
+        "# Resistance from ngspice .op at 0.1 V, body capacitance from the .ac current at 10 kHz with both" \
+        "#   terminals driven and the body grounded, capacitors from the .ac current at 10 kHz" \
         "# Corners (resistor and capacitor sections of the kit, temperature):"]
     foreach {corner res cap temp} $corners {
         lappend header [format "#   %-8s %s %s %s C" $corner $res $cap $temp]
@@ -385,7 +409,7 @@ proc ::ammos::units::main {arguments} {
     set start [clock milliseconds]
     say "unit sweep: [llength [runs]] runs under $folder"
     set results [run_all $folder]
-    say "unit sweep: fitting rates, ends and capacitances"
+    say "unit sweep: fitting rates, ends, body capacitances and capacitances"
     set lines [fit $results]
     write $output $lines
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
