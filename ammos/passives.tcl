@@ -322,13 +322,15 @@ proc ::ammos::passives::draw_resonator_caps {table values drawn} {
     set lumped [expr {$C1 + $shift + $loss}]
 
     # Add the first-order effect of the resistors' body capacitance. R1's
-    # segments act as R1 in parallel with -Cb/6 (1 - 1/N^2) across C1, and R3's
-    # half body at the C2 node adds R3 Cb / (2 R1) to the lossless C1.
+    # segments act as R1 in parallel with -Cb/6 (1 - 1/N^2) across C1. R3's
+    # segments load the C2 node with Cb (1/3 + 1/(6 N^2)), not Cb/2, because
+    # their own -Cb/6 is in series, and R3/R1 times that adds to the lossless C1.
     set reference [expr {$lossless + $loss}]
     set stage [stage_values [dict merge $drawn [dict create C2 $c2 C1 [dict create value $reference]]]]
-    set body1 [dict get $stage body1]
-    set count1 [dict get $stage count1]
-    set first [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2) + $r3 * [dict get $stage body3] / (2.0 * $r1)}]
+    dict with stage {
+        set first [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2)
+            + $r3 / $r1 * $body3 * (1.0 / 3.0 + 1.0 / (6.0 * $count3 ** 2))}]
+    }
 
     # Refine the line share on the pole of the segmented lines. At f0 the real
     # part of R1's line is also about 5 % below 1/R1 for the first chip, which

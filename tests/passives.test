@@ -186,6 +186,22 @@ test passives-first-q "passive Q of the first chip with its lines above 100 and 
     expr {$q > 100}
 } -result 1
 
+# The first-order share misses the lower conductance of R1's chain at f0,
+# which the refinement on the pole takes up with a few fF
+test passives-first-order-share "the refined line share of C1 is within 2 % of the first-order share" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    set stage [::ammos::passives::stage_values $drawn]
+    lassign [lmap name {R1 R3 body1 count1 body3 count3} {dict get $stage $name}] r1 r3 body1 count1 body3 count3
+    set share [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2)
+        + $r3 / $r1 * $body3 * (1.0 / 3.0 + 1.0 / (6.0 * $count3 ** 2))}]
+    set line [dict get $drawn C1 line]
+    set q [::ammos::passives::passive_q [dict replace $drawn C1 [dict create value \
+        [expr {[dict get $drawn C1 value] - $line + $share}]]]]
+    puts [format "line share of C1: first order %.4f pF, refined %.4f pF; the first order alone gives a passive Q of %.1f" \
+        [expr {$share * 1e12}] [expr {$line * 1e12}] $q]
+    expr {abs($line / $share - 1.0) < 0.02}
+} -result 1
+
 # Aim C1 as if R1 and R3 had no body capacitance, then judge it with their body
 test passives-first-uncorrected "a first-chip C1 aimed without the lines is refused" -body {
     set drawn [drawn_unchecked [first_chip]]
@@ -199,8 +215,36 @@ test passives-first-uncorrected "a first-chip C1 aimed without the lines is refu
     set q [::ammos::passives::passive_q $drawn]
     puts [format "C1 aimed without the lines: %.4f pF, passive Q %.2f with the lines, %.1f without" \
         [expr {[dict get $c1 value] * 1e12}] $q [::ammos::passives::passive_q $bare]]
+    foreach corner {ss_cold ss_hot ff_cold ff_hot} {
+        puts [format "  with the lines at %-8s passive Q %.2f" $corner [::ammos::passives::passive_q $drawn [table] $corner]]
+    }
     refusal {::ammos::passives::check_q $q}
 } -match glob -result {AMMOS PASSIVES q: *passive Q of the drawn set is -*, negative*}
+
+# R3's two segments load the C2 node with Cb (1/3 + 1/24) to first order, about
+# 0.05 fF of lossless C1 for the first chip after the factor R3/R1, so dropping
+# their body should move 1/Q by that share times R1 / sqrt(R1 R3 C1 C2). R1's
+# line is left out here, because its conductance moves with the pole frequency
+# and takes about 11 % off the change.
+test passives-first-r3-body "R3's body capacitance moves the passive Q as its first-order term predicts" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    set stage [::ammos::passives::stage_values $drawn]
+    set bare [dict replace $stage body1 0.0 C1 [expr {[dict get $stage C1] - [dict get $drawn C1 line]}]]
+    lassign [lmap name {R1 R3 C1 C2 body3 count3} {dict get $bare $name}] r1 r3 c1 c2 body3 count3
+    set share [expr {$r3 / $r1 * $body3 * (1.0 / 3.0 + 1.0 / (6.0 * $count3 ** 2))}]
+    set expected [expr {$share * $r1 / sqrt($r1 * $r3 * $c1 * $c2)}]
+    set changes {}
+    foreach {label case} [list "R1 without its body" $bare "the drawn set" $stage] {
+        set with [::ammos::passives::resonance $case]
+        set without [::ammos::passives::resonance [dict replace $case body3 0.0]]
+        set change [expr {1.0 / [dict get $with q] - 1.0 / [dict get $without q]}]
+        puts [format "%s: passive Q %.1f with R3's body, %.1f without; 1/Q moves by %.3g against %.3g" \
+            $label [dict get $with q] [dict get $without q] $change $expected]
+        lappend changes $change
+    }
+    puts [format "R3's share of the lossless C1 %.4f fF" [expr {$share * 1e15}]]
+    expr {abs([lindex $changes 0] / $expected - 1.0) < 0.05}
+} -result 1
 
 test passives-first-body "the drawn record of each resistor carries its body capacitance" -body {
     set drawn [::ammos::passives::draw [first_chip] [table]]
