@@ -327,10 +327,9 @@ proc ::ammos::passives::draw_resonator_caps {table values drawn} {
     # their own -Cb/6 is in series, and R3/R1 times that adds to the lossless C1.
     set reference [expr {$lossless + $loss}]
     set stage [stage_values [dict merge $drawn [dict create C2 $c2 C1 [dict create value $reference]]]]
-    dict with stage {
-        set first [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2)
-            + $r3 / $r1 * $body3 * (1.0 / 3.0 + 1.0 / (6.0 * $count3 ** 2))}]
-    }
+    lassign [lmap name {body1 count1 body3 count3} {dict get $stage $name}] body1 count1 body3 count3
+    set first [expr {$body1 / 6.0 * (1.0 - 1.0 / $count1 ** 2)
+        + $r3 / $r1 * $body3 * (1.0 / 3.0 + 1.0 / (6.0 * $count3 ** 2))}]
 
     # Refine the line share on the pole of the segmented lines. At f0 the real
     # part of R1's line is also about 5 % below 1/R1 for the first chip, which

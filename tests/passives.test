@@ -180,6 +180,17 @@ test passives-first-exact "first chip: resistors, C2, C4, Cf, Ca1 and Ca2 within
     set result
 } -result {}
 
+test passives-first-exact-field "the exact field of every part is the loop filter's value" -body {
+    set drawn [::ammos::passives::draw [first_chip] [table]]
+    set result {}
+    dict for {name part} $drawn {
+        if {[dict get $part exact] != [dict get [first_chip] $name]} {
+            lappend result $name [dict get $part exact] [dict get [first_chip] $name]
+        }
+    }
+    set result
+} -result {}
+
 test passives-first-q "passive Q of the first chip with its lines above 100 and positive" -body {
     set q [::ammos::passives::passive_q [::ammos::passives::draw [first_chip] [table]]]
     puts "passive Q of the first chip with its lines [format %.1f $q]"
