@@ -66,23 +66,39 @@ R1 takes most of the network's area, and at a fixed value that area grows with t
 
 ## Drawn values
 
-kit/sg13g2/units.tcl holds the unit values of rhigh (0.5, 1 and 2 um wide), rppd (0.5 and 2 um) and cap_cmim at every corner, from one-device ngspice runs (`make units`). A resistor is R(L) = rate L + ends and a capacitor C = area W L + perimeter 2 (W + L). The rhigh model narrows the body by 0.08 um, so a 0.5 x 50 um segment measures 162.2 kOhm at tt, 19 % above its square count. The rppd model widens it by 0.012 um.
+kit/sg13g2/units.tcl holds the unit values of rhigh (0.5, 1 and 2 um wide), rppd (0.5 and 2 um) and cap_cmim at every corner, from one-device ngspice runs (`make units`). A resistor is R(L) = rate L + ends and a capacitor C = area W L + perimeter 2 (W + L). The rhigh model narrows the body by 0.08 um, so a 0.5 x 50 um segment measures 162.2 kOhm at tt, 19 % above its square count. The rppd model widens it by 0.012 um. Each resistor line also gives the body capacitance of one instance to the substrate, Cb(L) = body_rate L + body_ends, which the kit's model places half at each terminal. The model holds it at every corner, at 0.095 fF/um plus 0.107 fF for a 0.5 um strip of either device and 0.230 fF/um plus 0.298 fF for a 2 um strip.
 
-Every resistor is drawn as equal segments of continuous length, at most 100 um long, in the network resistor. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 1000. Ammos refuses a drawn set whose passive Q, sqrt(R1 R3 C1 C2) / (R1 C1 + R3 C2 - R1 C2), is below 100 or negative.
+Every resistor is drawn as equal segments of continuous length, at most 100 um long, in the network resistor. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 1000.
 
-The drawn set below is from build/mems_mic_20k/loopfilter.tcl of `make` at commit ce58374.
+A resistor of N equal segments acts to first order as the resistor in parallel with -Cb/6 (1 - 1/N^2), with Cb/2 from each end to the substrate. R1 lies across C1, so its segments take about 2.5 % off C1, and a C1 drawn without them puts the resonator poles in the right half-plane. C1 is therefore aimed at the lossless value of the drawn R1, R3 and C2, plus the aimed loss, plus R1's -Cb/6 (1 - 1/N^2). R3's segments load the C2 node with Cb (1/3 + 1/(6 N^2)), because their own -Cb/6 lies in series with the Cb/2 at that end, and R3/R1 times this load is added as well. This line share is then refined on the pole of the ideal-opamp stage with R1 and R3 as segment chains. The refinement is needed because at f0 the conductance of R1's chain is also about 5 % below 1/R1, and the first-order share alone (0.2928 pF against 0.2890 pF refined) leaves the first chip at a passive Q of 232. The passive Q is the Q of that pole, and Ammos refuses a drawn set whose passive Q is below 100 or negative.
 
-| part | exact | drawn | drawn as |
-| --- | --- | --- | --- |
-| Ri | 47344.4 Ohm | 47343.2 Ohm | 4 segments, rppd 2 x 91.32 um |
-| R1 | 9.30950 MOhm | 9.30930 MOhm | 183 segments, rppd 0.5 x 99.9 um |
-| R3 | 84357.5 Ohm | 84358.5 Ohm | 2 segments, rppd 0.5 x 82.785 um |
-| R4 | 851591 Ohm | 851590 Ohm | 17 segments, rppd 0.5 x 98.37 um |
-| C2 | 11.6394 pF | 11.6394 pF | 19 units of 19.74 x 20.58 um |
-| C1 | 11.5339 pF | 11.5350 pF | 18 units and a trim of 18.145 x 18.565 um |
-| C4 | 1.22826 pF | 1.22826 pF | 28.155 x 28.975 um |
-| Cf | 2.45651 pF | 2.45651 pF | 40.505 x 40.325 um |
-| Ca1, Ca2 | 0.657917 pF | 0.657917 pF | 20.795 x 20.985 um each |
+The drawn set below is from build/mems_mic_20k/loopfilter.tcl of `make` at commit e025050. C1 is drawn 0.2890 pF (2.5 %) above its exact value, which is its line share.
+
+| part | exact | drawn | drawn as | body capacitance |
+| --- | --- | --- | --- | --- |
+| Ri | 47344.4 Ohm | 47343.2 Ohm | 4 segments, rppd 2 x 91.32 um | 0.0852 pF |
+| R1 | 9.30950 MOhm | 9.30930 MOhm | 183 segments, rppd 0.5 x 99.9 um | 1.7563 pF |
+| R3 | 84357.5 Ohm | 84358.5 Ohm | 2 segments, rppd 0.5 x 82.785 um | 0.0159 pF |
+| R4 | 851591 Ohm | 851590 Ohm | 17 segments, rppd 0.5 x 98.37 um | 0.1607 pF |
+| C2 | 11.6394 pF | 11.6394 pF | 19 units of 19.74 x 20.58 um | |
+| C1 | 11.5339 pF | 11.8240 pF | 19 units and a trim of 10.695 x 11.4 um | |
+| C4 | 1.22826 pF | 1.22826 pF | 28.155 x 28.975 um | |
+| Cf | 2.45651 pF | 2.45651 pF | 40.505 x 40.325 um | |
+| Ca1, Ca2 | 0.657917 pF | 0.657917 pF | 20.795 x 20.985 um each | |
+
+The table below compares the set with the C1 of commit ce58374, which was aimed without the lines, and the set of commit e025050. Both are judged with the lines, by tests/passives.test and tests/test_body_line.py at commit e025050. R3's term is 0.054 fF, and leaving R3's body out would raise the passive Q at tt to 1045.
+
+| figure | C1 aimed without the lines | C1 aimed with the lines |
+| --- | --- | --- |
+| C1 drawn | 11.5350 pF | 11.8240 pF |
+| passive Q at tt | -3.87 | 999.7 |
+| passive Q at ss_cold, ss_hot | -4.23, -4.24 | 42.9, 42.8 |
+| passive Q at ff_cold, ff_hot | -3.52, -3.52 | -38.8, -38.9 |
+| pole at tt, ideal opamps | 15.323 kHz | 15.132 kHz |
+
+tests/test_body_line.py runs one half of the drawn stage in ngspice with the kit's rppd segments and cap_cmim units, OA1 as an ideal amplifier and the other half's output as an ideal inverter. It measures the first frequency at which the phase, relative to 10 Hz, reaches -90 or +90 degrees, and Q from the phase slope there (Q = -(f/2) dphi/df). At tt it measured 15133.0 Hz (+0.005 % from the Tcl pole) and a Q of 990, at ff_hot 18362.7 Hz (-0.125 %) and a Q of -38.6, and the C1 aimed without the lines gave a Q of -3.9.
+
+Two figures stay outside their limits and are listed misses. The kit holds the body capacitance at every corner while cap_cmim moves by 10 %, so the line share in C1 is 10 % too large at the ss corners and 10 % too small at the ff corners, which gives a passive Q of about 43 and -39 there (ammos:miss:passive_q_corners). The lower conductance of R1's chain at f0 also puts the drawn pole 2.37 % below the loop filter's f0 of 15.500 kHz (ammos:miss:drawn_f0_tt).
 
 ## Pole frequency over corners
 
