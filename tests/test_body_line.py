@@ -65,12 +65,16 @@ def first_chip():
     if not hasattr(first_chip, "data"):
         print("drawing the first chip in Tcl")
         script = f"set home {{{ROOT}}}\n{DRAW_SCRIPT}"
+        # Raise something other than AssertionError, so a failed draw never
+        # counts as one of the listed misses below
         result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-        assert result.returncode == 0, result.stderr
+        if result.returncode != 0:
+            raise MeasurementFailed(f"the Tcl draw failed: {result.stderr.strip()}")
         data = {}
         for line in result.stdout.splitlines():
             words = tcl_words(line)
-            assert len(words) == 2, f"cannot read the Tcl output line {line!r}"
+            if len(words) != 2:
+                raise MeasurementFailed(f"cannot read the Tcl output line {line!r}")
             data[words[0]] = words[1]
         first_chip.data = data
     return first_chip.data
