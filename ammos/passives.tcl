@@ -333,7 +333,7 @@ proc ::ammos::passives::draw_resonator_caps {table values drawn} {
 
     # Refine the line share on the pole of the segmented lines. At f0 the real
     # part of R1's line is also about 5 % below 1/R1 for the first chip, which
-    # the first order misses and which alone would leave a passive Q near 240.
+    # the first order misses and which alone would leave a passive Q near 230.
     # The share is added to the aim from C1 itself, so an error in C1 still
     # reaches the drawn set.
     set line [expr {[aim_c1 $stage [expr {$reference + $first}] $loss] - $reference}]
@@ -518,7 +518,14 @@ proc ::ammos::passives::resonance {stage} {
     if {!$settled} {
         fail q "the resonator pole did not settle in 100 Newton steps"
     }
+
+    # Refuse a root that is not the pair, which the steps can reach when the
+    # lines outweigh C1
     set radius [magnitude $s]
+    if {[lindex $s 1] <= 1e-6 * $radius || $radius > 2.0 * $natural || $radius < 0.5 * $natural} {
+        fail q [format "no resonator pole near %.4g Hz; the steps ended at %.4g%+.4gj rad/s" \
+            [expr {$natural / (2.0 * acos(-1.0))}] {*}$s]
+    }
     set q [expr {[lindex $s 0] == 0 ? "Inf" : -$radius / (2.0 * [lindex $s 0])}]
     return [dict create q $q frequency [expr {$radius / (2.0 * acos(-1.0))}] pole $s]
 }

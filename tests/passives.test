@@ -342,6 +342,11 @@ test passives-ladder-bare "segments without body capacitance are a plain resisto
         [expr {[complex_miss $own [list [expr {1.0 / 84358.5}] 0.0]] < 1e-12}]
 } -result {1 1}
 
+# A line a thousand times C1 leaves only a real root near the start
+test passives-resonance-no-pair "a stage without a resonator pair is refused" -body {
+    refusal {::ammos::passives::resonance {R1 1e6 R3 1e4 C1 9.91e-12 C2 1e-11 body1 1e-8 count1 100 body3 0.0 count3 1}}
+} -match glob -result {AMMOS PASSIVES q: *no resonator pole near 1.599e+05 Hz*}
+
 # Without body capacitance the pole search gives the lumped formula's Q
 test passives-resonance-lumped "the pole search matches the lumped Q of the hand case" -body {
     set stage {R1 1e6 R3 1e4 C1 9.91e-12 C2 1e-11 body1 0.0 count1 100 body3 0.0 count3 1}
