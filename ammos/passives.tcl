@@ -270,6 +270,34 @@ proc ::ammos::passives::draw_resistor {table device name exact} {
         value $value exact $exact body $body]
 }
 
+# Draw R1 so that its line conducts 1/R1 at the resonance
+#
+# Drawn as a chain of segments, R1 is a distributed RC line whose transfer
+# conductance at f0 falls below its DC value by about (w R Cb)^2/45, which is
+# 5 % for 9.3 MOhm of rppd at 0.5 um and would move the drawn pole by about
+# 2.4 %. R1 is therefore aimed lower until the line's real part at f0 equals
+# 1/R1; its imaginary part is left to C1.
+proc ::ammos::passives::draw_line {table device name values} {
+    dict with values {}
+    set exact [dict get $values $name]
+    set omega [expr {1.0 / sqrt($R1 * $R3 * $C1 * $C2)}]
+    # Stop once the drawn length repeats, since the 5 nm grid sets the resolution
+    set aim $exact
+    set lengths {}
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set record [draw_resistor $table $device $name $aim]
+        set length [dict get $record length]
+        if {$length in $lengths} {
+            return [dict replace $record exact $exact aim $aim]
+        }
+        lappend lengths $length
+        set admittance [lindex [ladder [dict get $record value] [dict get $record body] \
+            [dict get $record count] [list 0.0 $omega]] 0]
+        set aim [expr {$aim * [lindex $admittance 0] * $exact}]
+    }
+    fail draw "$name = $exact Ohm: its line's conductance at f0 did not settle"
+}
+
 # Size one capacitor to a value, near square on the grid
 proc ::ammos::passives::size_cap {table target} {
     variable narrowest_cap
@@ -558,9 +586,10 @@ proc ::ammos::passives::draw {components table {device {}}} {
     set values [components $components {Ri R1 R3 C1 C2 C4 Cf R4 Ca1 Ca2}]
 
     set drawn [dict create]
-    foreach name {Ri R1 R3 R4} {
+    foreach name {Ri R3 R4} {
         dict set drawn $name [draw_resistor $table $device $name [dict get $values $name]]
     }
+    dict set drawn R1 [draw_line $table $device R1 $values]
 
     lassign [draw_resonator_caps $table $values $drawn] c1 c2
     dict set drawn C1 $c1

@@ -70,9 +70,8 @@ proc draw_at_q {q} {
 proc drawn_unchecked {components} {
     set table [table]
     set drawn [dict create]
-    foreach name {R1 R3} {
-        dict set drawn $name [::ammos::passives::draw_resistor $table rppd $name [dict get $components $name]]
-    }
+    dict set drawn R1 [::ammos::passives::draw_line $table rppd R1 $components]
+    dict set drawn R3 [::ammos::passives::draw_resistor $table rppd R3 [dict get $components R3]]
     lassign [::ammos::passives::draw_resonator_caps $table $components $drawn] c1 c2
     dict set drawn C1 $c1
     dict set drawn C2 $c2
@@ -149,9 +148,23 @@ test passives-first-report "first chip drawn set, printed" -body {
     lsort [dict keys $drawn]
 } -result {C1 C2 C4 Ca1 Ca2 Cf R1 R3 R4 Ri}
 
-test passives-first-resistors "every resistor of the first chip within 0.01 %" -body {
-    misses [::ammos::passives::draw [first_chip] [table]] {Ri R1 R3 R4} 1e-4
+test passives-first-resistors "Ri, R3 and R4 of the first chip within 0.01 %" -body {
+    misses [::ammos::passives::draw [first_chip] [table]] {Ri R3 R4} 1e-4
 } -result {}
+
+# R1 is aimed below its value so that its line conducts 1/R1 at f0
+test passives-first-r1-line "R1's line of the first chip conducts 1/R1 at f0 within 0.01 %" -body {
+    set components [first_chip]
+    dict with components {}
+    set part [dict get [::ammos::passives::draw $components [table]] R1]
+    set omega [expr {1.0 / sqrt($R1 * $R3 * $C1 * $C2)}]
+    lassign [::ammos::passives::ladder [dict get $part value] [dict get $part body] [dict get $part count] \
+        [list 0.0 $omega]] transfer
+    set error [expr {[lindex $transfer 0] * $R1 - 1.0}]
+    puts [format "R1 drawn %.6g Ohm at DC for %.6g Ohm at f0, line error %+.2e" \
+        [dict get $part value] $R1 $error]
+    list [expr {abs($error) < 1e-4}] [expr {[dict get $part value] < $R1}] [dict get $part exact]
+} -result [list 1 1 [dict get [first_chip] R1]]
 
 # C1 is drawn larger by its line share, which cancels the negative capacitance
 # of R1's segments
@@ -162,10 +175,10 @@ test passives-first-c1 "C1 of the first chip less its line share within 0.1 %" -
 } -result {}
 
 # Compare with the loop filter's values rather than the draw's own exact field
-test passives-first-exact "first chip: resistors, C2, C4, Cf, Ca1 and Ca2 within 0.01 %, C1 less its line share within 0.1 %" -body {
+test passives-first-exact "first chip: Ri, R3, R4, C2, C4, Cf, Ca1 and Ca2 within 0.01 %, C1 less its line share within 0.1 %" -body {
     set drawn [::ammos::passives::draw [first_chip] [table]]
     set result {}
-    foreach {names limit} {{Ri R1 R3 R4 C2 C4 Cf Ca1 Ca2} 1e-4 {C1} 1e-3} {
+    foreach {names limit} {{Ri R3 R4 C2 C4 Cf Ca1 Ca2} 1e-4 {C1} 1e-3} {
         foreach name $names {
             set value [dict get $drawn $name value]
             if {$name eq "C1"} {
@@ -322,8 +335,9 @@ test passives-ladder-first-order "N segments act as R in parallel with -Cb/6 (1 
     set result
 } -result {-0.148148 1.000000000 -0.166662 1.000000000}
 
-# Printed for comparison with a one-off ngspice .ac of the 183 drawn segments
-# at 15.5 kHz, which gave 9.78 MOhm in parallel with -0.284 pF
+# Printed for comparison with a one-off ngspice .ac of the 183 segments that R1
+# had before it was aimed for its line, at 15.5 kHz, which gave 9.78 MOhm in
+# parallel with -0.284 pF against 9.78 and -0.284 from the ladder
 test passives-ladder-first-r1 "R1 of the first chip as a line at 15.5 kHz, printed" -body {
     set part [dict get [::ammos::passives::draw [first_chip] [table]] R1]
     set omega [expr {2.0 * acos(-1.0) * 15.5e3}]
@@ -334,7 +348,7 @@ test passives-ladder-first-r1 "R1 of the first chip as a line at 15.5 kHz, print
     puts [format "R1 line at 15.5 kHz: %.4f MOhm in parallel with %.4f pF" \
         [expr {$resistance / 1e6}] [expr {$capacitance * 1e12}]]
     list [format %.2f [expr {$resistance / 1e6}]] [format %.3f [expr {$capacitance * 1e12}]]
-} -result {9.78 -0.284}
+} -result {9.31 -0.274}
 
 test passives-ladder-bare "segments without body capacitance are a plain resistor" -body {
     lassign [::ammos::passives::ladder 84358.5 0.0 2 {-50.0 95000.0}] transfer own

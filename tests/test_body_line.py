@@ -193,8 +193,10 @@ def crossing(coarse, fine):
     """Frequency where the phase relative to the lowest frequency first reaches
     -90 or +90 degrees, and the Q from the phase slope there, Q = -(f/2) dphi/df.
     The crossing must fall in the fine sweep."""
-    frequencies = np.concatenate([coarse[0], fine[0]])
-    response = np.concatenate([coarse[1], fine[1]])
+    # Drop coarse points past the fine start, since a decade sweep can overshoot its stop
+    keep = coarse[0] < fine[0][0]
+    frequencies = np.concatenate([coarse[0][keep], fine[0]])
+    response = np.concatenate([coarse[1][keep], fine[1]])
     if np.any(np.diff(frequencies) < 0):
         raise MeasurementFailed("the sweeps do not follow each other")
     phase = np.unwrap(np.angle(response / response[0]))
@@ -202,7 +204,7 @@ def crossing(coarse, fine):
     if len(beyond) == 0:
         raise MeasurementFailed("the phase reaches neither -90 nor +90 degrees")
     index = int(beyond[0])
-    if index <= len(coarse[0]):
+    if index <= int(np.count_nonzero(keep)):
         raise MeasurementFailed(f"the phase crosses 90 degrees at {frequencies[index]:.1f} Hz, "
                                 "outside the fine sweep")
     target = math.copysign(0.5 * math.pi, phase[index])
@@ -251,9 +253,8 @@ def test_tt_q_matches_lines(tt):
     assert abs(predicted / q - 1.0) < 0.05
 
 
-# The line's conductance at f0 is about 5 % below 1/R1, which lowers the pole
-# frequency of the drawn network by about 2.4 % until R1 is aimed for it.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="ammos:miss:drawn_f0_tt")
+# The line's conductance at f0 is below 1/R1 by about (w R Cb)^2/45, which R1's
+# aim makes up, so the drawn pole lands on the loop filter's f0
 def test_tt_pole_matches_loop_filter(tt):
     frequency, _ = tt
     f0 = float(first_chip()["f0"])
