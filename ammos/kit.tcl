@@ -53,17 +53,3 @@ proc ::ammos::kit::network_resistor {{kit ihp-sg13g2}} {
     }
     return [dict get $facts network_resistor]
 }
-
-# Sheet resistance of a resistor device at typical, in Ohm per square
-proc ::ammos::kit::sheet {device {kit ihp-sg13g2}} {
-    variable device_facts
-    set allowed [dict get $device_facts network_resistor]
-    if {$device ni $allowed} {
-        error "kit facts of $kit: no sheet resistance of '$device'; allowed are [join $allowed {, }]"
-    }
-    set facts [facts $kit]
-    if {![dict exists $facts ${device}_sheet]} {
-        error "kit facts of $kit: ${device}_sheet is not given"
-    }
-    return [dict get $facts ${device}_sheet]
-}

@@ -4,8 +4,10 @@ namespace eval ::ammos::loopfilter {
     variable boltzmann 1.380649e-23
     variable temperature 300.15
 
-    # cap_cmim at typical, for the area rule of R4 (F/um2)
-    variable cmim_density 1.5e-15
+    # R4 loads OA1's outputs in the chip, beside R1, and OA1's second stage has
+    # about 1 MOhm of output resistance, so R4 is held at 2 MOhm and C4 and Cf
+    # take whatever R4 C4 = Ts/(K b) asks for
+    variable integrator_resistor 2e6
 
     # Fraction of the band edge that the NTF's zeros were optimized for, near sqrt(3/5)
     variable zero_position 0.775
@@ -308,14 +310,10 @@ proc ::ammos::loopfilter::positive {what dictionary names label} {
 proc ::ammos::loopfilter::map {spec stages compensated {device {}}} {
     variable boltzmann
     variable temperature
-    variable cmim_density
+    variable integrator_resistor
 
-    # Read the network resistor's sheet and R4 width, in Ohm per square and um
-    if {[catch {
-        set device [::ammos::passives::device $device]
-        set sheet [::ammos::kit::sheet $device]
-        set width [expr {[::ammos::passives::resistor_width $device R4] * 1e6}]
-    } message]} {
+    # Check the network resistor
+    if {[catch {::ammos::passives::device $device} message]} {
         fail map $message
     }
 
@@ -337,14 +335,8 @@ proc ::ammos::loopfilter::map {spec stages compensated {device {}}} {
     set c1 [expr {$c2 * ($r1_ohm - $r3) / $r1_ohm}]
 
     # Size the integrator/adder
-    #
-    # R4 C4 = Ts/(K b) fixes the product. R4 is chosen so that its body in the
-    # network resistor at its drawn width (R4 w^2 / sheet resistance) covers the
-    # same area as C4 in cap_cmim (C4 / density), which gives
-    # C4 = sqrt(R4 C4 density w^2 / sheet).
-    set product [expr {$ts / ($scale * $b)}]
-    set c4 [expr {sqrt($product * $cmim_density * $width * $width / $sheet)}]
-    set r4 [expr {$product / $c4}]
+    set r4 $integrator_resistor
+    set c4 [expr {$ts / ($scale * $b * $r4)}]
 
     # Split the direct path into the input and DAC paths, each a0c C4
     set ca [expr {$a0c * $c4}]

@@ -46,26 +46,25 @@ proc ::kit_test::with_root {folder script} {
     }
 }
 
-test kit-committed "the committed facts name the network resistor and both sheets" -body {
+test kit-committed "the committed facts name the network resistor" -body {
     set facts [::ammos::kit::facts]
-    puts "    network resistor [dict get $facts network_resistor], sheets [dict get $facts rhigh_sheet] and [dict get $facts rppd_sheet] Ohm/sq"
-    list [::ammos::kit::network_resistor] [::ammos::kit::sheet rhigh] [::ammos::kit::sheet rppd] \
-        [dict get $facts supply_tolerance]
-} -result {rppd 1360 260 0.10}
+    puts "    network resistor [dict get $facts network_resistor]"
+    list [::ammos::kit::network_resistor] [dict get $facts supply_tolerance]
+} -result {rppd 0.10}
 
 foreach {name pattern replacement expected} {
     nodevice        {^network_resistor .*$} {network_resistor  nodevice}
         {error: kit facts of ihp-sg13g2: network_resistor 'nodevice' is not a device Ammos can draw; allowed are rhigh, rppd}
     number_device   {^network_resistor .*$} {network_resistor  1}
         {error: kit facts of ihp-sg13g2: network_resistor '1' is not a device Ammos can draw; allowed are rhigh, rppd}
-    word_number     {^rppd_sheet .*$}       {rppd_sheet        260ohm}
-        {error: kit facts of ihp-sg13g2: cannot read line 'rppd_sheet        260ohm'}
-    three_words     {^rhigh_sheet .*$}      {rhigh_sheet       1360 1020}
-        {error: kit facts of ihp-sg13g2: cannot read line 'rhigh_sheet       1360 1020'}
+    word_number     {^pair_vgs_max .*$}     {pair_vgs_max      0.40V}
+        {error: kit facts of ihp-sg13g2: cannot read line 'pair_vgs_max      0.40V'}
+    three_words     {^vth_n_min .*$}        {vth_n_min         0.35 0.45}
+        {error: kit facts of ihp-sg13g2: cannot read line 'vth_n_min         0.35 0.45'}
     unbalanced      {^swing_max .*$}        {swing_max "0.20}
         {error: kit facts of ihp-sg13g2: cannot read line 'swing_max "0.20'}
-    twice           {^rppd_sheet .*$}       "rppd_sheet 260\nrppd_sheet 234"
-        {error: kit facts of ihp-sg13g2: rppd_sheet is given twice}
+    twice           {^swing_max .*$}        "swing_max 0.20\nswing_max 0.25"
+        {error: kit facts of ihp-sg13g2: swing_max is given twice}
     twice_device    {^network_resistor .*$} "network_resistor rppd\nnetwork_resistor rhigh"
         {error: kit facts of ihp-sg13g2: network_resistor is given twice}
     no_device       {^network_resistor .*$} {}
@@ -83,16 +82,6 @@ test kit-rhigh-fact "a kit that names rhigh gives rhigh" -body {
         ::ammos::kit::network_resistor
     }
 } -result rhigh
-
-test kit-sheet-nodevice "the sheet of an unknown device is refused" -body {
-    ::kit_test::with_root $::ammos::kit::root {::ammos::kit::sheet nodevice}
-} -result {error: kit facts of ihp-sg13g2: no sheet resistance of 'nodevice'; allowed are rhigh, rppd}
-
-test kit-sheet-missing "a device without its sheet is refused" -body {
-    ::kit_test::with_root [::kit_test::variant no_sheet {^rppd_sheet .*$} {}] {
-        ::ammos::kit::sheet rppd
-    }
-} -result {error: kit facts of ihp-sg13g2: rppd_sheet is not given}
 
 test kit-missing-file "a kit root without facts is refused" -body {
     ::kit_test::with_root [makeDirectory kit_empty] {::ammos::kit::facts}

@@ -238,17 +238,12 @@ test loopfilter-split-limit-inside "ratios of 1.001 and exactly 1 pass" -body {
 #   R1 = Ri x 0.4 / (0.001 x 2) = 200 Ri = 9.4689 Mohm
 #   r0^2 / (r1^2 g1) = 0.16 / 0.00144 = 111.11, R3 = R1 / 112.11 = 84460 ohm
 #   C2 = Ts x 1.2 / (0.4 R3) = 1e-6 / 84460 = 11.840 pF, C1 = C2 x 111.11 / 112.11 = 11.734 pF
-#   R4 C4 = Ts / (2 x 0.16) = 1.0417 us
-# In rhigh, 1 um wide at 1360 ohm per square:
-#   C4 = sqrt(1.0417e-6 x 1.5e-15 x 1^2 / 1360) = 1.0719 pF
-#   R4 = 1.0417 us / C4 = 971.83 kohm, Cf = 2 C4 = 2.1437 pF, Ca1 = Ca2 = 0.5 C4 = 0.53593 pF
-# In rppd, 0.5 um wide at 260 ohm per square:
-#   C4 = sqrt(1.0417e-6 x 1.5e-15 x 0.5^2 / 260) = 1.2257 pF
-#   R4 = 1.0417 us / C4 = 849.84 kohm, Cf = 2 C4 = 2.4515 pF, Ca1 = Ca2 = 0.5 C4 = 0.61286 pF
+#   R4 C4 = Ts / (2 x 0.16) = 1.0417 us, with R4 held at 2 Mohm in either device:
+#   C4 = 1.0417 us / 2 Mohm = 0.52083 pF, Cf = 2 C4 = 1.0417 pF, Ca1 = Ca2 = 0.5 C4 = 0.26042 pF
 set hand_resonator {Ri 47344 R1 9.4689e6 R3 84460 C2 11.840e-12 C1 11.734e-12}
 set hand_integrators {
-    rhigh {C4 1.0719e-12 R4 971.83e3 Cf 2.1437e-12 Ca1 0.53593e-12 Ca2 0.53593e-12}
-    rppd  {C4 1.2257e-12 R4 849.84e3 Cf 2.4515e-12 Ca1 0.61286e-12 Ca2 0.61286e-12}
+    rhigh {C4 0.52083e-12 R4 2e6 Cf 1.0417e-12 Ca1 0.26042e-12 Ca2 0.26042e-12}
+    rppd  {C4 0.52083e-12 R4 2e6 Cf 1.0417e-12 Ca1 0.26042e-12 Ca2 0.26042e-12}
 }
 foreach device {rhigh rppd} {
     test loopfilter-map-hand-$device "the mapping in $device matches a hand calculation" -body {
@@ -325,17 +320,16 @@ test loopfilter-map-resonator "the mapped resonator has the target transfer func
     set result
 } -result {1 1}
 
-foreach {device sheet width} {rhigh 1360.0 1.0 rppd 260.0 0.5} {
-    test loopfilter-map-integrator-$device "the integrator/adder in $device holds Cf/C4 = K, R4 C4 = Ts/(K b) and the area rule" -body {
+foreach device {rhigh rppd} {
+    test loopfilter-map-integrator-$device "the integrator/adder in $device holds Cf/C4 = K, R4 C4 = Ts/(K b) and R4 at 2 MOhm" -body {
         set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated $device]
         dict with components {
             set ratio [expr {$Cf / $C4}]
             set product [expr {$R4 * $C4 * 2.0 * 0.16 / (1.0 / (2.0 * 20e3 * 75))}]
-            set areas [expr {($R4 * $width * $width / $sheet) / ($C4 / 1.5e-15)}]
         }
-        report "$device: Cf/C4 = [format %.6f $ratio], R4 C4 K b / Ts = [format %.6f $product], R4 area over C4 area = [format %.6f $areas]"
-        list [format %.9f $ratio] [format %.9f $product] [format %.9f $areas]
-    } -result {2.000000000 1.000000000 1.000000000}
+        report "$device: Cf/C4 = [format %.6f $ratio], R4 C4 K b / Ts = [format %.6f $product], R4 = [format %.6g $R4]"
+        list [format %.9f $ratio] [format %.9f $product] $R4
+    } -result {2.000000000 1.000000000 2e6}
 }
 
 # Predictions

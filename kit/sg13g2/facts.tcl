@@ -11,7 +11,3 @@ swing_max         0.20
 
 # Resistor device of the resonator and loop-filter network
 network_resistor  rppd
-
-# Sheet resistance at typical from the kit's model cards, in Ohm per square
-rhigh_sheet       1360
-rppd_sheet        260

@@ -43,12 +43,12 @@ With the scaling factor K (paper, Section III-B) the resonator of the paper's Fi
 | C2 | Ts r1 / (r0 R3) | 11.639 pF |
 | C1 | C2 (R1 - R3) / R1 | 11.534 pF |
 | Cf, C4 | Cf / C4 = K | 2.457 pF, 1.228 pF |
-| R4 | 1 / (R4 C4) = K b / Ts, with the body of R4 as large as C4 in cap_cmim | 851.6 kOhm |
+| R4 | held at 2 MOhm, because it loads OA1's outputs beside R1 | 2 MOhm |
 | Ca1, Ca2 | a0c C4, the input and the DAC path of a0c | 0.6579 pF each |
 
 The predictions are f0 = sqrt(g1)/(2 pi Ts) = 15.500 kHz, fz = r0/(2 pi r1 Ts) = 162.09 kHz and G_DC = r0/(g1 K) = 196.6.
 
-The area rule of R4 takes the body of R4 at its drawn width w as R4 w^2 / sheet, so C4 = sqrt(R4 C4 density w^2 / sheet) with the cap_cmim density of 1.5 fF/um2. The sheet resistance at typical comes from the kit facts (rppd 260 Ohm per square, rhigh 1360), and w is the width at which R4 is drawn (0.5 um in rppd, 1 um in rhigh).
+R4 is held at 2 MOhm, because in the chip it loads each OA1 output beside R1, and OA1's second stage has an output resistance near 1 MOhm. C4 then follows from 1 / (R4 C4) = K b / Ts, and Cf from Cf = K C4.
 
 ## Network resistor
 
