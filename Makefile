@@ -21,7 +21,7 @@ all:
 # Unit tests only
 check: $(VENV)
 	tclsh tests/all.tcl -notfile build.test
-	$(PYTEST) tests --ignore=tests/test_guard_ring_layout.py --ignore=tests/test_loopfilter_build.py --ignore=tests/test_predict.py --ignore=tests/test_resonator_scipy.py
+	$(PYTEST) tests --ignore=tests/test_guard_ring_layout.py --ignore=tests/test_loopfilter_build.py --ignore=tests/test_predict.py --ignore=tests/test_resonator_scipy.py --ignore=tests/test_ntf_build.py
 
 # Everything CI runs; every part runs, and any failure fails the target
 test: $(VENV)
@@ -29,7 +29,7 @@ test: $(VENV)
 	$(MAKE) --no-print-directory all || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	tclsh tests/all.tcl -file build.test || status=1; \
-	$(PYTEST) tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py tests/test_resonator_scipy.py || status=1; \
+	$(PYTEST) tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py tests/test_resonator_scipy.py tests/test_ntf_build.py || status=1; \
 	$(MAKE) --no-print-directory loopfilter-report || status=1; \
 	signoff run signoff/resonator.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \

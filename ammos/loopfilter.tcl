@@ -233,9 +233,14 @@ proc ::ammos::loopfilter::taylor {coefficients delay} {
 # Resonator and integrator split
 #
 # (r1 s + r0)/(s^2 + g1) times (s + b)/s gives r1 = n2, r1 b + r0 = n1 and
-# r0 b = n0, so r0 is a root of r0^2 - n1 r0 + n2 n0 = 0. Note that the name
-# hides Tcl's own split for code inside this namespace.
-proc ::ammos::loopfilter::split {n2 n1 n0} {
+# r0 b = n0, so r0 is a root of r0^2 - n1 r0 + n2 n0 = 0 and r1 b is the other.
+# ROOT (larger or smaller) names the root that becomes r0. The smaller one
+# lowers r0, and so G_DC and fz, and raises b. Note that the name hides Tcl's
+# own split for code inside this namespace.
+proc ::ammos::loopfilter::split {n2 n1 n0 root} {
+    if {$root ni {larger smaller}} {
+        fail split "root '$root' is not a root of the stage split; allowed are larger, smaller"
+    }
     set n2 [number split n2 $n2]
     set n1 [number split n1 $n1]
     set n0 [number split n0 $n0]
@@ -250,9 +255,14 @@ proc ::ammos::loopfilter::split {n2 n1 n0} {
         fail split [format "the filter cannot be built as a resonator followed by an integrator, because n1^2 = %.6g is below 4 n2 n0 = %.6g (ratio %.4f), so r0 has no real root" $square $product $ratio]
     }
 
-    # Take the larger root. The one computed first is the larger only when n1 is above 0.
-    set root [expr {0.5 * ($n1 + ($n1 < 0 ? -1.0 : 1.0) * sqrt(max(0.0, $square - $product)))}]
-    set r0 [expr {max($root, $n2 * $n0 / $root)}]
+    # Take the root of larger magnitude first, which has no cancellation, and the other from the product
+    set first [expr {0.5 * ($n1 + ($n1 < 0 ? -1.0 : 1.0) * sqrt(max(0.0, $square - $product)))}]
+    set second [expr {$n2 * $n0 / $first}]
+    if {$root eq "larger"} {
+        set r0 [expr {max($first, $second)}]
+    } else {
+        set r0 [expr {min($first, $second)}]
+    }
     return [dict create r1 $n2 r0 $r0 b [expr {$n0 / $r0}] ratio $ratio]
 }
 
@@ -387,7 +397,8 @@ proc ::ammos::loopfilter::run {spec} {
     set coefficients [dict create a1 $a1 a2 $a2 a3 $a3 g1 $g1]
 
     set compensated [compensate $coefficients $delay]
-    set stages [split [dict get $compensated n2] [dict get $compensated n1] [dict get $compensated n0]]
+    set stages [split [dict get $compensated n2] [dict get $compensated n1] [dict get $compensated n0] \
+        [spec_value run $spec split]]
     set components [map $spec $stages $compensated]
     set predictions [predict $spec $stages]
 

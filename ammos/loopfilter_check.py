@@ -50,6 +50,7 @@ AC_STOP_HZ = 1e7
 ZERO_PROBE_RATIO = 0.1
 
 COEFFICIENTS = ("a1", "a2", "a3", "g1")
+ROOTS = ("larger", "smaller")
 RESONATOR_PARTS = ("Ri", "R1", "R3", "C1", "C2")
 FILTER_PARTS = RESONATOR_PARTS + ("C4", "Cf", "R4", "Ca2")
 TABLE1_PARTS = ("Ri", "R1", "R3", "R4", "C1", "C2", "Cf", "C4")
@@ -253,6 +254,14 @@ class Build:
                 raise CheckFailed(f"{path}: {name} {stated[name]:.9g} disagrees with "
                                   f"the spec ({value:.9g})")
         return ts, delay, coefficients
+
+    def split(self):
+        if "split" not in self.spec:
+            raise CheckFailed(f"{self.spec_path} has no entry split")
+        root = self.spec["split"]
+        if root not in ROOTS:
+            raise CheckFailed(f"{self.spec_path}: split must be {' or '.join(ROOTS)}: {root!r}")
+        return root
 
 
 # Drawn values
@@ -503,6 +512,13 @@ def within(value, limit):
     return math.isfinite(value) and abs(value) <= limit
 
 
+def root_holds(root, resonator_zero, integrator_zero):
+    """The larger root puts the resonator's zero at or above the integrator's, the smaller at or below."""
+    if root == "larger":
+        return resonator_zero >= integrator_zero
+    return resonator_zero <= integrator_zero
+
+
 def percent_error(measured, predicted):
     if predicted == 0.0 or not math.isfinite(predicted):
         raise CheckFailed(f"prediction must be finite and nonzero: {predicted}")
@@ -562,7 +578,8 @@ def check_pulse(build):
     result = Result()
     ts, delay, coefficients = build.timing()
     parts = build.components(FILTER_PARTS)
-    report(f"pulse: Ts {ts:.6g} s, delay {delay:g} Ts, {SAMPLES} samples")
+    root = build.split()
+    report(f"pulse: Ts {ts:.6g} s, delay {delay:g} Ts, {root} root, {SAMPLES} samples")
 
     target = zoh_target(coefficients)
     folder = build.folder / "checks" / "pulse"
@@ -571,6 +588,19 @@ def check_pulse(build):
     figure("pulse_max_error", error, 4)
     figure("pulse_max_error_sample", sample)
     result.limit("pulse_max_error", error, PULSE_LIMIT)
+
+    # Hold the stage split to the spec's root
+    #
+    # The two zeros of the filter are r0/r1 = Ts/(R3 C2) in the resonator and
+    # b = Ts/(R4 Cf) in the integrator, and the root decides which is which.
+    resonator_zero = 1.0 / (2.0 * math.pi * parts["R3"] * parts["C2"])
+    integrator_zero = 1.0 / (2.0 * math.pi * parts["R4"] * parts["Cf"])
+    figure("resonator_zero_hz", resonator_zero)
+    figure("integrator_zero_hz", integrator_zero)
+    if not root_holds(root, resonator_zero, integrator_zero):
+        side = "below" if root == "larger" else "above"
+        result.failures.append(f"split {root}: the resonator's zero {resonator_zero:.6g} Hz lies "
+                               f"{side} the integrator's zero {integrator_zero:.6g} Hz")
 
     # Hold the input path to the DAC path, which the deck checks
     paths = build.components(("Ca1", "Ca2"))

@@ -11,6 +11,7 @@ namespace eval ::ammos::spec {
         band               band    1 {}
         osr                integer 1 {8 1024}
         loopfilter         loop    1 {}
+        split              choice  1 {larger smaller}
         delay              number  1 {0 1}
         scale              positive 1 {}
         noise              noise   1 {}
@@ -277,6 +278,13 @@ proc ::ammos::spec::check_loop {path line key value allowed spec} {
         fail $path $line $key "g1 = [dict get $loop g1] is out of range; allowed is above 0, because the resonator needs it"
     }
     return $loop
+}
+
+proc ::ammos::spec::check_choice {path line key value allowed spec} {
+    if {$value ni $allowed} {
+        fail $path $line $key "'$value' is not a choice of $key; allowed are [join $allowed {, }]"
+    }
+    return $value
 }
 
 proc ::ammos::spec::check_noise {path line key value allowed spec} {

@@ -32,7 +32,7 @@ proc with {coefficients name value} {
 # Spec of the mapping case worked by hand below
 set hand_spec {
     chip hand band {20.0 20000.0} osr 75 delay 0.5 scale 2.0
-    loopfilter {a1 1.0 a2 0.5 a3 0.05 g1 0.001}
+    loopfilter {a1 1.0 a2 0.5 a3 0.05 g1 0.001} split larger
     noise {resistor 5.6e-6 total 8e-6}
 }
 set hand_stages {r1 1.2 r0 0.4 b 0.16 ratio 1.2}
@@ -180,55 +180,75 @@ test loopfilter-modal-form "the linear solution equals the modal closed form" -b
 
 # Stage split
 
-test loopfilter-split-product "the two stages multiply back into the numerator" -body {
+test loopfilter-split-product "the two stages multiply back into the numerator, with either root" -body {
     set compensated [::ammos::loopfilter::compensate $chip 0.5]
     set worst 0.0
-    foreach numerator [list [dict values [dict remove $compensated a0c]] {1.0 3.0 1.0} {2.0 -5.0 1.5} {1.0 2.0 1.0}] {
-        set stages [::ammos::loopfilter::split {*}$numerator]
-        dict with stages {
-            set product [list $r1 [expr {$r1 * $b + $r0}] [expr {$r0 * $b}]]
+    foreach root {larger smaller} {
+        foreach numerator [list [dict values [dict remove $compensated a0c]] {1.0 3.0 1.0} {2.0 -5.0 1.5} {1.0 2.0 1.0}] {
+            set stages [::ammos::loopfilter::split {*}$numerator $root]
+            dict with stages {
+                set product [list $r1 [expr {$r1 * $b + $r0}] [expr {$r0 * $b}]]
+            }
+            set difference [largest_difference $numerator $product]
+            report "$root root, n2 n1 n0 = [format {%.6g %.6g %.6g} {*}$numerator]: largest difference [format %.2e $difference]"
+            set worst [expr {max($worst, $difference)}]
         }
-        set difference [largest_difference $numerator $product]
-        report "n2 n1 n0 = [format {%.6g %.6g %.6g} {*}$numerator]: largest difference [format %.2e $difference]"
-        set worst [expr {max($worst, $difference)}]
     }
     expr {$worst <= 1e-12}
 } -result 1
 
-test loopfilter-split-larger-root "the larger root is taken whichever comes out first" -body {
+test loopfilter-split-root "the named root is taken whichever comes out first" -body {
     set result {}
-    foreach {numerator expected} [list \
-        {1.0 3.0 1.0} [expr {(3.0 + sqrt(5.0)) / 2}] \
-        {1.0 -3.0 1.0} [expr {(-3.0 + sqrt(5.0)) / 2}]] {
-        set stages [::ammos::loopfilter::split {*}$numerator]
+    set wide [expr {sqrt(5.0)}]
+    foreach {numerator root expected} [list \
+        {1.0 3.0 1.0} larger [expr {(3.0 + $wide) / 2}] \
+        {1.0 3.0 1.0} smaller [expr {(3.0 - $wide) / 2}] \
+        {1.0 -3.0 1.0} larger [expr {(-3.0 + $wide) / 2}] \
+        {1.0 -3.0 1.0} smaller [expr {(-3.0 - $wide) / 2}]] {
+        set stages [::ammos::loopfilter::split {*}$numerator $root]
         set r0 [dict get $stages r0]
         set other [expr {[dict get $stages r1] * [dict get $stages b]}]
-        report "n2 n1 n0 = $numerator: r0 = [format %.6f $r0], other root r1 b = [format %.6f $other], expected [format %.6f $expected]"
-        lappend result [expr {abs($r0 - $expected) <= 1e-12 && $r0 > $other}]
+        report "n2 n1 n0 = $numerator, $root root: r0 = [format %.6f $r0], other root r1 b = [format %.6f $other], expected [format %.6f $expected]"
+        lappend result [expr {abs($r0 - $expected) <= 1e-12 && ($root eq "larger" ? $r0 > $other : $r0 < $other)}]
     }
     set result
-} -result {1 1}
+} -result {1 1 1 1}
+
+test loopfilter-split-first-chip "the smaller root of the first chip halves r0 and doubles b" -body {
+    set numerator [dict values [dict remove [::ammos::loopfilter::compensate $chip 0.5] a0c]]
+    set larger [::ammos::loopfilter::split {*}$numerator larger]
+    set smaller [::ammos::loopfilter::split {*}$numerator smaller]
+    foreach name {larger smaller} {
+        report "$name root: r0 = [format %.5g [dict get [set $name] r0]], b = [format %.5g [dict get [set $name] b]]"
+    }
+    list [format %.5g [dict get $larger r0]] [format %.5g [dict get $smaller r0]] \
+        [format %.5g [dict get $smaller b]] [format %.6f [expr {[dict get $smaller r0] / [dict get $larger b]}]]
+} -result {0.41446 0.19453 0.33949 1.220851}
 
 # Numerator with the given ratio n1^2 / (4 n2 n0), n2 = 1 and n0 = 0.25
 proc ratio_case {ratio} {
     return [list 1.0 [expr {sqrt($ratio)}] 0.25]
 }
 
-test loopfilter-split-limit-past "a ratio of 0.999 stops with a message" -body {
-    set code [catch {::ammos::loopfilter::split {*}[ratio_case 0.999]} message options]
-    report "ratio 0.999: $message"
-    list $code [dict get $options -errorcode] $message
-} -match glob -result {1 {AMMOS LOOPFILTER split} {*cannot be built as a resonator followed by an integrator*n1^2 = 0.999 is below 4 n2 n0 = 1 *}}
+test loopfilter-split-limit-past "a ratio of 0.999 stops with a message, with either root" -body {
+    lmap root {larger smaller} {
+        set code [catch {::ammos::loopfilter::split {*}[ratio_case 0.999] $root} message options]
+        report "ratio 0.999, $root root: $message"
+        list $code [dict get $options -errorcode] $message
+    }
+} -match glob -result {{1 {AMMOS LOOPFILTER split} {*cannot be built as a resonator followed by an integrator*n1^2 = 0.999 is below 4 n2 n0 = 1 *}} {1 {AMMOS LOOPFILTER split} {*n1^2 = 0.999 is below 4 n2 n0 = 1 *}}}
 
-test loopfilter-split-limit-inside "ratios of 1.001 and exactly 1 pass" -body {
+test loopfilter-split-limit-inside "ratios of 1.001 and exactly 1 pass, with either root" -body {
     set result {}
-    foreach ratio {1.001 1.0} {
-        set stages [::ammos::loopfilter::split {*}[ratio_case $ratio]]
-        report "ratio $ratio: r0 = [format %.6f [dict get $stages r0]], b = [format %.6f [dict get $stages b]]"
-        lappend result [format %.4f [dict get $stages ratio]]
+    foreach root {larger smaller} {
+        foreach ratio {1.001 1.0} {
+            set stages [::ammos::loopfilter::split {*}[ratio_case $ratio] $root]
+            report "ratio $ratio, $root root: r0 = [format %.6f [dict get $stages r0]], b = [format %.6f [dict get $stages b]]"
+            lappend result [format %.4f [dict get $stages ratio]]
+        }
     }
     set result
-} -result {1.0010 1.0000}
+} -result {1.0010 1.0000 1.0010 1.0000}
 
 # Component mapping
 
@@ -288,7 +308,9 @@ test loopfilter-map-resonator "the mapped resonator has the target transfer func
     foreach {label spec stages compensated} [list \
         hand $hand_spec $hand_stages $hand_compensated \
         "first chip" [with $hand_spec loopfilter $chip] \
-            [::ammos::loopfilter::split 1.2208505 0.6089961 0.0660413] {a0c 0.53565}] {
+            [::ammos::loopfilter::split 1.2208505 0.6089961 0.0660413 larger] {a0c 0.53565} \
+        "first chip, smaller root" [with [with $hand_spec loopfilter $chip] split smaller] \
+            [::ammos::loopfilter::split 1.2208505 0.6089961 0.0660413 smaller] {a0c 0.53565}] {
         set components [::ammos::loopfilter::map $spec $stages $compensated]
         dict with components {
             set balance [expr {abs($C1 - $C2 * ($R1 - $R3) / $R1) / $C1}]
@@ -307,7 +329,7 @@ test loopfilter-map-resonator "the mapped resonator has the target transfer func
         lappend result [expr {$balance <= 1e-12 && $worst <= 1e-9}]
     }
     set result
-} -result {1 1}
+} -result {1 1 1}
 
 test loopfilter-map-integrator "the integrator/adder holds Cf/C4 = K, R4 C4 = Ts/(K b) and the area rule" -body {
     set components [::ammos::loopfilter::map $hand_spec $hand_stages $hand_compensated]
@@ -344,6 +366,20 @@ test loopfilter-run-first-chip "the first chip's spec file runs through every st
         [format %.6g [dict get $data ts]] [format %.5g [dict get $data predictions f0]]
 } -result {{ts delay scale coefficients compensated stages components predictions} {Ri R1 R3 C1 C2 C4 Cf R4 Ca1 Ca2} 3.33333e-07 15500}
 
+test loopfilter-run-smaller-root "the smaller root scales G_DC and fz by the ratio of the roots and keeps f0" -body {
+    set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+    set larger [::ammos::loopfilter::run [dict replace $spec split larger]]
+    set smaller [::ammos::loopfilter::run [dict replace $spec split smaller]]
+    set ratio [expr {[dict get $smaller stages r0] / [dict get $larger stages r0]}]
+    set result [list [format %.4f $ratio]]
+    foreach name {gdc fz f0} {
+        set scaled [expr {[dict get $smaller predictions $name] / [dict get $larger predictions $name]}]
+        report "$name: larger root [format %.5g [dict get $larger predictions $name]], smaller root [format %.5g [dict get $smaller predictions $name]], ratio [format %.4f $scaled]"
+        lappend result [format %.4f $scaled]
+    }
+    set result
+} -result {0.4694 0.4694 0.4694 1.0000}
+
 # Refused inputs
 
 set missing {a1 0.92446 a2 0.57654 g1 0.0010539}
@@ -359,8 +395,10 @@ set cases [list \
     taylor-missing      [list ::ammos::loopfilter::taylor $missing 0.5]      {*missing coefficient a3*} \
     taylor-garbled      [list ::ammos::loopfilter::taylor $garbled 0.5]      {*a2 = '0.5x' is not a number} \
     taylor-negative     [list ::ammos::loopfilter::taylor $negative 0.5]     {*g1 = -0.001 is negative*} \
-    split-garbled       [list ::ammos::loopfilter::split 1.2 0.5x 0.066]     {*n1 = '0.5x' is not a number} \
-    split-negative      [list ::ammos::loopfilter::split 1.2 0.6 -0.066]     {*must both be above 0} \
+    split-garbled       [list ::ammos::loopfilter::split 1.2 0.5x 0.066 larger] {*n1 = '0.5x' is not a number} \
+    split-negative      [list ::ammos::loopfilter::split 1.2 0.6 -0.066 smaller] {*must both be above 0} \
+    split-root          [list ::ammos::loopfilter::split 1.2 0.6 0.066 bigger] {*root 'bigger' is not a root of the stage split; allowed are larger, smaller} \
+    split-no-root       [list ::ammos::loopfilter::split 1.2 0.6 0.066 {}]     {*root '' is not a root of the stage split; allowed are larger, smaller} \
     map-missing         [list ::ammos::loopfilter::map $hand_spec {r1 1.2 b 0.16} $hand_compensated] {*missing stage r0*} \
     map-garbled         [list ::ammos::loopfilter::map $hand_spec $hand_stages {a0c 0.5x}] {*a0c = '0.5x' is not a number} \
     map-no-noise        [list ::ammos::loopfilter::map [dict remove $hand_spec noise] $hand_stages $hand_compensated] {*the spec has no noise} \
@@ -372,6 +410,8 @@ set cases [list \
     run-missing         [list ::ammos::loopfilter::run [with $hand_spec loopfilter $missing]]  {*missing coefficient a3*} \
     run-garbled         [list ::ammos::loopfilter::run [with $hand_spec loopfilter $garbled]]  {*a2 = '0.5x' is not a number} \
     run-negative        [list ::ammos::loopfilter::run [with $hand_spec loopfilter $negative]] {*g1 = -0.001 is negative*} \
+    run-no-split        [list ::ammos::loopfilter::run [dict remove $hand_spec split]] {*the spec has no split} \
+    run-bad-split       [list ::ammos::loopfilter::run [with $hand_spec split bigger]] {*root 'bigger' is not a root*} \
 ]
 foreach {name command expected} $cases {
     test loopfilter-refuse-$name "$name is refused" -body {

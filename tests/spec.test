@@ -30,46 +30,50 @@ foreach {name expected} {
     osr_high        {osr_high.spec:6: osr: *allowed is 8 to 1024}
     osr_low         {osr_low.spec:6: osr: *allowed is 8 to 1024}
     osr_fraction    {osr_fraction.spec:6: osr: *not a whole decimal number; allowed is 8 to 1024}
-    delay_high      {delay_high.spec:8: delay: *allowed is 0 to 1}
-    full_scale_high {full_scale_high.spec:14: full_scale: *allowed is 0.1 to 2.0}
-    scale_zero      {scale_zero.spec:9: scale: *allowed is above 0}
+    delay_high      {delay_high.spec:9: delay: *allowed is 0 to 1}
+    full_scale_high {full_scale_high.spec:15: full_scale: *allowed is 0.1 to 2.0}
+    scale_zero      {scale_zero.spec:10: scale: *allowed is above 0}
     duplicate_key   {duplicate_key.spec:7: vdd: duplicate key, first given on line 4; each key is allowed once}
     g1_zero         {g1_zero.spec:7: loopfilter: g1 = 0.0 is out of range; allowed is above 0*}
     g1_missing      {g1_missing.spec:7: loopfilter: missing entry 'g1'*}
     nokit           {nokit.spec:3: kit: kit 'nokit' is not supported; allowed is ihp-sg13g2}
     band_reversed   {band_reversed.spec:5: band: *allowed is 0 < low < high, in Hz}
-    noise_order     {noise_order.spec:10: noise: *allowed is below total*}
-    input_cm_low    {input_cm_low.spec:11: input_cm: *allowed is 0.5 to 0.93}
-    input_cm_high   {input_cm_high.spec:11: input_cm: *allowed is 0.5 to 0.93}
-    output_cm_high  {output_cm_high.spec:12: output_cm: *allowed is 0.45 to 0.78}
+    noise_order     {noise_order.spec:11: noise: *allowed is below total*}
+    input_cm_low    {input_cm_low.spec:12: input_cm: *allowed is 0.5 to 0.93}
+    input_cm_high   {input_cm_high.spec:12: input_cm: *allowed is 0.5 to 0.93}
+    output_cm_high  {output_cm_high.spec:13: output_cm: *allowed is 0.45 to 0.78}
     bad_chip        {bad_chip.spec:2: chip: *allowed are letters, digits and underscore}
     unbalanced      {unbalanced.spec:5: band: *unbalanced braces*}
     extra_word      {extra_word.spec:6: osr: expected one value after the key, found 2 words ('75 76'); allowed is one value, with a list in braces*}
     brackets        {brackets.spec:5: band: square brackets do not group a value, so '\[20 20e3\]' reads as 2 words; allowed is one value, with a list in braces such as band {20 20e3}}
     no_value        {no_value.spec:6: osr: the key has no value; allowed is one value*}
     command_text    {command_text.spec:2: chip: '\[exec touch ammos_spec_injection\]' is not a name*}
-    scale_infinite  {scale_infinite.spec:9: scale: 'Infinity' is not a finite decimal number; allowed is above 0}
-    noise_infinite  {noise_infinite.spec:10: noise: total = 'Infinity' is not a finite decimal number; allowed is above 0 V rms}
-    scale_overflow  {scale_overflow.spec:9: scale: '1e400' is not a finite decimal number; allowed is above 0}
+    scale_infinite  {scale_infinite.spec:10: scale: 'Infinity' is not a finite decimal number; allowed is above 0}
+    noise_infinite  {noise_infinite.spec:11: noise: total = 'Infinity' is not a finite decimal number; allowed is above 0 V rms}
+    scale_overflow  {scale_overflow.spec:10: scale: '1e400' is not a finite decimal number; allowed is above 0}
     vdd_hex         {vdd_hex.spec:4: vdd: '0x1' is not a finite decimal number; allowed is 0.9 to 1.5}
     band_word       {band_word.spec:5: band: the high edge '20k' is not a finite decimal number; allowed is 0 < low < high, in Hz}
-    input_cm_word   {input_cm_word.spec:12: input_cm: '0.6V' is not a finite decimal number; allowed is 0.5 to 0.93 V}
+    input_cm_word   {input_cm_word.spec:13: input_cm: '0.6V' is not a finite decimal number; allowed is 0.5 to 0.93 V}
     a1_word         {a1_word.spec:8: loopfilter: a1 = '0.92446x' is not a finite decimal number; allowed is a decimal number*}
-    vref_word       {vref_word.spec:17: bandgap: vref = '0.6V' is not a finite decimal number; allowed is 0.3 to 0.9 V}
+    vref_word       {vref_word.spec:18: bandgap: vref = '0.6V' is not a finite decimal number; allowed is 0.3 to 0.9 V}
     binary          {binary.spec:1: the file is not UTF-8 text (byte 0x89 at offset 0); allowed is UTF-8 text*}
     nul_byte        {nul_byte.spec:4: the file is not UTF-8 text (byte 0x00 at offset 86); allowed is*}
     latin1_comment  {latin1_comment.spec:4: the file is not UTF-8 text (byte 0xE9 at offset 103); allowed is*}
-    noise_budget    {noise_budget.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms (Ri 5.60, R1 0.40, R3 0.30), which leaves OA1 nothing; allowed is below 4.980 uV rms, the total less the sizing's noise margin of 17 %}
-    noise_budget_past {noise_budget_past.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms*allowed is below 5.619 uV rms*}
+    noise_budget    {noise_budget.spec:12: noise: Ri, R1 and R3 alone give 5.622 uV rms (Ri 5.60, R1 0.40, R3 0.30), which leaves OA1 nothing; allowed is below 4.980 uV rms, the total less the sizing's noise margin of 17 %}
+    noise_budget_past {noise_budget_past.spec:12: noise: Ri, R1 and R3 alone give 5.622 uV rms*allowed is below 5.619 uV rms*}
     loopfilter_split {loopfilter_split.spec:8: loopfilter: loop filter split: the filter cannot be built*; allowed are coefficients that split into a resonator and an integrator*}
-    margin_high     {margin_high.spec:13: quantization_margin: *allowed is 0 to 60}
-    margin_low      {margin_low.spec:13: quantization_margin: *allowed is 0 to 60}
-    full_scale_low  {full_scale_low.spec:14: full_scale: *allowed is 0.1 to 2.0}
-    output_cm_low   {output_cm_low.spec:12: output_cm: *allowed is 0.45 to 0.78}
-    delay_low       {delay_low.spec:8: delay: *allowed is 0 to 1}
-    vref_high       {vref_high.spec:15: bandgap: vref = 0.91 V is out of range; allowed is 0.3 to 0.9}
-    iout_zero       {iout_zero.spec:15: bandgap: iout = 0.0 is out of range; allowed is above 0 A}
-    input_cm_rounding {input_cm_rounding.spec:11: input_cm: *allowed is 0.5 to 0.9606}
+    margin_high     {margin_high.spec:14: quantization_margin: *allowed is 0 to 60}
+    margin_low      {margin_low.spec:14: quantization_margin: *allowed is 0 to 60}
+    full_scale_low  {full_scale_low.spec:15: full_scale: *allowed is 0.1 to 2.0}
+    output_cm_low   {output_cm_low.spec:13: output_cm: *allowed is 0.45 to 0.78}
+    delay_low       {delay_low.spec:9: delay: *allowed is 0 to 1}
+    vref_high       {vref_high.spec:16: bandgap: vref = 0.91 V is out of range; allowed is 0.3 to 0.9}
+    iout_zero       {iout_zero.spec:16: bandgap: iout = 0.0 is out of range; allowed is above 0 A}
+    input_cm_rounding {input_cm_rounding.spec:12: input_cm: *allowed is 0.5 to 0.9606}
+    split_word      {split_word.spec:8: split: 'bigger' is not a choice of split; allowed are larger, smaller}
+    split_both      {split_both.spec:8: split: 'larger smaller' is not a choice of split; allowed are larger, smaller}
+    split_case      {split_case.spec:8: split: 'Larger' is not a choice of split; allowed are larger, smaller}
+    split_missing   {split_missing.spec:7: split: missing key; every spec file must set split, so add it after loopfilter}
 } {
     test spec-reject-$name "spec case $name is refused with file, line and key" \
         -body {reject $name} -match glob -result $expected
@@ -159,7 +163,7 @@ test spec-check-command-refusal "ammos check on the issue's noise budget fails w
     set path [file join $cases noise_budget.spec]
     list [catch {exec [info nameofexecutable] [file join $home bin ammos] check $path} message] \
         [string map [list $cases/ {}] $message]
-} -match glob -result {1 {ammos: noise_budget.spec:11: noise: Ri, R1 and R3 alone give 5.622 uV rms*}}
+} -match glob -result {1 {ammos: noise_budget.spec:12: noise: Ri, R1 and R3 alone give 5.622 uV rms*}}
 
 test spec-no-substitution "a command in a value never runs" -body {
     set here [pwd]
@@ -178,6 +182,10 @@ test spec-valid "a valid case with a trailing comment reads" -body {
     set spec [::ammos::spec::read [file join $cases valid.spec]]
     list [dict get $spec osr] [dict get $spec loopfilter g1] [dict get $spec noise total]
 } -result {75 0.0010538 8e-6}
+
+test spec-split "both roots of the stage split read" -body {
+    lmap name {valid split_smaller} {dict get [::ammos::spec::read [file join $cases $name.spec]] split}
+} -result {larger smaller}
 
 test spec-decimal "a whole number with a leading zero reads as decimal" -body {
     dict get [::ammos::spec::read [file join $cases osr_octal.spec]] osr

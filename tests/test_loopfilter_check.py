@@ -25,7 +25,7 @@ def load(name, path):
 
 
 check = load("loopfilter_check", SCRIPT)
-ntf = load("mems_mic_20k", ROOT / "specs" / "ntf" / "mems_mic_20k.py")
+modulator = load("modulator", ROOT / "specs" / "ntf" / "modulator.py")
 
 
 def copy_case(name, tmp_path):
@@ -125,7 +125,7 @@ def test_zoh_target_matches_closed_form():
     print("scipy target against the coefficient script's closed form")
     coefficients = {"a1": 0.92446, "a2": 0.57654, "a3": 0.065067, "g1": 0.0010539}
     a1, a2, a3, g1 = (coefficients[name] for name in check.COEFFICIENTS)
-    closed = ntf.pulse_response((a1, a2, a1 * g1 + a3), g1, 0.0, 0.0, 64)
+    closed = modulator.pulse_response((a1, a2, a1 * g1 + a3), g1, 0.0, 0.0, 64)
     np.testing.assert_allclose(check.zoh_target(coefficients), closed, rtol=0.0, atol=1e-9)
 
 
@@ -237,6 +237,79 @@ def test_ac_prediction_past_limit_fails(tmp_path, fails):
     folder = copy_case("hand_ac", tmp_path)
     edit(folder / "loopfilter.tcl", "fz 15915.49", "fz 15588.14")
     fails(["ac", folder], "fz_error_pct")
+
+
+# Both roots of the stage split
+
+@pytest.mark.parametrize("name, root", [("first_chip", "larger"), ("first_chip_smaller", "smaller")])
+def test_pulse_either_root(tmp_path, run, name, root):
+    print(f"pulse on the first chip's mapped values with the {root} root")
+    folder = copy_case(name, tmp_path)
+    code, _, figures = run("pulse", folder)
+    assert code == 0
+    assert figures["pulse_max_error"] < check.PULSE_LIMIT
+    assert check.root_holds(root, figures["resonator_zero_hz"], figures["integrator_zero_hz"])
+
+
+@pytest.mark.parametrize("name, fz, gdc", [("first_chip", 162094.0, 196.633),
+                                           ("first_chip_smaller", 76079.9, 92.2915)])
+def test_ac_either_root(tmp_path, run, name, fz, gdc):
+    print(f"ac on {name}, whose root sets fz and G_DC")
+    folder = copy_case(name, tmp_path)
+    code, _, figures = run("ac", folder)
+    assert code == 0
+    assert figures["fz_predicted_hz"] == pytest.approx(fz, rel=1e-5)
+    assert figures["gdc_predicted"] == pytest.approx(gdc, rel=1e-5)
+    assert abs(figures["fz_error_pct"]) < check.AC_LIMIT_PCT
+    assert abs(figures["gdc_error_pct"]) < check.AC_LIMIT_PCT
+
+
+@pytest.mark.parametrize("name, old, new, phrase", [
+    ("first_chip", "split larger", "split smaller", "split smaller: the resonator's zero"),
+    ("first_chip_smaller", "split smaller", "split larger", "split larger: the resonator's zero"),
+])
+def test_root_unlike_spec_fails(tmp_path, name, old, new, phrase, fails):
+    print(f"pulse on {name} with {new!r} in spec.tcl")
+    folder = copy_case(name, tmp_path)
+    edit(folder / "spec.tcl", old, new)
+    fails(["pulse", folder], phrase)
+
+
+@pytest.mark.parametrize("old, new, phrase", [
+    ("split larger\n", "", "has no entry split"),
+    ("split larger", "split bigger", "split must be larger or smaller"),
+    ("split larger", "split {larger smaller}", "split must be larger or smaller"),
+])
+def test_garbled_split_fails(tmp_path, old, new, phrase, fails):
+    print(f"pulse with {new.strip()!r} in place of {old.strip()!r}")
+    folder = copy_case("first_chip", tmp_path)
+    edit(folder / "spec.tcl", old, new)
+    fails(["pulse", folder], phrase)
+
+
+@pytest.mark.parametrize("root", ["larger", "smaller"])
+def test_root_order_both_ways(root):
+    print(f"{root} root with the resonator's zero above, below and at the integrator's")
+    above, below = (162093.0, 76080.0), (76080.0, 162093.0)
+    assert check.root_holds(root, *above) == (root == "larger")
+    assert check.root_holds(root, *below) == (root == "smaller")
+    assert check.root_holds(root, 119000.0, 119000.0)
+
+
+def test_smaller_case_is_the_mapping():
+    print("first_chip_smaller against network() of the coefficient module, R4 = 1 MOhm")
+    folder = CASES / "first_chip_smaller"
+    spec = modulator.Spec(modulator.read_data(folder / "spec.tcl"))
+    mapped = modulator.network(spec, spec.coefficients, spec.split, 1e6)
+    case = modulator.read_data(folder / "loopfilter.tcl")
+    expected = dict(mapped["components"], Ca1=mapped["components"]["Ca"],
+                    Ca2=mapped["components"]["Ca"])
+    for key, values in (("components", expected), ("stages", mapped["stages"]),
+                        ("compensated", mapped["compensated"]),
+                        ("predictions", mapped["predictions"])):
+        entries = modulator.tcl_dict(case[key], key)
+        for name, text in entries.items():
+            assert float(text) == pytest.approx(values[name], rel=1e-12), f"{key} {name}"
 
 
 # Inputs

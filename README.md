@@ -50,6 +50,7 @@ A spec file holds one key and one value per line, with `#` comments. It must be 
 | band | Hz | {20 20e3} | low below high |
 | osr | | 75 | whole number, 8 to 1024 |
 | loopfilter | | {a1 ... a2 ... a3 ... g1 ...} | all four, g1 above 0, and a filter that splits into a resonator and an integrator |
+| split | | larger | larger or smaller, the root of r0^2 - n1 r0 + n2 n0 = 0 that becomes the resonator's r0 |
 | delay | Ts | 0.5 | 0 to 1 |
 | scale | | 2 | above 0 |
 | noise | V rms | {resistor 5.6e-6 total 8e-6} | resistor below total, and Ri, R1 and R3 together below 0.83 of total |
