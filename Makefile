@@ -8,6 +8,9 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FIRST_CHIP := mems_mic_20k
 PYTHON ?= .venv/bin/python
+# Python tests that read the build
+BUILD_TESTS = tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py \
+	tests/test_resonator_scipy.py tests/test_second_simulation.py tests/test_ntf_build.py
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 
 # Python environment, made from requirements.txt unless PYTHON names another
@@ -21,7 +24,7 @@ all:
 # Unit tests only
 check: $(VENV)
 	tclsh tests/all.tcl -notfile build.test
-	$(PYTEST) tests --ignore=tests/test_guard_ring_layout.py --ignore=tests/test_loopfilter_build.py --ignore=tests/test_predict.py --ignore=tests/test_resonator_scipy.py --ignore=tests/test_second_simulation.py
+	$(PYTEST) tests $(addprefix --ignore=,$(BUILD_TESTS))
 
 # Everything CI runs; every part runs, and any failure fails the target
 test: $(VENV)
@@ -29,7 +32,7 @@ test: $(VENV)
 	$(MAKE) --no-print-directory all || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	tclsh tests/all.tcl -file build.test || status=1; \
-	$(PYTEST) tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py tests/test_resonator_scipy.py tests/test_second_simulation.py || status=1; \
+	$(PYTEST) $(BUILD_TESTS) || status=1; \
 	$(MAKE) --no-print-directory loopfilter-report || status=1; \
 	signoff run signoff/resonator.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
