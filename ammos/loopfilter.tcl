@@ -8,9 +8,6 @@ namespace eval ::ammos::loopfilter {
     # about 1 MOhm of output resistance, so R4 is held at 2 MOhm and C4 and Cf
     # take whatever R4 C4 = Ts/(K b) asks for
     variable integrator_resistor 2e6
-
-    # Fraction of the band edge that the NTF's zeros were optimized for, near sqrt(3/5)
-    variable zero_position 0.775
 }
 
 # Stop with the loop filter's error code
@@ -371,19 +368,22 @@ proc ::ammos::loopfilter::predict {spec stages} {
 
 # Place the resonator's pole against the band edge
 proc ::ammos::loopfilter::pole_position {spec} {
-    variable zero_position
     set ts [lindex [sample_time pole $spec] 0]
     set g1 [resonance pole $spec]
     set edge [number pole "band high" [lindex [spec_value pole $spec band] 1]]
     set f0 [expr {sqrt($g1) / (2.0 * acos(-1.0) * $ts)}]
-    return [dict create f0 $f0 edge $edge ratio [expr {$f0 / $edge}] optimum $zero_position]
+    return [dict create f0 $f0 edge $edge ratio [expr {$f0 / $edge}]]
 }
 
 proc ::ammos::loopfilter::pole_text {spec} {
     set position [pole_position $spec]
-    return [format "resonator pole %.4g kHz, %.3f of the band edge at %.4g kHz (the NTF's zeros were optimized for %.3f)" \
+    set text [format "resonator pole %.4g kHz, %.3f of the band edge at %.4g kHz" \
         [expr {[dict get $position f0] * 1e-3}] [dict get $position ratio] \
-        [expr {[dict get $position edge] * 1e-3}] [dict get $position optimum]]
+        [expr {[dict get $position edge] * 1e-3}]]
+    if {[dict get $position ratio] > 1.0} {
+        append text " (above the band, so the coefficients do not suit this band and osr)"
+    }
+    return $text
 }
 
 # Compute every loop-filter figure of one spec

@@ -27,7 +27,7 @@ proc ::noise_test::spec {} {
     variable home
     variable spec
     if {![info exists spec]} {
-        set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+        set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
     }
     return $spec
 }

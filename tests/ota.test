@@ -649,7 +649,7 @@ test ota-progress-corners "ammos size prints a progress line per corner on stder
 test ota-progress-stdout "ammos size keeps progress off stdout and prints the pole against the band edge" -body {
     lassign [ota_size_command] output progress
     list [regexp -line {^ammos:} $output] [regexp -line -inline {^Resonator pole .*$} $output]
-} -result {0 {{Resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz (the NTF's zeros were optimized for 0.775)}}}
+} -result {0 {{Resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz}}}
 
 # Finger width
 

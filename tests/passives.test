@@ -15,7 +15,7 @@ set units [file join $home kit sg13g2 units.tcl]
 # Components of the first chip from the loop-filter step
 proc first_chip {} {
     if {![info exists ::first]} {
-        set spec [::ammos::spec::read [file join $::home specs mems_mic_20k.spec]]
+        set spec [::ammos::spec::read [file join $::home tests cases ntf earlier.spec]]
         set ::first [dict get [::ammos::loopfilter::run $spec] components]
     }
     return $::first

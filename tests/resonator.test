@@ -35,7 +35,7 @@ proc ::resonator_test::spec {} {
     variable home
     variable spec
     if {![info exists spec]} {
-        set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+        set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
     }
     return $spec
 }
@@ -46,6 +46,12 @@ proc ::resonator_test::chip {} {
         set chip [::ammos::loopfilter::run [spec]]
         # Hold the corners to rhigh, for which the hand and scipy figures below were worked
         dict set chip corners [::ammos::passives::corners [dict get $chip components] [::ammos::passives::read] rhigh]
+
+        # Hold R4 and Cf to the rhigh area rule of those figures, C4 = sqrt(Ts/(K b) 1.5 fF/um2 / 1360 Ohm)
+        set product [expr {[dict get $chip ts] / ([dict get $chip scale] * [dict get $chip stages b])}]
+        set c4 [expr {sqrt($product * 1.5e-15 / 1360.0)}]
+        dict set chip components R4 [expr {$product / $c4}]
+        dict set chip components Cf [expr {[dict get $chip scale] * $c4}]
     }
     return $chip
 }

@@ -134,10 +134,16 @@ test spec-noise-sizing "the reader's noise limit is the sizing's, on both sides"
 
 # Resonator pole against the band edge
 
-test spec-pole-first-chip "the first chip's pole sits at 0.775 of the band edge" -body {
-    set position [::ammos::loopfilter::pole_position [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]]
+test spec-pole-earlier "the first chip's earlier coefficients put the pole at 0.775 of the band edge" -body {
+    set position [::ammos::loopfilter::pole_position [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]]
     format "%.1f Hz, %.4f" [dict get $position f0] [dict get $position ratio]
 } -result {15500.3 Hz, 0.7750}
+
+test spec-pole-above-band "a pole above the band edge is named as such" -body {
+    set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
+    list [::ammos::loopfilter::pole_text [dict replace $spec osr 96]] \
+        [::ammos::loopfilter::pole_text [dict replace $spec osr 97]]
+} -result {{resonator pole 19.84 kHz, 0.992 of the band edge at 20 kHz} {resonator pole 20.05 kHz, 1.002 of the band edge at 20 kHz (above the band, so the coefficients do not suit this band and osr)}}
 
 test spec-pole-band16k "the first chip's coefficients at 16 kHz and OSR 96 put the pole at 0.992" -body {
     set position [::ammos::loopfilter::pole_position [::ammos::spec::read [file join $cases band16k_osr96.spec]]]
@@ -157,7 +163,7 @@ test spec-check-command "ammos check prints the pole against the band edge" -bod
         puts "spec.test: [lindex [split $output \n] end]"
         lindex [split $output \n] end
     }
-} -result {{ammos: resonator pole 15.5 kHz, 0.775 of the band edge at 20 kHz (the NTF's zeros were optimized for 0.775)} {ammos: resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz (the NTF's zeros were optimized for 0.775)}}
+} -result {{ammos: resonator pole 15.5 kHz, 0.775 of the band edge at 20 kHz} {ammos: resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz}}
 
 test spec-check-command-refusal "ammos check on the issue's noise budget fails with file, line and key" -body {
     set path [file join $cases noise_budget.spec]

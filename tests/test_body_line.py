@@ -34,7 +34,7 @@ FINE_POINTS = 3001
 DRAW_SCRIPT = r"""
 lappend auto_path [file join $home ammos]
 package require ammos
-set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
 set result [::ammos::loopfilter::run $spec]
 set components [dict get $result components]
 set table [::ammos::passives::read]

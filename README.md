@@ -66,7 +66,7 @@ The resistor entry sets Ri, whose noise equals it. R1 and R3 add their own noise
 
 A file that is not UTF-8 text is refused at the line of its first bad byte, which the message gives in hex. A missing key is reported at the line of the key that comes before it in the table above, or at the first key of the file when none does.
 
-`bin/ammos check` and `bin/ammos size` also print where the resonator's pole sits against the band edge, as f0 over the band's high edge. The first chip's coefficients place it at 0.775, where the NTF's zeros were optimized, but only at the band and OSR they were made for. At 16 kHz and OSR 96 the same coefficients put it at 0.992 (`bin/ammos check tests/cases/spec/band16k_osr96.spec`), so you should derive new coefficients whenever you change band or osr.
+`bin/ammos check` and `bin/ammos size` also print where the resonator's pole sits against the band edge, as f0 over the band's high edge, and say so when it lies above the band. The NTF script places the pole for the band and OSR of its spec, and the same coefficients put it elsewhere at another band or OSR (the earlier first-chip coefficients, made for 0.775 at 20 kHz and OSR 75, give 0.992 at 16 kHz and OSR 96, `bin/ammos check tests/cases/spec/band16k_osr96.spec`), so you should derive new coefficients whenever you change band or osr.
 
 ## Tools
 
