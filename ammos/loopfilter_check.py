@@ -267,7 +267,7 @@ class Build:
 # Drawn values
 
 def drawn_components(build, names):
-    """Drawn totals from the drawn entry, or None when there is none."""
+    """Drawn totals from the drawn entry, less any line share, or None when there is none."""
     path = build.loopfilter_path
     if "drawn" not in build.loopfilter:
         return None
@@ -293,6 +293,10 @@ def drawn_components(build, names):
         if "value" not in fields:
             raise CheckFailed(f"{path}: drawn {name} has no value")
         values[name] = to_number(fields["value"], f"{path}: drawn {name} value")
+        # The deck draws R1 as one lumped resistor, so C1 loses the share that
+        # stands for R1's segmented line
+        if "line" in fields:
+            values[name] -= to_number(fields["line"], f"{path}: drawn {name} line")
     return positive(values, "drawn component")
 
 

@@ -293,7 +293,14 @@ proc ::ammos::passives::draw_line {table device name values} {
         lappend lengths $length
         set admittance [lindex [ladder [dict get $record value] [dict get $record body] \
             [dict get $record count] [list 0.0 $omega]] 0]
-        set aim [expr {$aim * [lindex $admittance 0] * $exact}]
+        set share [expr {[lindex $admittance 0] * $exact}]
+        # A line whose conductance at f0 is far from 1/R is no longer a resistor there
+        if {$share < 0.5} {
+            fail draw [format "%s = %s Ohm: its %s line conducts only %.3f of 1/%s at f0, too long\
+                a line to stand for a resistor" $name $exact $device \
+                [expr {[lindex $admittance 0] * $aim}] $name]
+        }
+        set aim [expr {$aim * $share}]
     }
     fail draw "$name = $exact Ohm: its line's conductance at f0 did not settle"
 }

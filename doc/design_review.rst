@@ -56,7 +56,7 @@ The plan was reviewed once before any design work. Each finding changed the plan
      - A 0.5 dB SQNR-loss rule asked for a unity-gain frequency near 17.5 MHz, which needs about 115 uA against the 60 uA row.
      - medium
      - The rule became a quantization margin below the thermal floor. The unity-gain frequency (5 to 8 MHz) is set by phase margin and pole accuracy, and Rz is drawn in rppd so the zero follows the second pole over corners.
-     - OA1 is drawn with Rz in rppd, and the sizing prints the three-pole loop margin at every corner (86 to 94 degrees). The quantization margin per corner is computed by the predict step and held by tests/test_predict.py; it is unmet at six corners, listed as ``ammos:miss:quantization_margin_*`` (doc/resonator.md). The sign-off loop row is open as ``resonator:spec:phase_margin``.
+     - OA1 is drawn with Rz in rppd, and the sizing prints the three-pole loop margin at every corner (86 to 94 degrees). The quantization margin per corner is computed by the predict step and held by tests/test_predict.py; it is unmet at every corner (2.8 to 4.8 dB), listed as ``ammos:miss:quantization_margin_*`` (doc/resonator.md). The sign-off loop row is open as ``resonator:spec:phase_margin``.
    * - 9
      - CI would take about 99 minutes on a 2-core machine, past the 60-minute limit.
      - high
@@ -91,7 +91,7 @@ A second review read the plan and the specification without simulating. Each cas
      - Without RC trim the modulator loop leaves the unit circle at ff_hot, where 1/(RC) is 1.7 times typical while the capacitor ratio a0c stays fixed. With the first chip's coefficients the largest closed-loop pole is 0.87 at typical, 0.91 at ss_cold and 1.12 at ff_hot (1.11 with the unit table's ff_hot spread of 1.695). The pole row compares f0 with a prediction for the same corner, and in-band noise shrinks, so neither sees it.
      - high
      - Not built yet. The resonator and the integrator need a switched RC trim that covers the corner spread, and the Q step must require every closed-loop pole inside the unit circle at every corner, with OA1's lag.
-     - tests/test_corner_stability.py and tests/test_predict.py (every corner, with OA1's lag), whose ff_hot cases fail and are listed as ``ammos:miss:corner_stability_ff_hot`` and ``ammos:miss:stable_ff_hot``.
+     - The network is now drawn in rppd, whose time constants span 0.802 to 1.224 of typical, and the NTF is placed for stability at every corner and at factors of 0.7 and 1.3. tests/test_ntf.py (every corner, largest pole within 0.97) and tests/test_predict.py (every corner, with OA1's lag) pass; the largest pole is 0.914 at ss_hot (doc/resonator.md). The trim is not built.
    * - 2
      - A bias current set by rhigh, like the DAC reference, is 1.53 times typical at ff_hot and 0.69 at ss_cold. OA1 then draws 72.0 uA at ff_hot against the 60 uA row, while a bench with a constant IBIAS passes.
      - high
@@ -131,17 +131,17 @@ Three changes went to a reviewer who had no part in them, with only the requirem
      - At ff_hot the RC time constants are 0.591 of typical and the largest closed-loop pole is 1.112 (the limit is at 0.642). With the quantizer in the loop the quantizer input grows without bound even at -40 dBFS. No resonator row sees it.
      - high
      - Not built yet. The loop needs RC trim over the kit's spread of 0.59 to 1.60, or a lower peak NTF gain (1.7 keeps the pole at 0.93 but costs 7 to 8 dB in band).
-     - The second review's case 1: ``ammos:miss:corner_stability_ff_hot`` (tests/test_corner_stability.py).
+     - As the second review's case 1: the rppd network and the NTF placed at every corner; tests/test_ntf.py and tests/test_predict.py pass at ff_hot (largest pole 0.874).
    * - 2
      - With an ideal resonator at typical the in-band quantization noise is 1.11 uV against 6.61 uV of thermal noise, a margin of 15.5 dB, where the plan expected more than 30 dB. With a resonator Q of 2 to 3 it is 11 to 13 dB, at ss_hot 9.2 dB and at ss_cold -0.9 dB, against the 15 dB of quantization_margin.
      - high
      - Not built yet. The spec needs a full-scale key before the margin can be computed, and the Q step must show the margin at every corner, which needs RC trim or another NTF.
-     - The spec has a full_scale key, and the predict step computes the margin at every corner. tests/test_predict.py holds it; six corners fail and are listed as ``ammos:miss:quantization_margin_*``, with three OA1 models recorded in doc/resonator.md. tests/test_resonator_scipy.py recomputes the margin, the largest pole and the pole frequency at every corner with a separate scipy model, and the quantization noise once with a time-domain run of a 15-level modulator.
+     - The spec has a full_scale key, and the predict step computes the margin at every corner. tests/test_predict.py holds it; with the rppd network and the optimised NTF every corner is stable but short of 15 dB (2.8 to 4.8 dB), listed as ``ammos:miss:quantization_margin_*``, with three recorded attempts in doc/resonator.md. tests/test_resonator_scipy.py recomputes the margin, the largest pole and the pole frequency at every corner with a separate scipy model, and the quantization noise once with a time-domain run of a 15-level modulator.
    * - 3
      - The larger root gives G_DC = 197 instead of 121, so for a given OA1 the resonator Q falls by 1.63 times (1.76 at a 5 MHz unity-gain frequency with 3 pF on each virtual ground).
      - medium
      - None yet. The smaller root (r0 = 0.1945, b = 0.3395, G_DC = 92) would raise Q to 3.6, but it changes the plan's root rule and OA2's swing, so it is left to the sizing step, which closes the loop through Q.
-     - doc/resonator.md records the Q and margin per corner; the margin rows are listed as ``ammos:miss:quantization_margin_*``.
+     - The root is now the spec's ``split`` key, and the first chip takes the smaller one (G_DC 39.9, Q 6.3 to 9.6 over the corners). doc/resonator.md records the Q and margin per corner and the larger root as an attempt; the margin rows are listed as ``ammos:miss:quantization_margin_*``.
    * - 4
      - With the bias set by rppd, OA1's gain at the resonator pole no longer follows the RC time constant and spans 0.60 (ff_hot) to 1.72 (ss_cold) of typical, against 0.84 to 1.29 with a bias set by rhigh.
      - medium
@@ -172,3 +172,120 @@ Three changes went to a reviewer who had no part in them, with only the requirem
      - low
      - The cmloop bench must also print the gain of that outer path, which must stay well below 1.
      - Open as ``resonator:spec:cm_phase_margin``, whose reason names the case.
+
+
+Review of the time-constant spread change
+-----------------------------------------
+
+The plan's review of the change that draws the network in rppd and places the NTF by optimisation found the cases below. Each is given here with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - An NTF optimiser that scores its candidates with an ideal OA1 ranks them wrongly: the placement sets r0 and G_DC, and the resonator's Q with a real OA1 falls roughly as the opamp's gain at f0 over G_DC, so a placement that raises r0 by 30 % looks free but costs Q.
+     - high
+     - specs/ntf/mems_mic_20k.py scores and checks every candidate on the lossy loop, with OA1's gain, unity-gain frequency and poles per corner from a sizing round, and iterates with the sizing.
+     - tests/test_ntf_build.py holds the script's margin to predict.tcl's at the worst corner within 0.5 dB; tests/test_ntf.py checks each bound with a case just past it.
+   * - 13
+     - The CMFB detector pairs run in weak inversion and are linear over about 60 mV, while the loop drives the resonator's differential output to about 0.26 to 0.30 V at -1 dBFS. Under that swing the output common mode moves by tens of mV (-42 mV in a 20 kHz transient at ss_cold), while the row measured at rest reads 1.5 mV.
+     - high
+     - Not built yet. The predict step must write the design swing, the detector must be linear over 1.25 times it, and the sizing's saturation check must cover the swing.
+     - Open under ``resonator:spec:output_cm``, ``resonator:spec:output_cm_mismatch`` and ``resonator:spec:cm_phase_margin``, whose reasons require a measurement under the design swing as well as at rest.
+   * - 14
+     - The dc_gain row leaves out the integrator's load: the chip loads each OA1 output with R1 and R4 in parallel and with Cf, while the ota_ac bench loads R1 alone, so the in-place gain is several dB below the figure signed off.
+     - high
+     - Partly built. The predict step and tests/second_simulation.py load OA1 with R4 and Cf to OA2's virtual ground; the ota_ac bench and the sizing still load R1 alone.
+     - The ota_ac bench at every corner, under R1 only (doc/ota1.md); the R4 load of the bench and the sizing is not built yet.
+   * - 15
+     - A full-scale sine into the stage with no DAC only clips it: about 15 uA peak flows into each virtual ground, which only the DAC can return, so every figure of such a bench describes a state the chip never reaches.
+     - high
+     - Not built yet. A bench under swing must close the loop with a behavioural rest of the modulator or replay the loop model's DAC sequence into the summing nodes.
+     - Open under ``resonator:spec:output_cm``, whose reason requires the design swing of the loop.
+   * - 16
+     - The supply row fed with the ideal bias current never sees a bias 5 % high, which the bandgap's bench would accept and which adds about 2.5 uA at ff_cold.
+     - medium
+     - The supply bench must run IBIAS at the corner's rppd factor plus 5 %. The faster-OA1 attempt of the margin study was bounded by this headroom (56.5 uA at ff_cold against 60 uA).
+     - Open as ``resonator:spec:supply_current``, whose reason names the +5 %; the attempt is in doc/resonator.md.
+   * - 17
+     - The C2 and Ri faults, planted in the mapping, stop the copy's build: a halved C2 gives a passive Q that Ammos' own check refuses, and a doubled Ri makes the sizing build another OA1, so neither is a catch of the pole row.
+     - medium
+     - Not built yet. Both patches must act in the schematic and layout writers only, after every check and the sizing have run on the true values.
+     - Open as ``ammos:fault:halve_c2`` and ``ammos:fault:double_ri``.
+
+Review of the root and NTF change
+---------------------------------
+
+The change to the smaller root, the optimised NTF, R4 held at 2 MOhm and the rppd network went to a reviewer who had no part in it, given only the requirements and the plan. The reviewer worked concrete cases through the change and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bound on the peak |NTF| at typical alone lets the fast corners and a time-constant factor of 0.7 raise the peak far past it: the earlier coefficients, at 2.13 at tt, reach 11.8 at 0.7 with rppd.
+     - high
+     - The script bounds the peak at every corner and at the factors 0.7 and 1.3, and runs the loop in the time domain at -1 dBFS at 1 kHz and 20 kHz at each of them, with the quantizer input within 8 LSB.
+     - tests/test_ntf.py (peak and time-domain cases just past each bound).
+   * - 2
+     - With R4 free, the optimiser could lower R4 until it loaded OA1's output well below R1, which the gain row would not see.
+     - medium
+     - R4 is held at 2 MOhm, and C4 and Cf follow from b.
+     - tests/loopfilter.test and tests/resonator.test (R4 held, C4 = Ts/(K b R4)).
+   * - 3
+     - Candidates held to different stability radii do not compare on equal terms.
+     - low
+     - Every candidate is held to the same radius of 0.97.
+     - tests/test_ntf.py.
+   * - 4
+     - The width variation of a 0.5 um rppd strip adds to the spread of its sheet resistance, so the corner factors alone understate the spread.
+     - low
+     - The factors 0.7 and 1.3 cover the strip's spread with width (0.76 to 1.30), and the script states it.
+     - tests/test_ntf.py (stability and peak at both factors).
+   * - 5
+     - The body capacitance of R1's segmented line takes part of C1 and lowers the line's conductance at f0, which moves the drawn pole and can make the passive Q negative.
+     - high
+     - The unit table gives the body capacitance of each resistor, C1 absorbs R1's line share, and R1 is aimed so that its line conducts 1/R1 at f0.
+     - tests/passives.test, tests/test_body_line.py; the corners' passive Q stays a listed miss, ``ammos:miss:passive_q_corners``.
+   * - 6
+     - A faster OA1 as a margin attempt could exceed the supply row at ff_cold with its bias 5 % high.
+     - medium
+     - The attempt was bounded at 8 MHz, 56.5 uA at ff_cold with +5 %, and was not adopted because it gained 0.5 dB.
+     - doc/resonator.md, section Margin out of reach.
+   * - 7
+     - The root of the stage split was a fixed rule, so a spec could not state which one its coefficients were placed for.
+     - medium
+     - ``split`` (larger or smaller) is a required spec key, and the script writes it with the coefficients.
+     - tests/spec.test and tests/test_ntf.py.
+   * - 8
+     - The halve_c2 figures of the plan no longer hold for the new network.
+     - low
+     - None yet; the fault is not planted.
+     - Open as ``ammos:fault:halve_c2``.
+   * - 9
+     - With g1 optimised, f0 is no longer at a fixed fraction of the band edge, and a printout against a fixed optimum misleads.
+     - low
+     - The spec check and ``ammos size`` print the pole against the band edge (0.970 for the first chip).
+     - tests/spec.test (spec-check-command).
+   * - 10
+     - OA2 must carry the larger integrator swing that the smaller root gives: the quantizer input reaches about 6.9 to 7.3 LSB, about 0.7 V on each side.
+     - medium
+     - None in this release, which has no OA2.
+     - Open as ``ammos:ota2``, whose reason names the swing.
+   * - 11
+     - An optimiser free to lower the noise floor's share or to move fz into the band could buy margin with noise or with OA2's errors.
+     - medium
+     - The input noise must stay within the spec's total and fz at least 3 times the band edge.
+     - tests/test_ntf.py (noise and fz bounds, each with a case just past it).
+

@@ -364,8 +364,8 @@ test loopfilter-predict-hand "the predictions match a hand calculation" -body {
     format {%.5g %.6g %.6g} {*}[dict values $predictions]
 } -result {15099 159155 200}
 
-test loopfilter-run-first-chip "the first chip's spec file runs through every step" -body {
-    set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+test loopfilter-run-first-chip "the first chip's earlier spec runs through every step" -body {
+    set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
     set data [::ammos::loopfilter::run $spec]
     foreach key {compensated stages components predictions} {
         set line {}
@@ -379,7 +379,7 @@ test loopfilter-run-first-chip "the first chip's spec file runs through every st
 } -result {{ts delay scale coefficients compensated stages components predictions} {Ri R1 R3 C1 C2 C4 Cf R4 Ca1 Ca2} 3.33333e-07 15500}
 
 test loopfilter-run-smaller-root "the smaller root scales G_DC and fz by the ratio of the roots and keeps f0" -body {
-    set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
+    set spec [::ammos::spec::read [file join $home tests cases ntf earlier.spec]]
     set larger [::ammos::loopfilter::run [dict replace $spec split larger]]
     set smaller [::ammos::loopfilter::run [dict replace $spec split smaller]]
     set ratio [expr {[dict get $smaller stages r0] / [dict get $larger stages r0]}]

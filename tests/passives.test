@@ -407,6 +407,25 @@ test passives-first-device "every resistor of the first chip is drawn in the kit
 # segments of (50000 - 140.0013) / 507812552.5 = 98.1858 um, 98.185 um on the
 # 5 nm grid, drawn as 2 x (507812552.5 x 98.185e-6 + 140.0013) = 99999.15 Ohm.
 # Body: 2 x (9.5e-11 x 98.185e-6 + 1.067e-16) = 18.869 fF.
+# R1 and C1 scaled against each other keep f0; at about 1.935 times the earlier
+# chip's R1 (18.0 MOhm) its line at f0 conducts half of 1/R1
+proc scaled_r1 {factor} {
+    set components [first_chip]
+    dict set components R1 [expr {[dict get $components R1] * $factor}]
+    dict set components C1 [expr {[dict get $components C1] / $factor}]
+    return $components
+}
+
+test passives-line-just-short "an R1 line just short of the half-conductance limit is drawn" -body {
+    set part [::ammos::passives::draw_line [table] rppd R1 [scaled_r1 1.92]]
+    puts [format "R1 x1.92: aimed %.4g Ohm for %.4g Ohm" [dict get $part aim] [dict get $part exact]]
+    expr {[dict get $part aim] < [dict get $part exact]}
+} -result 1
+
+test passives-line-just-past "an R1 line just past the half-conductance limit is refused" -body {
+    refusal {::ammos::passives::draw_line [table] rppd R1 [scaled_r1 1.95]}
+} -match glob -result {AMMOS PASSIVES draw: passives draw: R1 = * Ohm: its rppd line conducts only 0.49? of 1/R1 at f0, too long*}
+
 test passives-draw-rppd-hand "a 100 kOhm R3 in rppd matches the hand drawing" -body {
     set part [::ammos::passives::draw_resistor [table] rppd R3 100e3]
     list [dict get $part device] [dict get $part width] [dict get $part count] \

@@ -236,6 +236,12 @@ cfp OUTP virtual {value['Cf']}
 r4n OUTN virtual {value['R4']}
 cfn OUTN virtual {value['Cf']}
 
+* start the operating point at the common modes and give Newton more iterations, since
+* at ff_cold the closed loop otherwise falls back to gmin and source stepping, which warn
+.nodeset v(OUTP)={output_cm!r} v(OUTN)={output_cm!r} v(mp)={output_cm!r} v(mn)={output_cm!r}
++ v(xp)={input_cm!r} v(xn)={input_cm!r}
+.option itl1=2000
+
 .control
 set num_threads=1
 set numdgt=15

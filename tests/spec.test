@@ -163,7 +163,7 @@ test spec-check-command "ammos check prints the pole against the band edge" -bod
         puts "spec.test: [lindex [split $output \n] end]"
         lindex [split $output \n] end
     }
-} -result {{ammos: resonator pole 15.5 kHz, 0.775 of the band edge at 20 kHz} {ammos: resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz}}
+} -result {{ammos: resonator pole 19.4 kHz, 0.970 of the band edge at 20 kHz} {ammos: resonator pole 15.87 kHz, 0.992 of the band edge at 16 kHz}}
 
 test spec-check-command-refusal "ammos check on the issue's noise budget fails with file, line and key" -body {
     set path [file join $cases noise_budget.spec]

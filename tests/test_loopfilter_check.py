@@ -432,6 +432,31 @@ def test_drawn_values_reported(tmp_path, run):
     assert figures["pulse_max_error_drawn"] > check.PULSE_LIMIT
 
 
+def drawn_entry_with_line(values, line):
+    parts = " ".join(f"{name} {{device any value {value}" + (f" line {line}" if name == "C1" else "") + "}"
+                     for name, value in values.items())
+    return f"drawn {{{parts}}}\n"
+
+
+def test_drawn_line_share_taken_off(tmp_path, run):
+    print("pulse with C1 drawn 0.1 % high and that 0.1 % given as its line share")
+    folder = copy_case("first_chip", tmp_path)
+    values = dict(EXACT, C1=EXACT["C1"] * 1.001)
+    with open(folder / "loopfilter.tcl", "a") as stream:
+        stream.write(drawn_entry_with_line(values, EXACT["C1"] * 0.001))
+    code, _, figures = run("pulse", folder)
+    assert code == 0
+    assert figures["pulse_max_error_drawn"] < check.PULSE_LIMIT
+
+
+def test_garbled_line_share_fails(tmp_path, fails):
+    print("pulse with C1's line share not a number")
+    folder = copy_case("first_chip", tmp_path)
+    with open(folder / "loopfilter.tcl", "a") as stream:
+        stream.write(drawn_entry_with_line(dict(EXACT), "5.8e-14x"))
+    fails(["pulse", folder], "drawn C1 line is not a number")
+
+
 # ngspice
 
 @pytest.mark.parametrize("name", ["pulse", "ac", "noise"])

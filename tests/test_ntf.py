@@ -267,6 +267,16 @@ def test_unit_table_without_a_corner_is_refused(tmp_path):
         ntf.unit_factors("rppd", table)
 
 
+def test_unit_table_with_a_short_resistor_line_is_refused(tmp_path):
+    table = tmp_path / "units.tcl"
+    lines = ntf.UNIT_TABLE.read_text().splitlines()
+    table.write_text("".join((" ".join(line.split()[:5]) if line.startswith("tt       rppd") else line)
+                             + "\n" for line in lines))
+    print("unit table whose tt rppd lines lost the body columns")
+    with pytest.raises(ntf.Refused, match="7 words"):
+        ntf.unit_factors("rppd", table)
+
+
 # OA1 and the lossy loop
 
 def test_load_halves_the_gain():

@@ -26,8 +26,30 @@ FREQUENCY_LIMIT_PCT = 0.5
 SIMULATION_LIMIT_DB = 1.5
 
 SAMPLES = 2 ** 15
+LONG_SAMPLES = 2 ** 17
 INPUT_DBFS = -6.0
 INPUT_HZ = 1e3
+
+PENDING = ROOT / "signoff" / "pending"
+MISS = "ammos:miss:"
+
+
+def listed_miss(name, path=PENDING):
+    """A strict xfail mark when signoff/pending lists the case as a miss, else no mark."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    names = {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+    if MISS + name in names:
+        return [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS + name)]
+    return []
+
+
+def miss_mark(name):
+    def apply(function):
+        for mark in listed_miss(name):
+            function = mark(function)
+        return function
+    return apply
 
 
 def entry(data, key, what):
@@ -428,6 +450,7 @@ def test_doubled_full_scale_disagrees():
     assert not margins_agree(wrong, theirs)
 
 
+@miss_mark("unloaded_stage_disagrees")
 def test_unloaded_stage_disagrees():
     data = chip()
     models, _ = inputs()
@@ -493,10 +516,19 @@ def inband_noise(data, codes, cycles):
     return math.sqrt(np.sum(power[band])) * step
 
 
+@miss_mark("time_domain_ideal_tt")
 def test_time_domain_ideal_tt():
+    time_domain_case(SAMPLES)
+
+
+def test_time_domain_ideal_tt_long():
+    time_domain_case(LONG_SAMPLES)
+
+
+def time_domain_case(samples):
     data = chip()
     _, theirs = inputs()
-    codes, cycles = simulate(data)
+    codes, cycles = simulate(data, samples)
     mine = inband_noise(data, codes, cycles)
     _, formula, _ = margin(data, None, None)
     difference = 20.0 * math.log10(mine / theirs)

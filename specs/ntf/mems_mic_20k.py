@@ -242,10 +242,17 @@ def unit_factors(device, path=UNIT_TABLE):
         if not words or words[0].startswith("#"):
             continue
         where = f"{path}:{number}"
-        if words[1] == device and len(words) == 5 \
-                and abs(modulator.decimal(words[2], where) / DEVICE_WIDTHS[device] - 1.0) < 1e-9:
-            rates[words[0]] = modulator.positive(words[3], f"{where} rate")
-        elif words[1] == "cap_cmim" and len(words) == 4:
+        if len(words) < 2:
+            raise Refused(f"{where}: cannot read {line.strip()!r}")
+        if words[1] == device:
+            if len(words) != 7:
+                raise Refused(f"{where}: a resistor line has 7 words (corner, device, width, rate, "
+                              f"ends, body rate, body ends), not {len(words)}")
+            if abs(modulator.decimal(words[2], where) / DEVICE_WIDTHS[device] - 1.0) < 1e-9:
+                rates[words[0]] = modulator.positive(words[3], f"{where} rate")
+        elif words[1] == "cap_cmim":
+            if len(words) != 4:
+                raise Refused(f"{where}: a cap_cmim line has 4 words, not {len(words)}")
             areas[words[0]] = modulator.positive(words[2], f"{where} area")
     missing = [corner for corner in modulator.CORNERS if corner not in rates or corner not in areas]
     if missing:

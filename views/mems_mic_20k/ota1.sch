@@ -67,7 +67,7 @@ N 20 440 100 440 {lab=VSS}
 C {lab_pin.sym} 100 440 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MB4
 l=6u
-w=65.84u
+w=78.8u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -118,7 +118,7 @@ C {lab_pin.sym} 740 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {pair} 920 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M1
 l=6u
-w=49.38u
+w=59.1u
 ng=6
 m=4
 model=sg13_lv_nmos
@@ -134,7 +134,7 @@ N 980 0 1060 0 {lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 220 0 0 {name=M2
 l=6u
-w=49.38u
+w=59.1u
 ng=6
 m=4
 model=sg13_lv_nmos
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2340 220 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {cmfb} 2520 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=M11
 l=6u
-w=16.46u
+w=19.7u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -299,7 +299,7 @@ N 2580 0 2660 0 {lab=VSS}
 C {lab_pin.sym} 2660 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 220 0 0 {name=M12
 l=6u
-w=16.46u
+w=19.7u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -315,7 +315,7 @@ N 2580 220 2660 220 {lab=VSS}
 C {lab_pin.sym} 2660 220 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 440 0 0 {name=M13
 l=6u
-w=16.46u
+w=19.7u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -331,7 +331,7 @@ N 2580 440 2660 440 {lab=VSS}
 C {lab_pin.sym} 2660 440 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 660 0 0 {name=M14
 l=6u
-w=16.46u
+w=19.7u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -446,8 +446,8 @@ C {lab_pin.sym} 3300 660 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {comp} 3480 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 0 0 0 {name=CC1
 model=cap_cmim
-w=26.58e-6
-l=26.58e-6
+w=26.89e-6
+l=26.89e-6
 m=4
 spiceprefix=X
 }
@@ -457,8 +457,8 @@ N 3520 30 3520 60 {lab=OUTP}
 C {lab_pin.sym} 3520 60 0 1 {name=l106 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 3520 220 0 0 {name=CC2
 model=cap_cmim
-w=26.58e-6
-l=26.58e-6
+w=26.89e-6
+l=26.89e-6
 m=4
 spiceprefix=X
 }
@@ -468,7 +468,7 @@ N 3520 250 3520 280 {lab=OUTN}
 C {lab_pin.sym} 3520 280 0 1 {name=l108 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 3520 440 0 0 {name=RZ1
 w=0.5e-6
-l=22.3e-6
+l=22e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -481,7 +481,7 @@ N 3520 470 3520 500 {lab=zp}
 C {lab_pin.sym} 3520 500 0 1 {name=l110 sig_type=std_logic lab=zp}
 C {sg13g2_pr/rppd.sym} 3520 660 0 0 {name=RZ2
 w=0.5e-6
-l=22.3e-6
+l=22e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -13,11 +13,11 @@ bib VDD IBIAS i = 2e-6 * (-i(vrb)) / 229.05e-6
 
 xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
-* loads; R1 follows one drawn segment, 50870.475 Ohm at tt
+* loads; R1 follows one drawn segment, 49659.342 Ohm at tt
 vr1 nr1 0 0.1
-xr1 nr1 0 0 rppd w=5e-07 l=9.99e-05 m=1 b=0
-bl1 OUTP cmin i = v(OUTP, cmin) * (-i(vr1)) * 50870.475 / (0.1 * 9.3095e+06)
-bl2 OUTN cmin i = v(OUTN, cmin) * (-i(vr1)) * 50870.475 / (0.1 * 9.3095e+06)
+xr1 nr1 0 0 rppd w=5e-07 l=9.7515e-05 m=1 b=0
+bl1 OUTP cmin i = v(OUTP, cmin) * (-i(vr1)) * 49659.342 / (0.1 * 1.88728e+06)
+bl2 OUTN cmin i = v(OUTN, cmin) * (-i(vr1)) * 49659.342 / (0.1 * 1.88728e+06)
 cl1 OUTP 0 5e-12
 cl2 OUTN 0 5e-12
 

@@ -74,7 +74,7 @@ For the first chip OA1 is allotted 3.53 uV rms. The pair width is set against th
 
 ## Headroom at the worst corners
 
-The table lists Vds, the model's saturation voltage (vdss) and their difference for every device, from the .op of the ota_ac configuration on the schematic netlist, with R1 = 9.31 MOhm and 5 pF per output and IBIAS scaled by the rppd factor. At ss_cold the supply is 1.08 V at -40 C, and at ff_hot it is 1.32 V at 85 C.
+The table lists Vds, the model's saturation voltage (vdss) and their difference for every device, from the .op of the ota_ac configuration on the schematic netlist, with R1 = 9.31 MOhm of the earlier coefficients and 5 pF per output and IBIAS scaled by the rppd factor. At ss_cold the supply is 1.08 V at -40 C, and at ff_hot it is 1.32 V at 85 C.
 
 | device | Vds ss_cold | Vdsat ss_cold | margin ss_cold | Vds ff_hot | Vdsat ff_hot | margin ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -111,21 +111,21 @@ At these two corners the sizing predicts o1, vbp and the cascode source within 6
 
 ## Results
 
-DC gain and unity-gain frequency come from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 (9.31 MOhm) to the input common mode and 5 pF. IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The figures below are from `make` and then `signoff run signoff/resonator.toml` on commit b9c3f1a (2026-12-20), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met.
+DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 to the input common mode and 5 pF. R1 is an rppd resistor value that tracks the unit table at each corner, 1.887 MOhm at tt for the first chip's present coefficients. IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The present figures are from `make test` on the first chip's spec with the coefficients {a1 0.86083 a2 0.36285 a3 0.029519 g1 0.0016502} (run of 2026-12-20), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met. The earlier figures, with R1 = 9.31 MOhm and the unity-gain frequency, are from the sign-off run on commit b9c3f1a.
 
-| corner | DC gain, extracted | unity-gain frequency, extracted | unity-gain frequency, sizing |
-| --- | --- | --- | --- |
-| tt | 79.2 dB | 6.35 MHz | 6.51 MHz |
-| ss_cold | 77.8 dB | 8.65 MHz | 9.71 MHz |
-| ss_hot | 75.0 dB | 4.22 MHz | 4.18 MHz |
-| ff_cold | 83.5 dB | 10.31 MHz | 11.24 MHz |
-| ff_hot | 80.5 dB | 5.52 MHz | 5.49 MHz |
-| sf | 79.5 dB | 6.32 MHz | 6.54 MHz |
-| fs | 79.0 dB | 6.39 MHz | 6.49 MHz |
+| corner | DC gain, R1 1.887 MOhm | DC gain, R1 9.31 MOhm | unity-gain frequency, R1 9.31 MOhm | unity-gain frequency, sizing |
+| --- | --- | --- | --- | --- |
+| tt | 76.2 dB | 79.2 dB | 6.35 MHz | 6.51 MHz |
+| ss_cold | 75.7 dB | 77.8 dB | 8.65 MHz | 9.71 MHz |
+| ss_hot | 72.2 dB | 75.0 dB | 4.22 MHz | 4.18 MHz |
+| ff_cold | 80.5 dB | 83.5 dB | 10.31 MHz | 11.24 MHz |
+| ff_hot | 76.6 dB | 80.5 dB | 5.52 MHz | 5.49 MHz |
+| sf | 76.5 dB | 79.5 dB | 6.32 MHz | 6.54 MHz |
+| fs | 75.9 dB | 79.0 dB | 6.39 MHz | 6.49 MHz |
 
-The worst corner, ss_hot, keeps 9.0 dB above the 66 dB row. Every corner lost 0.3 to 0.4 dB of gain when the fingers of the pair, MB4 and M11 to M14 were split to 8.23 um (79.5 dB at tt and 75.3 dB at ss_hot in the sign-off run on commit 5f1d250). An earlier run with R1 at 5.7 MOhm, a heavier load than the loop filter needs, gave 74.8 dB at ss_hot.
+The worst corner, ss_hot, keeps 6.2 dB above the 66 dB row. The fivefold lower R1 of the present coefficients costs 2.1 to 3.9 dB. The bench does not yet load the outputs with the integrator's R4 and Cf, which the chip adds in parallel (design review, finding 14). Every corner lost 0.3 to 0.4 dB of gain when the fingers of the pair, MB4 and M11 to M14 were split to 8.23 um (79.5 dB at tt and 75.3 dB at ss_hot in the sign-off run on commit 5f1d250).
 
-The figures in the next table are not signed off. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built. They were run before the fingers were split and have not been repeated since.
+The figures in the next table are not signed off, and they were taken with the earlier coefficients. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built. They were run before the fingers were split and have not been repeated since.
 
 | corner | differential crossover | phase margin | CMFB crossover | CMFB phase margin | output CM error | supply current |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -141,7 +141,7 @@ The supply current includes IBIAS, which the testbench draws from VDD. At tt it 
 
 The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from a one-off .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm on the schematic netlist of commit b9c3f1a. The pair devices give 1.55 uV each, the loads M3 and M4 1.61 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit.
 
-tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with R1 = 9.31 MOhm and 5 pF. In the `make check` run on commit b9c3f1a the DC gain was 79.89 dB against 79.22 dB, the unity-gain frequency 6.51 MHz against 6.99 MHz, the supply current 44.0 uA against 44.9 uA and the input noise 3.54 uV against 3.50 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
+tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm) and 5 pF. In the `make test` run of 2026-12-20 on the present coefficients the DC gain was 76.82 dB against 76.17 dB, the unity-gain frequency 6.51 MHz against 7.01 MHz, the supply current 44.0 uA against 45.0 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
 

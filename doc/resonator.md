@@ -29,28 +29,33 @@ With rhigh the factor spans 0.590 to 1.599, well beyond the ±30 % of time const
 
 ## First chip
 
-The figures come from predict.tcl of `tclsh bin/ammos build specs/mems_mic_20k.spec` at commit 21bcbea, with OA1 as sized by gm/ID (6.5 MHz into 5 pF at typical). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec with its loopfilter line {a1 0.86083 a2 0.36285 a3 0.029519 g1 0.0016502} and split smaller (run of 2026-12-20), with the network in rppd, R4 held at 2 MOhm and OA1 as sized by gm/ID (6.5 MHz into 5 pF at typical). The coefficients come from specs/ntf/mems_mic_20k.py (doc/loopfilter.md). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
 
 | corner | pole frequency | passive part | shift | Q | margin | largest pole |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15166 Hz | 15500 Hz | -2.16 % | 2.01 | 11.2 dB | 0.867 |
-| ss_cold | 9624 Hz | 9691 Hz | -0.69 % | 3.32 | -1.8 dB | 0.915 |
-| ss_hot | 12617 Hz | 12900 Hz | -2.20 % | 1.67 | 5.2 dB | 0.889 |
-| ff_cold | 19350 Hz | 19741 Hz | -1.98 % | 2.47 | 15.4 dB | 0.834 |
-| ff_hot | 25123 Hz | 26278 Hz | -4.40 % | 1.25 | unstable | 1.109 |
-| sf | 15162 Hz | 15500 Hz | -2.18 % | 2.00 | 11.2 dB | 0.867 |
-| fs | 15169 Hz | 15500 Hz | -2.14 % | 2.01 | 11.2 dB | 0.867 |
+| tt | 19229 Hz | 19396 Hz | -0.86 % | 7.54 | 4.8 dB | 0.896 |
+| ss_cold | 16098 Hz | 16189 Hz | -0.56 % | 9.46 | 3.8 dB | 0.912 |
+| ss_hot | 15713 Hz | 15849 Hz | -0.86 % | 6.29 | 2.8 dB | 0.914 |
+| ff_cold | 23995 Hz | 24183 Hz | -0.78 % | 9.62 | 4.2 dB | 0.872 |
+| ff_hot | 23396 Hz | 23675 Hz | -1.18 % | 6.37 | 4.2 dB | 0.874 |
+| sf | 19227 Hz | 19396 Hz | -0.87 % | 7.55 | 4.8 dB | 0.896 |
+| fs | 19230 Hz | 19396 Hz | -0.86 % | 7.54 | 4.8 dB | 0.896 |
 
-The finite-gain shift at ff_hot is twice that at typical, because f0 rises to 1.7 times typical there while OA1's unity-gain frequency falls. The thermal floor is 6.66 uV (Ri 5.60 uV, OA1 3.57 uV, R1 0.40 uV, R3 0.30 uV). OA1's term here is its own input noise of 3.54 uV, as the sizing gives it, raised by the stage's noise gain 1 + Ri (1/R1 + s C1 + s C2/(1 + s R3 C2)), which grows with frequency.
+The loop is stable at every corner, and the largest closed-loop pole is 0.914 (ss_hot). The thermal floor is 6.70 uV (Ri 5.60 uV, OA1 3.53 uV, R1 0.89 uV, R3 0.54 uV). OA1's term is its own input noise as the sizing gives it, raised by the stage's noise gain 1 + Ri (1/R1 + s C1 + s C2/(1 + s R3 C2)), which grows with frequency. R1 is 1.887 MOhm, a fifth of the 9.31 MOhm of the earlier coefficients, because the smaller root puts G_DC at 39.9 instead of 196.6, so R1's noise term has grown from 0.40 to 0.89 uV.
+
+The earlier coefficients {a1 0.92446 a2 0.57654 a3 0.065067 g1 0.0010539}, larger root and rhigh network, gave 11.2 dB at tt, -1.8 dB at ss_cold and an unstable loop at ff_hot (largest pole 1.109). With an all-rppd network the same coefficients are stable at every corner, but they fail the robustness rules that specs/ntf/mems_mic_20k.py now holds every candidate to: with every time constant at 0.7 of its value the peak |NTF| reaches 11.8 against 4.0, and the -1 dBFS time-domain run needs 10.6 LSB at the quantizer against 8 or runs away. The present coefficients give up margin at tt (11.2 dB to 4.8 dB) to hold every corner and factor.
 
 ## Margin out of reach
 
-The quantization margin holds only at ff_cold, and the loop is unstable at ff_hot. The table shows three OA1 models run through the same step (`::ammos::resonator::quantization`) for the first chip's loop filter: the sized OA1, the same OA1 with its gain-bandwidth, second pole and zero twice as high, and an ideal OA1.
+The quantization margin is below the spec's 15 dB at every corner, and the rows are listed in signoff/pending as `ammos:miss:quantization_margin_CORNER` with the figures above. Three attempts were run through the same model on the worst corner, ss_hot, before the row was left open. Each was run with specs/ntf/mems_mic_20k.py, which optimises the NTF poles and g1 on the lossy loop, sizes OA1 for each candidate and checks stability, peak |NTF| and the time-domain quantizer input at every corner and at time-constant factors of 0.7 and 1.3 (doc/loopfilter.md).
 
-| OA1 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-| --- | --- | --- | --- | --- | --- |
-| sized, 6.5 MHz | 11.2 dB, Q 2.0 | -1.8 dB | 5.2 dB | 15.4 dB | unstable (1.109) |
-| twice as fast | 13.8 dB, Q 3.9 | -1.2 dB | 7.6 dB | 16.5 dB | unstable (1.115) |
-| ideal | 15.6 dB | -0.8 dB | 9.3 dB | 16.9 dB | unstable (1.115) |
+| attempt | run | worst margin (ss_hot) | why it was not taken |
+| --- | --- | --- | --- |
+| baseline | `--peak 4.0 --root smaller` | 2.83 dB | the first chip's coefficients |
+| 1: larger out-of-band gain | `--peak 5.0`, both roots | 4.72 dB (smaller root), 4.13 dB (larger root) | at a factor of 0.7 the quantizer input reaches 7.97 LSB against 8, with no room for OA2's offset or the next stage's swing |
+| 2: faster OA1 | OA1's unity-gain target raised from 6.5 to 8 MHz in ammos/ota.tcl, in a one-off run not kept | 3.33 dB (tt 5.23 dB) | OA1 draws 56.5 uA at ff_cold with its bias at +5 %, against the 60 uA row, and gains 0.5 dB |
+| 3: the other root | `--peak 4.0 --root larger` | 2.53 dB | below the smaller root's 2.81 dB in the same run of both roots |
 
-Even an ideal OA1 leaves ss_cold and ss_hot below 15 dB and ff_hot unstable, because the RC time constants spread from 0.59 to 1.60 of typical and move the NTF away from its design. At typical the NTF itself leaves only 15.6 dB, so any real OA1 falls short, and an OA1 twice as fast would need about twice the second-stage current against the 60 uA row. The margin therefore needs RC trim of the resonator and the integrator, or an NTF with more in-band suppression, and Ammos has neither yet. The smaller root of the stage split (G_DC 92 instead of 197) would roughly double Q for the same OA1, but it would change the stage split's rule and OA2's swing.
+A peak of 3.0 gave -0.33 dB with the larger root, and no smaller-root candidate met the rules. The best rhigh network at a peak of 4.0 gave -8.80 dB (ss_cold), because its time constants spread from 0.590 to 1.599 of typical. The margin is therefore out of reach for this loop order, this quantizer and this noise floor without RC trim of the resonator and integrator or a fourth-order loop, and Ammos has neither. The runs behind this table took about 1000 s each; their figures are recorded here and their logs are not kept.
+
+The network's area changes with the device as well. R1 in rppd at 0.5 um is 38 segments of 97.5 um (3.7 mm per side) at 1.887 MOhm, while the earlier 9.31 MOhm took 183 segments (18.3 mm per side).
