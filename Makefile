@@ -16,7 +16,7 @@ PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 # Python environment, made from requirements.txt unless PYTHON names another
 VENV := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all check test venv units gmid loopfilter-report table1-doc pulse-check guard-ring views signoff pending clean
+.PHONY: all check test venv units gmid loopfilter-report table1-doc pulse-check swing-check guard-ring views signoff pending clean
 
 all:
 	tclsh bin/ammos build $(SPEC)
@@ -68,6 +68,10 @@ table1-doc: $(VENV)
 # Pulse response of the mapped loop filter against the scipy model
 pulse-check: $(VENV)
 	$(PYTHON) ammos/loopfilter_check.py pulse $(BUILD)
+
+# OA1 in the resonator network under the loop's swing, at every corner
+swing-check: $(VENV)
+	$(PYTHON) ammos/swing_check.py $(BUILD)
 
 # Input pair's guard ring in the built layout
 guard-ring:
