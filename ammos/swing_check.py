@@ -365,7 +365,7 @@ def response(loop, row, drive, codes, delay, points=POINTS):
 
 
 class Plan:
-    """The band-edge and 1 kHz runs of the loop model at one corner, in volts at OA1's outputs."""
+    """The band-edge and 1 kHz runs of the loop model at one corner, in volts with the model's sign."""
 
     def __init__(self, build, corner, model):
         self.corner = corner
@@ -638,9 +638,10 @@ def least_margin(times, columns, devices, start, stop):
     """The device with the least |Vds| - |vdsat| over the stretch, and that margin."""
     if not devices:
         raise CheckFailed("the netlist holds no MOS device to check")
+    names = probe_names(devices)
     least = None
-    for (name, _), (drain, saturation) in zip(devices, zip(probe_names(devices)[0::2],
-                                                             probe_names(devices)[1::2])):
+    for index, (name, _) in enumerate(devices):
+        drain, saturation = names[2 * index], names[2 * index + 1]
         _, margin = window(times, np.abs(columns[drain]) - np.abs(columns[saturation]), start, stop)
         value = float(np.min(margin))
         if not math.isfinite(value):
@@ -732,9 +733,10 @@ def bench(folder, corners=modulator.CORNERS, work=None):
     work = Path(work) if work else build.folder / "checks" / "swing"
     conditions = ammos_corners(build.folder)
 
+    # Run the loop at every corner while the design swing comes from it
     began = time.monotonic()
     plans = {}
-    for corner in modulator.CORNERS:
+    for corner in (corners if build.design_swing is not None else modulator.CORNERS):
         plans[corner] = Plan(build, corner, conditions[corner]["model"])
         peaks = ", ".join(f"{hz * 1e-3:g} kHz {peak:.4f} V" for hz, peak in plans[corner].peaks.items())
         report(f"{corner}: loop model's settled peak {peaks}")
@@ -762,7 +764,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     began = time.monotonic()
-    corners = tuple(arguments.corner) if arguments.corner else modulator.CORNERS
+    corners = tuple(dict.fromkeys(arguments.corner)) if arguments.corner else modulator.CORNERS
     try:
         results, _ = bench(arguments.build, corners)
     except CheckFailed as error:
@@ -772,7 +774,7 @@ def main(argv=None):
         print(f"FAIL swing: crashed: {type(error).__name__}: {error}", flush=True)
         return 1
 
-    print(f"corner   CM highest  CM lowest  CM average  least margin  device  verdict", flush=True)
+    print("corner   CM highest  CM lowest  CM average  least margin  device  verdict", flush=True)
     failed = False
     for corner, result in results.items():
         if isinstance(result, CheckFailed):
