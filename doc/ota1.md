@@ -145,6 +145,40 @@ tests/ota.test compares the sizing at tt with ngspice on the schematic netlist t
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
 
+## Swing bench
+
+The swing bench runs OA1's schematic netlist inside the resonator network while the network carries the modulator's own signal. Ri, R1, C1, R3 and C2 are ideal parts at the mapped values, scaled by the corner's resistor and capacitor ratios. The SENSE ports are joined to the outputs, and the integrator's R4 and Cf load each output to a virtual ground at output_cm. IBIAS follows the rppd-set reference of the ota_ac bench, and the models, temperature and supply are those of the corner. You run it on the build of a spec file with
+
+    make swing-check
+
+The drive comes from Ammos' loop model (specs/ntf/modulator.py) with OA1's small-signal model at the corner. The loop runs from rest with a -1 dBFS sine at the band edge, and its input and DAC codes are replayed into the stage. The input is a voltage held over each sample and applied through Ri. The DAC is a pair of piecewise-linear currents into the summing nodes xp and xn, step/Ri per level (differential, with the step of 2 sqrt(2) full_scale / 14), switched after the spec's delay. Both are scaled so that the loop model's differential output over the measured stretch peaks at 1.25 times the design swing. The first 100 samples are not measured, because a sine that starts at rest drives some corners past their settled peak. The next 450 samples, three periods of a 20 kHz input at OSR 75, are measured.
+
+The design swing is the largest settled peak of the resonator's differential output over all corners, for -1 dBFS at 1 kHz and at the band edge. The bench reads it from `design_swing` in predict.tcl. Until the predict step writes that key, the bench takes the peak from its own loop runs (8192 samples, 16 points per sample, the first 100 samples left out) and says so.
+
+At each corner the bench prints the output common-mode error against output_cm (the highest and lowest value and the time average over the stretch) and the least saturation margin, |Vds| minus the model's vdss, with the device that sets it. A corner fails when either extreme of the common-mode error is beyond 30 mV, the output_cm row, or when a device keeps less than 50 mV of margin. tests/test_swing_build.py holds every corner to 20 mV, which leaves 10 mV of the row for mismatch, and to the 50 mV margin. Each ngspice run must end without a warning.
+
+### Figures of the present OA1
+
+The figures come from `make swing-check` on commit 066a772 (run of 2026-12-20), before the detector is changed. The design swing came from the bench's own loop runs, 0.2114 V at ff_cold and 20 kHz, so the replay aims at 0.2643 V.
+
+| corner | CM error, highest | CM error, lowest | CM error, average | least margin | device | differential peak | rms off the loop model |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +3.5 mV | -4.5 mV | -0.54 mV | 15.0 mV | M8 | 0.2728 V | 4.0 % |
+| ss_cold | +2.1 mV | -11.6 mV | -3.34 mV | -7.6 mV | M8 | 0.2747 V | 3.0 % |
+| ss_hot | +3.5 mV | -4.7 mV | -0.98 mV | -11.3 mV | M8 | 0.2760 V | 3.6 % |
+| ff_cold | +2.9 mV | -5.1 mV | -0.49 mV | 41.0 mV | M7 | 0.2750 V | 2.5 % |
+| ff_hot | +3.7 mV | -1.9 mV | +0.48 mV | 23.2 mV | M8 | 0.2922 V | 3.4 % |
+| sf | +3.3 mV | -4.3 mV | -0.43 mV | 0.4 mV | M8 | 0.2714 V | 4.2 % |
+| fs | +3.3 mV | -4.5 mV | -0.58 mV | 31.1 mV | M8 | 0.2710 V | 3.8 % |
+
+The output common mode stays within 11.6 mV of output_cm at every corner, so the 20 mV rule holds at this swing. The present coefficients give a smaller swing than the 0.26 to 0.30 V of the earlier ones, at which the detector's error reached tens of mV (design review, finding 13). Every corner fails on saturation instead. The cascodes M7 and M8 lose their drain voltage nearly one for one as their output falls. In the tt waveform of this run, M8 keeps 151.4 mV of margin at rest and OUTN falls to 0.4610 V, 139.0 mV below output_cm, which leaves about 12 mV by hand against 15.0 mV measured. At ss_cold and ss_hot the margin is negative.
+
+The replay's differential peak is 2.5 to 10.6 % above the aim, and its waveform is 2.5 to 4.2 % rms off the loop model. With the ideal OA1 of the tests the replay follows the model within 0.08 % (below), so this difference is that of OA1's netlist against its small-signal model. The replay has no loop around it to correct the difference. The bench runs on the schematic netlist, without layout parasitics or mismatch, and it replays only the band-edge input. In this run the bench took 46 s with two ngspice runs at once, 8 to 10 s each.
+
+### Checks of the bench
+
+tests/test_swing_check.py runs the bench on an ideal OA1 with a gain of 1e6 and its outputs held 12 mV above VCM. In a run of that file with `pytest -s` on commit 066a772 (2026-12-20) the bench read +12.0000 mV at both extremes and on average, and OUTP - OUTN stayed within 0.077 % rms of the loop model's ideal stage, with a peak of 0.24964 V against 0.25 V aimed. The loop model's output between samples agrees with scipy's zero-order hold to 1e-13. The same file covers the limits just inside and just past 30 mV and 50 mV, unequal extremes and devices in both orders, garbled and truncated waveform files, missing build files, a missing ngspice and an ngspice warning, each of which must fail.
+
 ## Bias current over corners
 
 OA1's bias must not follow rhigh. A bandgap current set by rhigh, as the DAC reference is, rises to 1.53 times typical at ff_hot (res_bcs, 85 C) and falls to 0.69 at ss_cold, from one-device .op runs of a 0.5 x 50 um rhigh at 0.6 V. An .op of the sized OA1 at ff_hot with IBIAS scaled that way draws 69.0 uA, against the 60 uA row. Set by rppd, the same current moves only to 1.10 times typical at ff_hot, and OA1 draws 49.9 uA there (both on the schematic netlist of commit b9c3f1a). Over all corners the rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, because rppd has a positive temperature coefficient. The benches therefore drive IBIAS from an rppd-set reference at each corner, and the bandgap must give OA1 an output of its own set by rppd.
