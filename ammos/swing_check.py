@@ -728,7 +728,7 @@ def run_corner(build, corner, conditions, replay, folder):
 
 
 def bench(folder, corners=modulator.CORNERS, work=None):
-    """Replay the loop at every named corner; returns the results by corner."""
+    """Replay the loop at every named corner; returns the results and the loop runs by corner."""
     build = Build(folder)
     work = Path(work) if work else build.folder / "checks" / "swing"
     conditions = ammos_corners(build.folder)
