@@ -181,8 +181,12 @@ proc ::ammos::build::step_predict {folder spec} {
     foreach corner $::ammos::resonator::corner_names {
         dict set models $corner [::ammos::ota::model [dict get $sizing sizes] $loopfilter $tables $corner]
     }
+    set prediction [::ammos::resonator::predict $spec $loopfilter $models]
+    set swing [::ammos::resonator::design_swing $spec $loopfilter $models]
+    dict set prediction swing [dict get $swing corners]
+    dict set prediction design_swing [dict get $swing design]
     set text [header predict]
-    dict for {key value} [::ammos::resonator::predict $spec $loopfilter $models] {
+    dict for {key value} $prediction {
         append text [list $key $value] \n
     }
     write_file [file join $folder predict.tcl] $text

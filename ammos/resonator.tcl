@@ -552,14 +552,14 @@ proc ::ammos::resonator::residue {numerator denominator pole} {
 # Keep them, because they add about 0.1 Ts of lag. For a 5 MHz OA1 at ff_hot,
 # dropping them moves the largest closed-loop pole from 1.09 to 0.95 and hides
 # an unstable loop.
-proc ::ammos::resonator::sections {loopfilter model corner} {
-    set found [singularities quantization $loopfilter $model $corner]
+proc ::ammos::resonator::sections {loopfilter model corner {what quantization}} {
+    set found [singularities $what $loopfilter $model $corner]
     lassign [pair [dict get $found poles]] first second others
     set numerator [poly_scale [dict get $found numerator] [dict get $found stage scale]]
     set denominator [dict get $found denominator]
 
     if {[magnitude [subtract $first $second]] <= 1e-9 * [magnitude $first]} {
-        fail quantization "the resonator pair is a double pole, which has no residues"
+        fail $what "the resonator pair is a double pole, which has no residues"
     }
     set result [list [quadratic $first $second \
         [residue $numerator $denominator $first] [residue $numerator $denominator $second]]]
@@ -579,7 +579,7 @@ proc ::ammos::resonator::sections {loopfilter model corner} {
         }
     }
     if {[llength $upper] != $lower} {
-        fail quantization "OA1's fast poles do not come in conjugate pairs"
+        fail $what "OA1's fast poles do not come in conjugate pairs"
     }
     foreach pole $upper {
         set conjugate [list [lindex $pole 0] [expr {-[lindex $pole 1]}]]
@@ -912,4 +912,324 @@ proc ::ammos::resonator::predict {spec loopfilter models} {
             quantization_noise [dict get $quantization noise]]
     }
     return [dict create f0 $f0 fz $fz gdc $gdc corners $corners noise $noise]
+}
+
+# Resonator swing in the time domain
+#
+# The loop runs on the closed-form state space above, with the input held over
+# each period. The stage's output is read at swing_points even steps inside
+# every period and at the DAC edge, over swing_record samples after
+# swing_settle. Each input makes an odd whole number of cycles over the
+# record, so that it meets the clock at a new phase on every sample. A tone
+# locked to the clock, such as 20 kHz at 3 MHz, repeats 150 phases and reads
+# the first chip's peak about 13 % low.
+
+namespace eval ::ammos::resonator {
+    variable swing_dbfs -1.0
+    variable swing_low 1e3
+    variable swing_settle 2048
+    variable swing_record 16384
+    variable swing_points 8
+    variable swing_bound 8.0
+}
+
+# Cycles per sample of a run input: the largest odd count over the record at or below FREQUENCY
+proc ::ammos::resonator::swing_cycles {frequency ts} {
+    variable swing_record
+    set count [expr {int(floor($frequency * $ts * $swing_record * (1.0 + 1e-12)))}]
+    if {$count % 2 == 0} {
+        incr count -1
+    }
+    if {$count < 1} {
+        fail swing "a [format %g $frequency] Hz input makes less than one cycle in $swing_record samples of [format %g $ts] s"
+    }
+    return [expr {double($count) / $swing_record}]
+}
+
+# Sections of the stage with an ideal OA1, times K
+#
+# With a0 unbounded the stage is K (R1/Ri) E/(E F - u R1 C2/Ts), with E and F
+# as in the polynomial form, so only the resonator pair is left.
+proc ::ammos::resonator::ideal_sections {what loopfilter corner} {
+    set stage [stage $what $loopfilter $corner]
+    dict with stage {}
+    set series [list 1.0 [expr {$R3 * $C2 / $ts}]]
+    set numerator [poly_scale $series [expr {$scale * $R1 / $Ri}]]
+    set denominator [poly_add [poly_multiply $series [list 1.0 [expr {$R1 * $C1 / $ts}]]] \
+        [list 0.0 [expr {-$R1 * $C2 / $ts}]]]
+    lassign [pair [roots $denominator]] first second
+    if {[magnitude [subtract $first $second]] <= 1e-9 * [magnitude $first]} {
+        fail $what "the resonator pair is a double pole, which has no residues"
+    }
+    return [list [quadratic $first $second \
+        [residue $numerator $denominator $first] [residue $numerator $denominator $second]]]
+}
+
+# Row that reads the stage's output from the loop state, times a factor
+proc ::ammos::resonator::output_row {sections factor} {
+    set row [list 0.0]
+    foreach section $sections {
+        if {[dict get $section order] == 2} {
+            lappend row [expr {[dict get $section m0] * $factor}] [expr {[dict get $section m1] * $factor}]
+        } else {
+            lappend row [expr {[dict get $section k] * $factor}]
+        }
+    }
+    return $row
+}
+
+proc ::ammos::resonator::row_times {row matrix} {
+    set result {}
+    set size [llength [lindex $matrix 0]]
+    for {set j 0} {$j < $size} {incr j} {
+        set sum 0.0
+        foreach value $row line $matrix {
+            set sum [expr {$sum + $value * [lindex $line $j]}]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+proc ::ammos::resonator::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+# Keep the nonzero entries of a row as index and value pairs
+proc ::ammos::resonator::sparse {row} {
+    set result {}
+    set index 0
+    foreach value $row {
+        if {$value != 0} {
+            lappend result $index $value
+        }
+        incr index
+    }
+    return $result
+}
+
+# Pieces of the time-domain run
+#
+# Every output point inside a period is a row on the state at the period's
+# start plus weights on the two held inputs, e1 = u - previous DAC before the
+# edge at the delay and e2 = u - new DAC after it.
+proc ::ammos::resonator::swing_pieces {sections integrator direct delay factor points} {
+    set whole [chain $sections $integrator 1.0]
+    set late [dict get [chain $sections $integrator [expr {1.0 - $delay}]] pulse]
+    set early {}
+    foreach all [dict get $whole pulse] part $late {
+        lappend early [expr {$all - $part}]
+    }
+    set output [output_row $sections $factor]
+    set edge [chain $sections $integrator $delay]
+    set edge_matrix [dict get $edge matrix]
+    set edge_pulse [dict get $edge pulse]
+
+    # List the read times, the DAC edge among them
+    set times {}
+    for {set j 1} {$j <= $points} {incr j} {
+        lappend times [expr {double($j) / $points}]
+    }
+    if {$delay > 0 && $delay < 1} {
+        lappend times $delay
+    }
+    set times [lsort -real -unique $times]
+
+    # Reduce each read to a row and two weights
+    set reads {}
+    foreach t $times {
+        if {$t <= $delay} {
+            set piece [chain $sections $integrator $t]
+            set row [row_times $output [dict get $piece matrix]]
+            lappend reads [list [sparse $row] [dot $output [dict get $piece pulse]] 0.0]
+        } else {
+            set piece [chain $sections $integrator [expr {$t - $delay}]]
+            set carried [row_times $output [dict get $piece matrix]]
+            lappend reads [list [sparse [row_times $carried $edge_matrix]] \
+                [dot $carried $edge_pulse] [dot $output [dict get $piece pulse]]]
+        }
+    }
+
+    set matrix {}
+    foreach line [dict get $whole matrix] {
+        lappend matrix [sparse $line]
+    }
+    return [dict create size [llength $output] matrix $matrix whole [dict get $whole pulse] \
+        early $early late $late row [sparse [dict get $whole row]] direct $direct reads $reads]
+}
+
+# Run the loop with a held sine input of amplitude LSB and CYCLES per sample
+#
+# Returns the largest output in the units of the pieces' factor after the
+# settling stretch, the largest quantizer input over the whole run in LSB, and
+# the DAC codes. The run stops at the first quantizer input past the bound.
+proc ::ammos::resonator::simulate {pieces amplitude cycles settle record} {
+    variable levels
+    variable swing_bound
+    variable pi
+    dict with pieces {}
+    set top [expr {($levels - 1) / 2}]
+    set state [lrepeat $size 0.0]
+    set previous 0
+    set peak 0.0
+    set largest 0.0
+    set codes {}
+    set omega [expr {2.0 * $pi * $cycles}]
+
+    for {set k 0} {$k < $settle + $record} {incr k} {
+        # Quantize
+        set input [expr {$amplitude * sin($omega * $k)}]
+        set level [expr {$direct * ($input - $previous)}]
+        foreach {j value} $row {
+            set level [expr {$level + $value * [lindex $state $j]}]
+        }
+        set largest [expr {max($largest, abs($level))}]
+        if {!($largest <= $swing_bound)} {
+            break
+        }
+        set code [expr {min(max(round($level), -$top), $top)}]
+        lappend codes $code
+        set before [expr {$input - $previous}]
+        set after [expr {$input - $code}]
+
+        # Read the output inside the period
+        if {$k >= $settle} {
+            foreach read $reads {
+                lassign $read line first second
+                set value [expr {$first * $before + $second * $after}]
+                foreach {j weight} $line {
+                    set value [expr {$value + $weight * [lindex $state $j]}]
+                }
+                set peak [expr {max($peak, abs($value))}]
+            }
+        }
+
+        # Step to the next instant
+        set next {}
+        foreach line $matrix carry $whole first $early second $late {
+            set value [expr {$carry * $input - $first * $previous - $second * $code}]
+            foreach {j weight} $line {
+                set value [expr {$value + $weight * [lindex $state $j]}]
+            }
+            lappend next $value
+        }
+        set state $next
+        set previous $code
+    }
+    return [dict create peak $peak quantizer $largest codes $codes]
+}
+
+# Swing of the resonator at a corner
+#
+# MODEL {} stands for an ideal OA1, with the passives still at the corner.
+# Returns the peak differential output in volts for the band-edge and the
+# 1 kHz input, the larger of the two, and the largest quantizer input in LSB.
+proc ::ammos::resonator::swing {spec loopfilter corner model} {
+    variable levels
+    variable swing_dbfs
+    variable swing_low
+    variable swing_settle
+    variable swing_record
+    variable swing_points
+    variable swing_bound
+
+    # Read the spec
+    set full_scale [number swing full_scale [entry swing $spec full_scale spec]]
+    set band [entry swing $spec band spec]
+    if {![string is list $band] || [llength $band] != 2} {
+        fail swing "band '$band' is not two frequencies {low high}"
+    }
+    set high [number swing "band high" [lindex $band 1]]
+    if {$full_scale <= 0 || $high <= 0} {
+        fail swing "full_scale $full_scale and band high $high must be above 0"
+    }
+
+    # Read the loop
+    lassign [positive swing [entry swing $loopfilter stages loopfilter] b stage] b
+    set direct [number swing a0c [entry swing [entry swing $loopfilter compensated loopfilter] a0c "compensated coefficients"]]
+    set delay [number swing delay [entry swing $loopfilter delay loopfilter]]
+    set ts [lindex [positive swing $loopfilter ts loopfilter] 0]
+    if {$direct < 0 || $delay < 0 || $delay > 1} {
+        fail swing "a0c = $direct and delay = $delay Ts are out of range"
+    }
+    set stage [stage swing $loopfilter $corner]
+    if {$model eq ""} {
+        set sections [ideal_sections swing $loopfilter $corner]
+    } else {
+        set sections [sections $loopfilter $model $corner swing]
+    }
+    set integrator [expr {$b / ([dict get $stage resistor] * [dict get $stage capacitor])}]
+
+    # Refuse an unstable loop
+    set name [expr {$corner eq "" ? "the exact values" : $corner}]
+    set largest_pole [dict get [closed_loop $sections $integrator $direct $delay] largest_pole]
+    if {$largest_pole >= 1.0} {
+        fail swing "the loop at $name is unstable (largest closed-loop pole [format %.4f $largest_pole]), so it has no swing"
+    }
+
+    # Run both inputs
+    set step [expr {2.0 * sqrt(2.0) * $full_scale / ($levels - 1)}]
+    set pieces [swing_pieces $sections $integrator $direct $delay \
+        [expr {$step / [dict get $stage scale]}] $swing_points]
+    set amplitude [expr {($levels - 1) / 2 * 10.0 ** ($swing_dbfs / 20.0)}]
+    set result [dict create]
+    set quantizer 0.0
+    foreach {key frequency} [list band_edge $high one_khz $swing_low] {
+        set cycles [swing_cycles $frequency $ts]
+        set run [simulate $pieces $amplitude $cycles $swing_settle $swing_record]
+        set reached [dict get $run quantizer]
+        if {!($reached <= $swing_bound)} {
+            fail swing "the loop at $name runs away with the [format %.1f [expr {$cycles / $ts}]] Hz input: the quantizer input reaches [format %.2f $reached] LSB after [llength [dict get $run codes]] samples, past $swing_bound LSB"
+        }
+        dict set result $key [dict get $run peak]
+        set quantizer [expr {max($quantizer, $reached)}]
+    }
+    dict set result peak [expr {max([dict get $result band_edge], [dict get $result one_khz])}]
+    dict set result quantizer $quantizer
+    return $result
+}
+
+# Return the corner of the greatest peak and the peak, the first in the list on a tie
+proc ::ammos::resonator::greatest {corners} {
+    set worst ""
+    set design 0.0
+    dict for {corner figures} $corners {
+        set peak [number design_swing "$corner peak" [entry design_swing $figures peak "swing at $corner"]]
+        if {$worst eq "" || $peak > $design} {
+            set worst $corner
+            set design $peak
+        }
+    }
+    if {$worst eq ""} {
+        fail design_swing "no corners"
+    }
+    return [list $worst $design]
+}
+
+# Design swing over the corners of MODELS, each OA1's model or {} for an ideal OA1
+proc ::ammos::resonator::design_swing {spec loopfilter models} {
+    variable corner_names
+    if {![string is list $models] || [llength $models] % 2} {
+        fail design_swing "OA1 models is not a list of corners and models"
+    }
+    if {![llength $models]} {
+        fail design_swing "OA1 models has no corners"
+    }
+    foreach corner [dict keys $models] {
+        if {$corner ni $corner_names} {
+            fail design_swing "OA1 models has an unknown corner '$corner'; corners are [join $corner_names {, }]"
+        }
+    }
+    set corners [dict create]
+    foreach corner $corner_names {
+        if {[dict exists $models $corner]} {
+            dict set corners $corner [swing $spec $loopfilter $corner [dict get $models $corner]]
+        }
+    }
+    lassign [greatest $corners] worst design
+    return [dict create corners $corners design $design worst $worst]
 }
