@@ -2,7 +2,7 @@
 
 Ammos is a Tcl sizing tool for IHP SG13G2 1.2 V CMOS. You give it one spec file per chip, and it returns a sized, drawn and signed-off block. The first release sizes the single-opamp resonator that forms the input stage of a third-order feed-forward continuous-time sigma-delta modulator for MEMS microphones. The bandgap that sits beside it belongs to the same release and is not built yet. The reference design is the paper "A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones".
 
-This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the spec's noise budget and takes it to a schematic, a layout and its sign-off. It derives every component value of the loop filter from the spec, and predicts the resonator's pole frequency, Q and quantization margin at every corner. The passive network's layout, the whole resonator and the bandgap follow. What is not built yet is listed in signoff/pending.
+This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the spec's noise budget and takes it to a schematic, a layout and its sign-off. It derives every component value of the loop filter from the spec, and predicts the resonator's pole frequency, Q, quantization margin and signal swing at every corner. The passive network's layout, the whole resonator and the bandgap follow. What is not built yet is listed in signoff/pending.
 
 ## Getting started
 
@@ -32,7 +32,7 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 | spec.tcl | read (the normalised spec) |
 | loopfilter.tcl | loopfilter (compensated coefficients, stages, component values and predictions) |
 | sizing.tcl | size (OA1 sized by gm/ID, and its device list) |
-| predict.tcl | predict (pole frequency, Q, quantization margin and loop stability at every corner, and the noise terms) |
+| predict.tcl | predict (pole frequency, Q, quantization margin and loop stability at every corner, the noise terms, the resonator's swing at every corner and the design swing) |
 | ota1.sch, ota1.sym, ota1.spice | schematic (xschem netlists the schematic) |
 | benches/ota_ac.sp | benches |
 | ota1.mag, ota1.gds | layout (Magic, then the marker step) |
@@ -81,6 +81,6 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | doc/ota1.md | OA1's design and its figures |
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
 | doc/loopfilter.md | the loop filter from coefficients to drawn values |
-| doc/resonator.md | the resonator's Q, pole frequency and quantization margin over corners |
+| doc/resonator.md | the resonator's Q, pole frequency, quantization margin and signal swing over corners |
 | doc/reports/table1.md | the component values beside the paper's Table I |
 | doc/ci_timing.md | measured CI times |
