@@ -59,3 +59,45 @@ The quantization margin is below the spec's 15 dB at every corner, and the rows 
 A peak of 3.0 gave -0.33 dB with the larger root, and no smaller-root candidate met the rules. The best rhigh network at a peak of 4.0 gave -8.80 dB (ss_cold), because its time constants spread from 0.590 to 1.599 of typical. The margin is therefore out of reach for this loop order, this quantizer and this noise floor without RC trim of the resonator and integrator or a fourth-order loop, and Ammos has neither. The runs behind this table took about 1000 s each; their figures are recorded here and their logs are not kept.
 
 The network's area changes with the device as well. R1 in rppd at 0.5 um is 38 segments of 97.5 um (3.7 mm per side) at 1.887 MOhm, while the earlier 9.31 MOhm took 183 segments (18.3 mm per side).
+
+## Signal swing
+
+OA1 must stay linear over the differential swing that the loop puts on the resonator's output, and its CMFB detector and output stage are sized against it. The predict step runs the modulator in the time domain at every corner, with OA1 as sized there, and writes the results into predict.tcl. `::ammos::resonator::swing` gives one corner, and `::ammos::resonator::design_swing` gives a set of corners and their largest peak. An empty OA1 model stands for an ideal OA1 with the passives at the corner, so that the size step can ask for the swing before OA1 is sized.
+
+| predict.tcl key | contents |
+| --- | --- |
+| swing | per corner: `band_edge` and `one_khz`, the peak differential output in V for each input, `peak`, the larger of the two, and `quantizer`, the largest quantizer input in LSB over both runs |
+| design_swing | the largest `peak` over the corners, in V |
+
+The swing is the stage's own differential output (OUTP - OUTN), not K times it. The run uses the same closed-form state space as the quantization margin, so OA1's fast poles and the integrator/adder are in it. Its settings are these:
+
+| setting | value |
+| --- | --- |
+| quantizer | 15-level mid-tread, step 2 sqrt(2) full_scale / 14 |
+| input | 7 x 10^(-1/20) = 6.24 LSB peak (-1 dBFS), held over each period, fed to the stage and through a0c to the quantizer |
+| DAC | NRZ, after the spec's delay |
+| input frequencies | the largest odd number of cycles over the record at or below the band edge and 1 kHz (109 and 5 cycles, 19958.5 Hz and 915.5 Hz, for the first chip) |
+| settling | 2048 samples, not recorded |
+| record | 16384 samples |
+| output reads | 8 even steps in every period, and the DAC edge (Ts/8 and 0.5 Ts, 42 ns steps at 3 MHz) |
+| runaway | a quantizer input above 8 LSB, half a step past the outer level, stops the run, which is then refused |
+
+An unstable loop is refused before it runs. The odd cycle count makes the input meet the clock at a new phase on every sample of the record. A tone locked to the clock, such as 20 kHz at 3 MHz, repeats the same 150 phases, and a one-off run of that kind (tt, ideal OA1, 3000 samples, not kept) read 0.182 V against the 0.210 V below. In one-off scipy runs of the band-edge input with the settings above (not kept), reading the output at the sampling instants alone gave a peak 4.8 % low at tt and 7.0 % low at ff_hot, and 64 reads a period gave 0.4 % and 0.3 % more than 8. The peak is a statistic of the code sequence, so loops that differ as little as those of tt, sf and fs spread by 3 %.
+
+### First chip
+
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 1fd62e4 (run of 2026-12-20), with OA1 as sized by gm/ID.
+
+| corner | band edge | 1 kHz | peak | quantizer input |
+| --- | --- | --- | --- | --- |
+| tt | 0.219 V | 0.109 V | 0.219 V | 6.90 LSB |
+| ss_cold | 0.213 V | 0.091 V | 0.213 V | 6.85 LSB |
+| ss_hot | 0.203 V | 0.088 V | 0.203 V | 6.85 LSB |
+| ff_cold | 0.220 V | 0.142 V | 0.220 V | 7.26 LSB |
+| ff_hot | 0.227 V | 0.142 V | 0.227 V | 7.27 LSB |
+| sf | 0.213 V | 0.113 V | 0.213 V | 6.93 LSB |
+| fs | 0.220 V | 0.110 V | 0.220 V | 6.98 LSB |
+
+The design swing is 0.227 V (ff_hot), so 1.25 times it is 0.284 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners take 6 to 8 s of the predict step on one core.
+
+tests/test_swing_scipy.py runs the Loop model of tests/test_resonator_scipy.py at tt with the same settings and holds both peaks to within 2 % of predict.tcl and the quantizer input to within 0.05 LSB. On this build the two agree to the last printed digit, because they make the same codes, and the same run with K left in the output reads 0.437 V. tests/swing.test checks the volt scaling by hand on a stage that settles within 0.05 Ts, where the output is 0.25 step (u - v).
