@@ -1062,65 +1062,98 @@ proc ::ammos::resonator::swing_pieces {sections integrator direct delay factor p
         early $early late $late row [sparse [dict get $whole row]] direct $direct reads $reads]
 }
 
+# Sum of weighted variables as expr text, with the weights written out in full
+proc ::ammos::resonator::terms {constant pairs} {
+    set text [format %.17g $constant]
+    foreach {name weight} $pairs {
+        if {$weight != 0} {
+            append text [format " + %.17g * \$%s" $weight $name]
+        }
+    }
+    return $text
+}
+
 # Run the loop with a held sine input of amplitude LSB and CYCLES per sample
 #
 # Returns the largest output in the units of the pieces' factor after the
 # settling stretch, the largest quantizer input over the whole run in LSB, and
 # the DAC codes. The run stops at the first quantizer input past the bound.
+# The step is written out as one body with the state in scalars and the
+# weights as literals, because reading them from lists term by term made the
+# run about four times slower.
 proc ::ammos::resonator::simulate {pieces amplitude cycles settle record} {
     variable levels
     variable swing_bound
     variable pi
     dict with pieces {}
-    set top [expr {($levels - 1) / 2}]
-    set state [lrepeat $size 0.0]
-    set previous 0
-    set peak 0.0
-    set largest 0.0
-    set codes {}
-    set omega [expr {2.0 * $pi * $cycles}]
-
-    for {set k 0} {$k < $settle + $record} {incr k} {
-        # Quantize
-        set input [expr {$amplitude * sin($omega * $k)}]
-        set level [expr {$direct * ($input - $previous)}]
-        foreach {j value} $row {
-            set level [expr {$level + $value * [lindex $state $j]}]
-        }
-        set largest [expr {max($largest, abs($level))}]
-        if {!($largest <= $swing_bound)} {
-            break
-        }
-        set code [expr {min(max(round($level), -$top), $top)}]
-        lappend codes $code
-        set before [expr {$input - $previous}]
-        set after [expr {$input - $code}]
-
-        # Read the output inside the period
-        if {$k >= $settle} {
-            foreach read $reads {
-                lassign $read line first second
-                set value [expr {$first * $before + $second * $after}]
-                foreach {j weight} $line {
-                    set value [expr {$value + $weight * [lindex $state $j]}]
-                }
-                set peak [expr {max($peak, abs($value))}]
-            }
-        }
-
-        # Step to the next instant
-        set next {}
-        foreach line $matrix carry $whole first $early second $late {
-            set value [expr {$carry * $input - $first * $previous - $second * $code}]
-            foreach {j weight} $line {
-                set value [expr {$value + $weight * [lindex $state $j]}]
-            }
-            lappend next $value
-        }
-        set state $next
-        set previous $code
+    set names {}
+    for {set j 0} {$j < $size} {incr j} {
+        lappend names x$j
     }
-    return [dict create peak $peak quantizer $largest codes $codes]
+
+    # Write the quantizer and the reads
+    set pairs {}
+    foreach {j value} $row {
+        lappend pairs x$j $value
+    }
+    set quantize "set level \[expr {[terms 0.0 [concat previous_input $direct $pairs]]}\]"
+    set reads_text {}
+    foreach read $reads {
+        lassign $read line first second
+        set pairs [list before $first after $second]
+        foreach {j weight} $line {
+            lappend pairs x$j $weight
+        }
+        lappend reads_text "abs([terms 0.0 $pairs])"
+    }
+    set read "set peak \[expr {max(\$peak, [join $reads_text {, }])}\]"
+
+    # Write the step to the next instant
+    set step {}
+    set index 0
+    foreach line $matrix carry $whole first $early second $late {
+        set pairs [list input $carry previous [expr {-$first}] code [expr {-$second}]]
+        foreach {j weight} $line {
+            lappend pairs x$j $weight
+        }
+        append step "set y$index \[expr {[terms 0.0 $pairs]}\]\n"
+        incr index
+    }
+    for {set j 0} {$j < $size} {incr j} {
+        append step "set x$j \$y$j\n"
+    }
+
+    set body [string map [list @QUANTIZE@ $quantize @READ@ $read @STEP@ $step] {
+        foreach name $names {
+            set $name 0.0
+        }
+        set previous 0
+        set peak 0.0
+        set largest 0.0
+        set codes {}
+        for {set k 0} {$k < $total} {incr k} {
+            set input [expr {$amplitude * sin($omega * $k)}]
+            set previous_input [expr {$input - $previous}]
+            @QUANTIZE@
+            set largest [expr {max($largest, abs($level))}]
+            if {!($largest <= $bound)} {
+                break
+            }
+            set code [expr {min(max(round($level), -$top), $top)}]
+            lappend codes $code
+            if {$k >= $settle} {
+                set before $previous_input
+                set after [expr {$input - $code}]
+                @READ@
+            }
+            @STEP@
+            set previous $code
+        }
+        return [dict create peak $peak quantizer $largest codes $codes]
+    }]
+    return [apply [list {names amplitude omega settle total top bound} $body] \
+        $names $amplitude [expr {2.0 * $pi * $cycles}] $settle [expr {$settle + $record}] \
+        [expr {($levels - 1) / 2}] $swing_bound]
 }
 
 # Swing of the resonator at a corner

@@ -1,6 +1,7 @@
 # Resonator swing in scipy
 
 import math
+from functools import lru_cache
 
 import numpy as np
 import pytest
@@ -83,9 +84,9 @@ def run(data, loop, frequency, factor):
     return peak, largest
 
 
-def swing(data, corner, model, factor=None):
+def swing(data, corner, model):
     step = 2.0 * math.sqrt(2.0) * data.full_scale / (LEVELS - 1)
-    factor = step / data.scale if factor is None else factor
+    factor = step / data.scale
     loop = Loop(data, corner, model)
     edge, edge_level = run(data, loop, data.band[1], factor)
     low, low_level = run(data, loop, LOW_HZ, factor)
@@ -104,13 +105,18 @@ def quantizers_agree(mine, theirs):
 
 # Corner against the build
 
-def test_tt_swing_matches_scipy():
+@lru_cache(maxsize=None)
+def scipy_tt():
     data = chip()
     models, _ = inputs()
-    figures, _ = swing_figures(data)
-    theirs = entry(figures, "tt", "predict.tcl swing")
     print(f"tt: scipy run of {SETTLE} + {RECORD} samples, {POINTS} reads a period and the DAC edge")
-    mine = swing(data, "tt", models["tt"])
+    return swing(data, "tt", models["tt"])
+
+
+def test_tt_swing_matches_scipy():
+    figures, _ = swing_figures(chip())
+    theirs = entry(figures, "tt", "predict.tcl swing")
+    mine = scipy_tt()
     for key in ("band_edge", "one_khz"):
         print(f"tt {key}: scipy {mine[key]:.5f} V, Ammos {theirs[key]:.5f} V, "
               f"difference {(mine[key] / theirs[key] - 1.0) * 100.0:+.3f} % (limit {SWING_LIMIT * 100:g} %)")
@@ -120,15 +126,15 @@ def test_tt_swing_matches_scipy():
     assert quantizers_agree(mine["quantizer"], theirs["quantizer"])
 
 
+# The output is linear in its factor for a given code sequence, so the run
+# with K left in is the scipy peak times K.
 def test_stage_times_k_disagrees():
     data = chip()
-    models, _ = inputs()
     figures, _ = swing_figures(data)
-    step = 2.0 * math.sqrt(2.0) * data.full_scale / (LEVELS - 1)
-    wrong = swing(data, "tt", models["tt"], factor=step)
+    wrong = scipy_tt()["band_edge"] * data.scale
     theirs = figures["tt"]["band_edge"]
-    print(f"tt band edge with K left in: scipy {wrong['band_edge']:.5f} V, Ammos {theirs:.5f} V")
-    assert not swings_agree(wrong["band_edge"], theirs)
+    print(f"tt band edge with K left in: scipy {wrong:.5f} V, Ammos {theirs:.5f} V")
+    assert not swings_agree(wrong, theirs)
 
 
 def test_design_swing_is_the_largest():
