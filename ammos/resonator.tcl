@@ -922,7 +922,7 @@ proc ::ammos::resonator::predict {spec loopfilter models} {
 # swing_settle. Each input makes an odd whole number of cycles over the
 # record, so that it meets the clock at a new phase on every sample. A tone
 # locked to the clock, such as 20 kHz at 3 MHz, repeats 150 phases and reads
-# the first chip's peak about 13 % low.
+# the peak low.
 
 namespace eval ::ammos::resonator {
     variable swing_dbfs -1.0
@@ -936,6 +936,8 @@ namespace eval ::ammos::resonator {
 # Cycles per sample of a run input: the largest odd count over the record at or below FREQUENCY
 proc ::ammos::resonator::swing_cycles {frequency ts} {
     variable swing_record
+
+    # Round up by a trace, so that a whole count is not lost to rounding
     set count [expr {int(floor($frequency * $ts * $swing_record * (1.0 + 1e-12)))}]
     if {$count % 2 == 0} {
         incr count -1
