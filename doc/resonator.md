@@ -86,7 +86,7 @@ An unstable loop is refused before it runs. The odd cycle count makes the input 
 
 ### First chip
 
-The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 1fd62e4 (run of 2026-12-20), with OA1 as sized by gm/ID.
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 0cc4ff4 (run of 2026-12-20), with OA1 as sized by gm/ID.
 
 | corner | band edge | 1 kHz | peak | quantizer input |
 | --- | --- | --- | --- | --- |
@@ -98,6 +98,6 @@ The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit
 | sf | 0.213 V | 0.113 V | 0.213 V | 6.93 LSB |
 | fs | 0.220 V | 0.110 V | 0.220 V | 6.98 LSB |
 
-The design swing is 0.227 V (ff_hot), so 1.25 times it is 0.284 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners take 6 to 8 s of the predict step on one core.
+The design swing is 0.227 V (ff_hot), so 1.25 times it is 0.284 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners added 5.4 to 5.6 s to the predict step on one core, in timed calls of `::ammos::resonator::design_swing` on this build.
 
 tests/test_swing_scipy.py runs the Loop model of tests/test_resonator_scipy.py at tt with the same settings and holds both peaks to within 2 % of predict.tcl and the quantizer input to within 0.05 LSB. On this build the two agree to the last printed digit, because they make the same codes, and the same run with K left in the output reads 0.437 V. tests/swing.test checks the volt scaling by hand on a stage that settles within 0.05 Ts, where the output is 0.25 step (u - v).
