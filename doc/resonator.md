@@ -62,7 +62,7 @@ The network's area changes with the device as well. R1 in rppd at 0.5 um is 38 s
 
 ## Signal swing
 
-OA1 must stay linear over the differential swing that the loop puts on the resonator's output, and its CMFB detector and output stage are sized against it. The predict step runs the modulator in the time domain at every corner, with OA1 as sized there, and writes the results into predict.tcl. `::ammos::resonator::swing` gives one corner, and `::ammos::resonator::design_swing` gives a set of corners and their largest peak. An empty OA1 model stands for an ideal OA1 with the passives at the corner, so that the size step can ask for the swing before OA1 is sized.
+OA1 must stay linear over the differential swing that the loop puts on the resonator's output, and its CMFB detector and output stage must hold over 1.25 times the largest swing of any corner, the design swing. The predict step runs the modulator in the time domain at every corner, with OA1 as sized there, and writes the results into predict.tcl. `::ammos::resonator::swing` gives one corner, and `::ammos::resonator::design_swing` gives a set of corners and their largest peak. An empty OA1 model stands for an ideal OA1 with the passives at the corner, so that the size step can ask for the swing before OA1 is sized.
 
 | predict.tcl key | contents |
 | --- | --- |
@@ -82,7 +82,7 @@ The swing is the stage's own differential output (OUTP - OUTN), not K times it. 
 | output reads | 8 even steps in every period, and the DAC edge (Ts/8 and 0.5 Ts, 42 ns steps at 3 MHz) |
 | runaway | a quantizer input above 8 LSB, half a step past the outer level, stops the run, which is then refused |
 
-An unstable loop is refused before it runs. The odd cycle count makes the input meet the clock at a new phase on every sample of the record. A tone locked to the clock, such as 20 kHz at 3 MHz, repeats the same 150 phases, and a one-off run of that kind (tt, ideal OA1, 3000 samples, not kept) read 0.182 V against the 0.210 V below. In one-off scipy runs of the band-edge input with the settings above (not kept), reading the output at the sampling instants alone gave a peak 4.8 % low at tt and 7.0 % low at ff_hot, and 64 reads a period gave 0.4 % and 0.3 % more than 8. The peak is a statistic of the code sequence, so loops that differ as little as those of tt, sf and fs spread by 3 %.
+An unstable loop is refused before it runs. The odd cycle count makes the input meet the clock at a new phase on every sample of the record. A tone locked to the clock, such as 20 kHz at 3 MHz, repeats the same 150 phases, and a one-off run of that kind (tt, ideal OA1, 1500 samples of settling and 3000 recorded, not kept) read 0.182 V against the 0.210 V below. In one-off scipy runs of the band-edge input with the settings above (not kept), reading the output at the sampling instants alone gave a peak 4.8 % low at tt and 7.0 % low at ff_hot, and 64 reads a period gave 0.4 % and 0.3 % more than 8. The peak is a statistic of the code sequence, so loops that differ as little as those of tt, sf and fs spread by 3 %.
 
 ### First chip
 
