@@ -182,9 +182,7 @@ proc ::ammos::build::step_predict {folder spec} {
         dict set models $corner [::ammos::ota::model [dict get $sizing sizes] $loopfilter $tables $corner]
     }
     set prediction [::ammos::resonator::predict $spec $loopfilter $models]
-    set swing [::ammos::resonator::design_swing $spec $loopfilter $models]
-    dict set prediction swing [dict get $swing corners]
-    dict set prediction design_swing [dict get $swing design]
+    set prediction [dict merge $prediction [::ammos::resonator::predict_swing $spec $loopfilter $models]]
     set text [header predict]
     dict for {key value} $prediction {
         append text [list $key $value] \n

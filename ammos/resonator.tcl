@@ -948,6 +948,11 @@ proc ::ammos::resonator::swing_cycles {frequency ts} {
     return [expr {double($count) / $swing_record}]
 }
 
+# Refuse a run that has no swing, with an error code of its own
+proc ::ammos::resonator::refuse {message} {
+    return -code error -level 2 -errorcode {AMMOS RESONATOR swing refused} "resonator swing: $message"
+}
+
 # Sections of the stage with an ideal OA1, times K
 #
 # With a0 unbounded the stage is K (R1/Ri) E/(E F - u R1 C2/Ts), with E and F
@@ -1203,7 +1208,7 @@ proc ::ammos::resonator::swing {spec loopfilter corner model} {
     set name [expr {$corner eq "" ? "the exact values" : $corner}]
     set largest_pole [dict get [closed_loop $sections $integrator $direct $delay] largest_pole]
     if {$largest_pole >= 1.0} {
-        fail swing "the loop at $name is unstable (largest closed-loop pole [format %.4f $largest_pole]), so it has no swing"
+        refuse "the loop at $name is unstable (largest closed-loop pole [format %.4f $largest_pole]), so it has no swing"
     }
 
     # Run both inputs
@@ -1218,7 +1223,7 @@ proc ::ammos::resonator::swing {spec loopfilter corner model} {
         set run [simulate $pieces $amplitude $cycles $swing_settle $swing_record]
         set reached [dict get $run quantizer]
         if {!($reached <= $swing_bound)} {
-            fail swing "the loop at $name runs away with the [format %.1f [expr {$cycles / $ts}]] Hz input: the quantizer input reaches [format %.2f $reached] LSB after [llength [dict get $run codes]] samples, past $swing_bound LSB"
+            refuse "the loop at $name runs away with the [format %.1f [expr {$cycles / $ts}]] Hz input: the quantizer input reaches [format %.2f $reached] LSB after [llength [dict get $run codes]] samples, past $swing_bound LSB"
         }
         dict set result $key [dict get $run peak]
         set quantizer [expr {max($quantizer, $reached)}]
@@ -1267,4 +1272,31 @@ proc ::ammos::resonator::design_swing {spec loopfilter models} {
     }
     lassign [greatest $corners] worst design
     return [dict create corners $corners design $design worst $worst]
+}
+
+# Swing figures of the predict step
+#
+# A corner whose loop is unstable or runs away is written as refused with its
+# message, and the design swing is then left empty, because the predict step
+# reports such a loop rather than stopping the build.
+proc ::ammos::resonator::predict_swing {spec loopfilter models} {
+    variable corner_names
+    set corners [dict create]
+    set complete 1
+    foreach corner $corner_names {
+        if {![dict exists $models $corner]} {
+            continue
+        }
+        try {
+            dict set corners $corner [swing $spec $loopfilter $corner [dict get $models $corner]]
+        } trap {AMMOS RESONATOR swing refused} {message} {
+            dict set corners $corner [dict create refused $message]
+            set complete 0
+        }
+    }
+    set design {}
+    if {$complete} {
+        set design [lindex [greatest $corners] 1]
+    }
+    return [dict create swing $corners design_swing $design]
 }

@@ -173,6 +173,27 @@ test swing-unstable "an unstable loop is refused" -body {
     swing_test::refusal {::ammos::resonator::swing [swing_test::spec] [swing_test::scaled 0.5] scaled {}}
 } -match glob -result {AMMOS RESONATOR: resonator swing: the loop at scaled is unstable (largest closed-loop pole 1.08*), so it has no swing}
 
+# Predict step
+
+test swing-predict-refused "the predict step writes a refused corner and leaves the design swing empty" -body {
+    set chip [swing_test::chip]
+    dict set chip corners ff_hot [dict create resistor 0.5 capacitor 1.0]
+    set result [::ammos::resonator::predict_swing [swing_test::spec] $chip {tt {} ff_hot {}}]
+    swing_test::show tt [dict get $result swing tt]
+    swing_test::report "ff_hot: [dict get $result swing ff_hot]"
+    list [lsort [dict keys $result]] [lsort [dict keys [dict get $result swing tt]]] \
+        [dict get $result swing ff_hot] [dict get $result design_swing]
+} -match glob -result {{design_swing swing} {band_edge one_khz peak quantizer} {refused {resonator swing: the loop at ff_hot is unstable (largest closed-loop pole 1.08*), so it has no swing}} {}}
+
+test swing-predict-complete "the predict step writes the largest peak when every corner runs" -body {
+    set result [::ammos::resonator::predict_swing [swing_test::spec] [swing_test::chip] {tt {}}]
+    expr {[dict get $result design_swing] == [dict get $result swing tt peak]}
+} -result 1
+
+test swing-predict-garbled "the predict step stops on a garbled model rather than writing it as refused" -body {
+    swing_test::refusal {::ammos::resonator::predict_swing [swing_test::spec] [swing_test::chip] {tt {a0 6000}}}
+} -result {AMMOS RESONATOR: resonator swing: OA1 model has no gbw}
+
 # Missing and garbled inputs
 
 test swing-model-missing "a model without gbw is refused" -body {

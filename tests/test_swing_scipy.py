@@ -28,6 +28,8 @@ def swing_figures(data):
     result = {}
     for corner, text in corners.items():
         values = tcl_dict(text, f"swing at {corner}")
+        if "refused" in values:
+            raise ValueError(f"the swing at {corner} was refused: {values['refused']}")
         result[corner] = {key: number(entry(values, key, f"swing at {corner}"), f"swing {corner} {key}")
                           for key in FIGURES}
     design = number(entry(data.prediction, "design_swing", "predict.tcl"), "design_swing")
@@ -185,6 +187,8 @@ def test_cycles_rule():
     ("design_swing 0.", "design_swing x0."),
     ("one_khz 0.", "one_khz 0.1.5"),
     ("peak 0.", "peaks 0."),
+    ("design_swing 0.2", "design_swing {}\nold_design_swing 0.2"),
+    ("ff_hot {band_edge", "ff_hot {refused {resonator swing: the loop runs away} band_edge"),
 ])
 def test_garbled_swing_fails(tmp_path, old, new):
     folder = copy_build(tmp_path)
