@@ -82,7 +82,7 @@ The swing is the stage's own differential output (OUTP - OUTN), not K times it. 
 | output reads | 8 even steps in every period, and the DAC edge (Ts/8 and 0.5 Ts, 42 ns steps at 3 MHz) |
 | runaway | a quantizer input above 8 LSB, half a step past the outer level, stops the run, which is then refused |
 
-An unstable loop is refused before it runs. The odd cycle count makes the input meet the clock at a new phase on every sample of the record. A tone locked to the clock, such as 20 kHz at 3 MHz, repeats the same 150 phases, and a one-off run of that kind (tt, ideal OA1, 1500 samples of settling and 3000 recorded, not kept) read 0.182 V against the 0.210 V below. In one-off scipy runs of the band-edge input with the settings above (not kept), reading the output at the sampling instants alone gave a peak 4.8 % low at tt and 7.0 % low at ff_hot, and 64 reads a period gave 0.4 % and 0.3 % more than 8. The peak is a statistic of the code sequence, so loops that differ as little as those of tt, sf and fs spread by 3 %.
+An unstable loop is refused before it runs. `swing` and `design_swing` stop with an error on either refusal, while the predict step writes the corner as `refused` with the message and leaves design_swing empty, so that the build still reports the loop's other figures. tests/test_swing_scipy.py fails on such a build. The odd cycle count makes the input meet the clock at a new phase on every sample of the record. A tone locked to the clock, such as 20 kHz at 3 MHz, repeats the same 150 phases, and a one-off run of that kind (tt, ideal OA1, 1500 samples of settling and 3000 recorded, not kept) read 0.182 V against the 0.210 V below. In one-off scipy runs of the band-edge input with the settings above (not kept), reading the output at the sampling instants alone gave a peak 4.8 % low at tt and 7.0 % low at ff_hot, and 64 reads a period gave 0.4 % and 0.3 % more than 8. The peak is a statistic of the code sequence, so loops that differ as little as those of tt, sf and fs spread by 3 %.
 
 ### First chip
 
