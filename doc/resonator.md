@@ -86,7 +86,7 @@ An unstable loop is refused before it runs. `swing` and `design_swing` stop with
 
 ### First chip
 
-The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 0cc4ff4 (run of 2026-12-20), with OA1 as sized by gm/ID.
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 90bbd6f (run of 2026-12-20), with OA1 as sized by gm/ID.
 
 | corner | band edge | 1 kHz | peak | quantizer input |
 | --- | --- | --- | --- | --- |
