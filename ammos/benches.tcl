@@ -4,45 +4,55 @@ namespace eval ::ammos::benches {
     namespace export ota_ac
 }
 
-# Open-loop gain of ota1 with the resonator's R1 as load
+# Open-loop gain of ota1 under the chip's load
 #
-# R1 is the loop filter's exact value at tt, scaled at each corner by the
-# current of one drawn R1 segment against its tt value in the unit table. One
-# kit instance of the whole R1 would lump its body capacitance at the output,
-# so the load is behavioural. The 5 pF per side stands for the next stage and
-# the wiring, so the printed unity-gain frequency is that of OA1 in place.
+# Each output drives R1 and R4 to the common mode, standing for the two
+# virtual grounds, and Cf and the wiring estimate. R1 and R4 are the loop
+# filter's exact values at tt, each scaled at the corner by the current of one
+# of its drawn segments against the segment's tt value in the unit table. One
+# kit instance of a whole resistor would lump its body capacitance at the
+# output, so the loads are behavioural. The wiring estimate is the sizing's.
 #
 # IBIAS follows a bandgap output whose current is set by an rppd resistor,
 # because a current set by rhigh rises to 1.5 times typical at ff_hot. The
 # bench scales the sized current by the corner's current through the same
 # rppd; 229.05 uA is that current at res_typ and 27 C, from a one-device .op.
 proc ::ammos::benches::ota_ac {spec loopfilter sizes} {
-    if {![dict exists $loopfilter components R1] || ![dict exists $loopfilter drawn R1]} {
-        error "benches ota_ac: the loop filter has no exact and drawn R1"
-    }
-    set r1 [dict get $loopfilter components R1]
-    set segment [dict get $loopfilter drawn R1]
-    foreach key {device width length} {
-        if {![dict exists $segment $key]} {
-            error "benches ota_ac: the drawn R1 has no $key"
+    set values [dict create]
+    foreach name {R1 R4} {
+        if {![dict exists $loopfilter components $name] || ![dict exists $loopfilter drawn $name]} {
+            error "benches ota_ac: the loop filter has no exact and drawn $name"
         }
+        set segment [dict get $loopfilter drawn $name]
+        foreach key {device width length} {
+            if {![dict exists $segment $key]} {
+                error "benches ota_ac: the drawn $name has no $key"
+            }
+        }
+        dict with segment {}
+        set typical [::ammos::passives::resistance [::ammos::passives::read] tt $device $width $length]
+        dict set values @$name@ [format %.6g [dict get $loopfilter components $name]]
+        dict set values @${name}DEVICE@ $device
+        dict set values @${name}W@ [format %.6g $width]
+        dict set values @${name}L@ [format %.6g $length]
+        dict set values @${name}SEGMENT@ [format %.8g $typical]
     }
-    dict with segment {}
-    set typical [::ammos::passives::resistance [::ammos::passives::read] tt $device $width $length]
-    set values [dict create \
-        @R1@ [format %.6g $r1] \
-        @R1DEVICE@ $device \
-        @R1W@ [format %.6g $width] \
-        @R1L@ [format %.6g $length] \
-        @R1SEGMENT@ [format %.8g $typical] \
-        @CLOAD@ 5e-12 \
+    if {![dict exists $loopfilter components Cf]} {
+        error "benches ota_ac: the loop filter has no Cf"
+    }
+    if {![dict exists $sizes operating wiring]} {
+        error "benches ota_ac: the sizing has no wiring estimate"
+    }
+    dict set values @CF@ [format %.6g [dict get $loopfilter components Cf]]
+    dict set values @CLOAD@ [format %.6g [dict get $sizes operating wiring]]
+    set values [dict merge $values [dict create \
         @IBIAS@ [dict get $sizes ibias] \
         @IREF@ 229.05e-6 \
         @VICM@ [dict get $spec input_cm] \
         @VOCM@ [dict get $spec output_cm] \
-    ]
+    ]]
 
-    return [string map $values {OA1 open-loop gain, outputs loaded by R1
+    return [string map $values {OA1 open-loop gain, outputs loaded by R1, R4 and Cf
 * Written by Ammos (ammos::benches::ota_ac); `make` rebuilds it
 
 * supplies and references
@@ -57,11 +67,17 @@ bib VDD IBIAS i = @IBIAS@ * (-i(vrb)) / @IREF@
 
 xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
-* loads; R1 follows one drawn segment, @R1SEGMENT@ Ohm at tt
+* loads; R1 and R4 follow one drawn segment each, @R1SEGMENT@ and @R4SEGMENT@ Ohm at tt
 vr1 nr1 0 0.1
 xr1 nr1 0 0 @R1DEVICE@ w=@R1W@ l=@R1L@ m=1 b=0
 bl1 OUTP cmin i = v(OUTP, cmin) * (-i(vr1)) * @R1SEGMENT@ / (0.1 * @R1@)
 bl2 OUTN cmin i = v(OUTN, cmin) * (-i(vr1)) * @R1SEGMENT@ / (0.1 * @R1@)
+vr4 nr4 0 0.1
+xr4 nr4 0 0 @R4DEVICE@ w=@R4W@ l=@R4L@ m=1 b=0
+bm1 OUTP cmin i = v(OUTP, cmin) * (-i(vr4)) * @R4SEGMENT@ / (0.1 * @R4@)
+bm2 OUTN cmin i = v(OUTN, cmin) * (-i(vr4)) * @R4SEGMENT@ / (0.1 * @R4@)
+cf1 OUTP cmin @CF@
+cf2 OUTN cmin @CF@
 cl1 OUTP 0 @CLOAD@
 cl2 OUTN 0 @CLOAD@
 

@@ -39,7 +39,7 @@ namespace eval ::ammos::ota {
         casc_length     2.0
         casc_gmid       18.0
         ibias           2e-6
-        load_cap        5e-12
+        wiring_cap      5e-12
         ugb             6.5e6
         pm_typical      60.0
         pm_corner       57.0
@@ -48,6 +48,12 @@ namespace eval ::ammos::ota {
         headroom        0.05
         rz_width        0.5
     }
+
+    # Each output drives R1 and R4 to the two virtual grounds and Cf into OA2's,
+    # all taken from the loop filter. wiring_cap stands for the rest: the
+    # network's capacitance at the output (C1 in series with the virtual
+    # ground's, the R1 and R4 lines' body capacitance, the plates of C1, C2
+    # and Cf) and the wiring. The next stage is Cf, which is added on its own.
 
     # Estimated drain and wiring capacitance per metre of width at the
     # first-stage output, where the tables' cgg gives only the driver's gate
@@ -79,7 +85,7 @@ proc ::ammos::ota::fail {what message} {
 proc ::ammos::ota::network {loopfilter} {
     variable corners
     set network [dict create]
-    foreach {key names} {components {Ri R1 R3 C1 C2} predictions {f0}} {
+    foreach {key names} {components {Ri R1 R3 C1 C2 R4 Cf} predictions {f0}} {
         foreach name $names {
             set value [entry $loopfilter $key $name]
             dict set network $name $value
@@ -114,10 +120,10 @@ proc ::ammos::ota::network_at {network corner} {
     set resistor [dict get $network $corner resistor]
     set capacitor [dict get $network $corner capacitor]
     set result [dict create f0 [expr {[dict get $network f0] / ($resistor * $capacitor)}]]
-    foreach name {Ri R1 R3} {
+    foreach name {Ri R1 R3 R4} {
         dict set result $name [expr {[dict get $network $name] * $resistor}]
     }
-    foreach name {C1 C2} {
+    foreach name {C1 C2 Cf} {
         dict set result $name [expr {[dict get $network $name] * $capacitor}]
     }
     return $result
@@ -272,7 +278,7 @@ proc ::ammos::ota::size_with {spec loopfilter tables load_gmid} {
     set unit [expr {$ibias / 2.0}]
     set sizes [dict create ibias $ibias operating [dict create vdd [dict get $spec vdd] \
         input_cm [dict get $spec input_cm] output_cm [dict get $spec output_cm] \
-        load $load_cap band [dict get $spec band]]]
+        wiring $wiring_cap band [dict get $spec band]]]
 
     # Take OA1's share of the noise budget after Ri, R1 and R3
     set share [dict get [budget $spec $network] share]
@@ -324,7 +330,7 @@ proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid} {
     variable choice
     dict with choice {}
     set unit [expr {$ibias / 2.0}]
-    set gm_driver [expr {2.0 * [pi] * $ugb * $load_cap}]
+    set gm_driver [expr {2.0 * [pi] * $ugb * [load_cap $network tt]}]
     set driver [expr {max(2, int(ceil($gm_driver / $driver_gmid / $unit - 1e-9)))}]
     set most [expr {int(floor($supply_most / [max_factor] / $unit)) - 6 - 2 * $driver}]
     set gate [expr {[dict get $network C1] * (1.0 / $loop_factor - 1.0)}]
@@ -451,7 +457,7 @@ proc ::ammos::ota::second_stage {sizes network tables unit_finger least} {
         set cc [expr {[dict get $tt pair gm] / (2.0 * [pi] * $ugb)}]
         for {set step 0} {$step < 6} {incr step} {
             dict set sizes cc [cap_record $cc]
-            dict set sizes rz [rz_record [cancel $tt [cc_value $sizes tt] $load_cap]]
+            dict set sizes rz [rz_record [cancel $tt [cc_value $sizes tt] [load_cap $network tt]]]
             set found [dict get [small_signal $sizes $network tt $tt] ugb]
             if {abs($found / $ugb - 1.0) < 0.005} break
             set cc [expr {$cc * $found / $ugb}]
@@ -472,6 +478,12 @@ proc ::ammos::ota::second_stage {sizes network tables unit_finger least} {
         lappend misses "[format %g [expr {$current * 1e6}]] uA: [format %.1f $worst] deg"
     }
     fail stability "no second stage up to [format %g [expr {$most * $unit * 1e6}]] uA per side keeps a phase margin of $pm_corner deg at every corner and $pm_typical deg at tt ([join $misses {, }])"
+}
+
+# Capacitance on each output at a corner: the wiring estimate and Cf
+proc ::ammos::ota::load_cap {network corner} {
+    variable choice
+    return [expr {[dict get $choice wiring_cap] + [dict get [network_at $network $corner] Cf]}]
 }
 
 proc ::ammos::ota::pi {} {
@@ -673,7 +685,8 @@ proc ::ammos::ota::crossing {command level low high} {
 
 # Gain, bandwidth, poles and loop phase margin at a corner
 proc ::ammos::ota::small_signal {sizes network corner point} {
-    set r1 [dict get [network_at $network $corner] R1]
+    set values [network_at $network $corner]
+    set load [expr {1.0 / [dict get $values R1] + 1.0 / [dict get $values R4]}]
     set casc [dict get $point casc]
     set output [expr {[dict get $casc gds] * [dict get $point sink gds] / [dict get $casc gm]}]
     set ac [dict create \
@@ -681,8 +694,8 @@ proc ::ammos::ota::small_signal {sizes network corner point} {
         g1 [expr {[dict get $point pair gds] + [dict get $point load gds] + [dict get $point cmload gds]}] \
         c1 [dict get $point node_cap] \
         gm2 [dict get $point driver gm] \
-        g2 [expr {[dict get $point driver gds] + $output + 1.0 / $r1}] \
-        cl [dict get $sizes operating load] \
+        g2 [expr {[dict get $point driver gds] + $output + $load}] \
+        cl [expr {[dict get $sizes operating wiring] + [dict get $values Cf]}] \
         cc [cc_value $sizes $corner] \
         rz [rz_value $sizes $corner]]
     dict with ac {}
@@ -701,7 +714,6 @@ proc ::ammos::ota::small_signal {sizes network corner point} {
     set p3 [expr {1.0 / (2.0 * [pi] * $rz * $c1)}]
 
     # Read the loop margin at the last unity crossing above 10 f0
-    set values [network_at $network $corner]
     set cin [dict get $point pair cgg]
     set start [expr {10.0 * [dict get $values f0]}]
     set last {}
@@ -890,7 +902,7 @@ proc ::ammos::ota::report {spec loopfilter tables} {
         [expr {[rz_value $sizes tt] * 1e-3}]]
 
     # Corners
-    append text "Corners (DC gain with R1, unity-gain frequency into [format %g [expr {[dict get $choice load_cap] * 1e12}]] pF, loop margin at the last crossing)\n"
+    append text "Corners (DC gain with R1 and R4, unity-gain frequency into [format %g [expr {[dict get $choice wiring_cap] * 1e12}]] pF and Cf, loop margin at the last crossing)\n"
     append text [format "  %-8s %7s %8s %8s %8s %8s %6s %6s %8s %7s %6s %s\n" corner gain ugb gm2 \
         p2 zero Rz beta crossing margin idd Q]
     append text [format "  %-8s %7s %8s %8s %8s %8s %6s %6s %8s %7s %6s\n" "" dB MHz uS MHz MHz kOhm "" MHz deg uA]

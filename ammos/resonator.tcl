@@ -47,9 +47,8 @@ proc ::ammos::resonator::positive {what dictionary names label} {
 #
 # The zero of Rz and Cc is taken as left half-plane when positive and right
 # half-plane when negative, which is where it lies while Rz is below 1/gm2.
-# The output conductance gout is read from the model when given, and
-# otherwise from its output devices.
-proc ::ammos::resonator::opamp {what model stage} {
+# The model's gain and poles already hold the chip's load on the outputs.
+proc ::ammos::resonator::opamp {what model} {
     lassign [positive $what $model {a0 gbw} "OA1 model"] a0 gbw
     set cin [number $what "OA1 model cin" [entry $what $model cin "OA1 model"]]
     if {$cin < 0} {
@@ -68,33 +67,13 @@ proc ::ammos::resonator::opamp {what model stage} {
         }
         dict set result zero $zero
     }
-    dict set result gout [output_conductance $what $model [dict get $stage R1]]
     return $result
 }
 
-# OA1's output conductance per side at DC, with the R1 load of its own model
-#
-# ::ammos::ota::model gives no output conductance, so it is summed here as
-# the sizing sums its output node: the driver M5, the sink M9 behind its
-# cascode M7, and R1 at the corner.
-proc ::ammos::resonator::output_conductance {what model r1} {
-    if {[dict exists $model gout]} {
-        return [lindex [positive $what $model gout "OA1 model"] 0]
-    }
-    if {![dict exists $model devices]} {
-        fail $what "OA1 model has neither gout nor devices, so its output conductance is unknown"
-    }
-    set devices [dict get $model devices]
-    lassign [positive $what [entry $what $devices M5 "OA1 model devices"] gds "OA1 device M5"] driver
-    lassign [positive $what [entry $what $devices M7 "OA1 model devices"] {gds gm} "OA1 device M7"] cascode gain
-    lassign [positive $what [entry $what $devices M9 "OA1 model devices"] gds "OA1 device M9"] sink
-    return [expr {$driver + $cascode * $sink / $gain + 1.0 / $r1}]
-}
-
-# Return the passives, the integrator's load, Ts and K at a corner, or at the exact values for corner {}
+# Return the passives, Ts and K at a corner, or at the exact values for corner {}
 proc ::ammos::resonator::stage {what loopfilter corner} {
     set components [entry $what $loopfilter components loopfilter]
-    lassign [positive $what $components {Ri R1 R3 C1 C2 R4 Cf} component] ri r1 r3 c1 c2 r4 cf
+    lassign [positive $what $components {Ri R1 R3 C1 C2} component] ri r1 r3 c1 c2
     lassign [positive $what $loopfilter {ts scale} loopfilter] ts scale
 
     set resistor 1.0
@@ -106,7 +85,6 @@ proc ::ammos::resonator::stage {what loopfilter corner} {
     }
     return [dict create Ri [expr {$ri * $resistor}] R1 [expr {$r1 * $resistor}] \
         R3 [expr {$r3 * $resistor}] C1 [expr {$c1 * $capacitor}] C2 [expr {$c2 * $capacitor}] \
-        R4 [expr {$r4 * $resistor}] Cf [expr {$cf * $capacitor}] \
         ts $ts scale $scale resistor $resistor capacitor $capacitor]
 }
 
@@ -255,23 +233,6 @@ proc ::ammos::resonator::by_magnitude {values} {
     return $result
 }
 
-# OA1's gain under the integrator's load
-#
-# The model's gain holds for the load it was computed with. Its output is
-# taken as that gain behind the admittance gout (1 + s/wp), where wp is the
-# dominant pole, and R4 and Cf load it to OA2's virtual ground. The gain
-# becomes a0/((1 + 1/(R4 gout)) + s (1/wp + Cf/gout)). R4's conductance can
-# be as large as the rest of the output node's, which halves a0. Cf is kept
-# out of p2, because the model's own load capacitance already stands for the
-# next stage.
-proc ::ammos::resonator::dominant {stage opamp} {
-    variable pi
-    dict with stage {}
-    dict with opamp {}
-    return [list [expr {1.0 + 1.0 / ($R4 * $gout)}] \
-        [expr {$a0 / (2.0 * $pi * $gbw) + $Cf / $gout}]]
-}
-
 # Transfer function of the stage
 #
 # In u = s Ts, with g = R1/Ri, A = a0 Na/Da and the half circuit's node
@@ -280,16 +241,15 @@ proc ::ammos::resonator::dominant {stage opamp} {
 #   D = Da E (g + u R1 cin/Ts) + (a0 Na + Da) E F - (a0 Na - Da) u R1 C2/Ts
 #   N = g a0 Na E
 # with E = 1 + u R3 C2/Ts and F = 1 + u R1 C1/Ts, and H = N/D. Da starts with
-# the loaded dominant factor.
+# the dominant factor 1 + s a0/(2 pi gbw).
 proc ::ammos::resonator::polynomials {stage opamp} {
     variable pi
-    lassign [dominant $stage $opamp] level slope
     dict with stage {}
     dict with opamp {}
 
     # Build OA1's gain
     set opamp_numerator {1.0}
-    set opamp_denominator [list $level [expr {$slope / $ts}]]
+    set opamp_denominator [list 1.0 [expr {$a0 / (2.0 * $pi * $gbw * $ts)}]]
     foreach pole [list $p2 $p3] {
         if {$pole ne ""} {
             set opamp_denominator [poly_multiply $opamp_denominator [list 1.0 [expr {1.0 / (2.0 * $pi * $pole * $ts)}]]]
@@ -318,24 +278,23 @@ proc ::ammos::resonator::polynomials {stage opamp} {
 # Differential transfer at one frequency, as {real imaginary}
 #
 # The node equations of both halves are solved with OA1 as a differential
-# gain A(s) under the integrator's load and an ideal common-mode loop. The
+# gain A(s) and an ideal common-mode loop. The
 # output is taken with the sign of H(s) = (R1/Ri)(1 + s R3 C2)/(1 + s^2 R1 R3
 # C1 C2), positive at DC.
 proc ::ammos::resonator::response {loopfilter model frequency {corner {}}} {
     variable pi
     set stage [stage response $loopfilter $corner]
-    set opamp [opamp response $model $stage]
+    set opamp [opamp response $model]
     set frequency [number response frequency $frequency]
     if {$frequency < 0} {
         fail response "frequency = $frequency is out of range; allowed is 0 or above"
     }
-    lassign [dominant $stage $opamp] level slope
     dict with stage {}
     dict with opamp {}
 
-    # Evaluate OA1's loaded gain at s
+    # Evaluate OA1's gain at s
     set s [list 0.0 [expr {2.0 * $pi * $frequency}]]
-    set gain [divide [list $a0 0.0] [add [list $level 0.0] [multiply $s [list $slope 0.0]]]]
+    set gain [divide [list $a0 0.0] [add {1.0 0.0} [multiply $s [list [expr {$a0 / (2.0 * $pi * $gbw)}] 0.0]]]]
     foreach pole [list $p2 $p3] {
         if {$pole ne ""} {
             set gain [divide $gain [add {1.0 0.0} [divide $s [list [expr {2.0 * $pi * $pole}] 0.0]]]]
@@ -411,7 +370,7 @@ proc ::ammos::resonator::solve {matrix right} {
 # Poles and zeros of the stage in u = s Ts
 proc ::ammos::resonator::singularities {what loopfilter model corner} {
     set stage [stage $what $loopfilter $corner]
-    set opamp [opamp $what $model $stage]
+    set opamp [opamp $what $model]
     lassign [polynomials $stage $opamp] numerator denominator
     return [dict create stage $stage numerator $numerator denominator $denominator \
         zeros [roots $numerator] poles [by_magnitude [roots $denominator]]]

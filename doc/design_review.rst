@@ -201,8 +201,8 @@ The plan's review of the change that draws the network in rppd and places the NT
    * - 14
      - The dc_gain row leaves out the integrator's load: the chip loads each OA1 output with R1 and R4 in parallel and with Cf, while the ota_ac bench loads R1 alone, so the in-place gain is several dB below the figure signed off.
      - high
-     - Partly built. The predict step and tests/second_simulation.py load OA1 with R4 and Cf to OA2's virtual ground; the ota_ac bench and the sizing still load R1 alone.
-     - The ota_ac bench at every corner, under R1 only (doc/ota1.md); the R4 load of the bench and the sizing is not built yet.
+     - Fixed. The sizing, OA1's model and the ota_ac bench load each output with R1 and R4 to the common mode, Cf and the wiring estimate, and the predict step takes the model's gain as it stands. tests/second_simulation.py draws R4 and Cf beside the ota1 netlist.
+     - The ota_ac bench at every corner under the chip's load (doc/ota1.md), tests/benches.test (R4 and Cf in the bench), tests/ota.test (ota-chip-load).
    * - 15
      - A full-scale sine into the stage with no DAC only clips it: about 15 uA peak flows into each virtual ground, which only the DAC can return, so every figure of such a bench describes a state the chip never reaches.
      - high

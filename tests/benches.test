@@ -16,7 +16,10 @@ namespace eval ::benches_test {
         ff_cold {res_bcs -40}
         ff_hot  {res_bcs 85}
     }
-    variable sizes {ibias 2e-6}
+    variable sizes {ibias 2e-6 operating {wiring 5e-12}}
+
+    # Element names of each resistive load
+    variable elements {R1 {vr1 xr1 bl1 bl2} R4 {vr4 xr4 bm1 bm2}}
 }
 
 proc ::benches_test::report {text} {
@@ -43,22 +46,23 @@ proc ::benches_test::bench {device} {
     return [::ammos::benches::ota_ac $spec $loopfilter $sizes]
 }
 
-# The R1 load lines of a bench
-proc ::benches_test::load_lines {bench} {
+# The load lines of R1 or R4 in a bench
+proc ::benches_test::load_lines {bench {part R1}} {
+    variable elements
     set lines {}
     foreach line [split $bench \n] {
-        if {[regexp {^(vr1|xr1|bl1|bl2) } $line]} {
+        if {[lindex $line 0] in [dict get $elements $part]} {
             lappend lines $line
         }
     }
     if {[llength $lines] != 4} {
-        error "the bench has [llength $lines] of the 4 R1 load lines"
+        error "the bench has [llength $lines] of the 4 $part load lines"
     }
     return $lines
 }
 
-# Drive the load lines at 0.1 V in ngspice and return the R1 of each side, DC and at 10 Hz
-proc ::benches_test::measure {name bench corner} {
+# Drive the load lines at 0.1 V in ngspice and return the load of each side, DC and at 10 Hz
+proc ::benches_test::measure {name bench corner {part R1}} {
     global env
     variable corners
     if {[auto_execok ngspice] eq ""} {
@@ -70,13 +74,13 @@ proc ::benches_test::measure {name bench corner} {
     lassign [dict get $corners $corner] section temperature
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set deck [join [concat [list \
-        "R1 load of the ota_ac bench at $corner" \
+        "$part load of the ota_ac bench at $corner" \
         ".lib [file join $models cornerRES.lib] $section" \
         ".temp $temperature" \
         "vic cmin 0 0.6" \
         "vtp OUTP cmin dc 0.1 ac 1" \
         "vtn OUTN cmin dc 0.1 ac 1"] \
-        [load_lines $bench] [list \
+        [load_lines $bench $part] [list \
         ".control" "set num_threads=1" "set numdgt=12" \
         "op" "let dcp = 0.1 / (-i(vtp))" "let dcn = 0.1 / (-i(vtn))" "print dcp dcn" \
         "ac lin 1 10 10" "let acp = 1 / mag(i(vtp))" "let acn = 1 / mag(i(vtn))" "print acp acn" \
@@ -104,15 +108,15 @@ proc ::benches_test::measure {name bench corner} {
     return $values
 }
 
-# R1 at a corner from the unit table, by the rate and ends of its drawn segment
-proc ::benches_test::expected {device corner} {
+# R1 or R4 at a corner from the unit table, by the rate and ends of its drawn segment
+proc ::benches_test::expected {device corner {part R1}} {
     lassign [chip $device] spec loopfilter
     set table [::ammos::passives::read]
-    set segment [dict get $loopfilter drawn R1]
+    set segment [dict get $loopfilter drawn $part]
     dict with segment {}
     set ratio [expr {[::ammos::passives::resistance $table $corner $device $width $length]
         / [::ammos::passives::resistance $table tt $device $width $length]}]
-    return [expr {[dict get $loopfilter components R1] * $ratio}]
+    return [expr {[dict get $loopfilter components $part] * $ratio}]
 }
 
 test benches-r1-segment "the R1 load probes one drawn segment of the network resistor" -body {
@@ -138,6 +142,45 @@ foreach {device corner} {rppd tt rppd ss_hot rppd ff_cold rhigh ff_hot} {
         expr {$worst <= 5e-4}
     } -result 1
 }
+
+# R4 is held at 2 MOhm and drawn in segments of its own length
+foreach {device corner} {rppd tt rppd ff_cold} {
+    test benches-r4-$device-$corner "the R4 load drawn in $device at $corner is R4 times the table's ratio within 0.05 %" -body {
+        set expected [benches_test::expected $device $corner R4]
+        set measured [benches_test::measure r4_${device}_$corner [benches_test::bench $device] $corner R4]
+        set worst 0.0
+        foreach value $measured {
+            set worst [expr {max($worst, abs($value / $expected - 1.0))}]
+        }
+        benches_test::report [format "%s %s: expected %.6g Ohm, ngspice %s, worst %.2e" \
+            $device $corner $expected [join [lmap value $measured {format %.6g $value}] { }] $worst]
+        expr {$worst <= 5e-4}
+    } -result 1
+}
+
+test benches-capacitive-load "each output carries Cf to the common mode and the sizing's wiring estimate" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    set lines {}
+    foreach line [split [benches_test::bench rppd] \n] {
+        if {[lindex $line 0] in {cf1 cf2 cl1 cl2}} {
+            lappend lines $line
+        }
+    }
+    benches_test::report [join $lines "; "]
+    list [llength $lines] [expr {abs([lindex $lines 0 3] / [dict get $loopfilter components Cf] - 1.0) < 1e-5}] \
+        [lindex $lines 0 2] [lindex $lines 2 3]
+} -result {4 1 cmin 5e-12}
+
+test benches-no-wiring "a sizing without its wiring estimate is refused" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    list [catch {::ammos::benches::ota_ac $spec $loopfilter {ibias 2e-6}} message] $message
+} -result {1 {benches ota_ac: the sizing has no wiring estimate}}
+
+test benches-no-cf "a loop filter without Cf is refused" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    dict unset loopfilter components Cf
+    list [catch {::ammos::benches::ota_ac $spec $loopfilter $benches_test::sizes} message] $message
+} -result {1 {benches ota_ac: the loop filter has no Cf}}
 
 # Near the limit: a load 0.1 % off fails the same comparison
 test benches-r1-off "an R1 load 0.1 % off is told apart" -body {

@@ -86,9 +86,9 @@ proc ota_with_choice {key value script} {
 
 # ngspice on the schematic netlist of the sized OA1 at tt
 #
-# The deck loads the outputs with R1 to the input common mode and 5 pF,
-# holds the inputs at the common mode through 1 GH for DC, and feeds the
-# differential drive through 1 F. R1 is noiseless in the .noise run.
+# The deck loads the outputs with R1 and R4 to the input common mode, Cf
+# there and the wiring estimate to ground, holds the inputs at the common mode through 1 GH for DC, and feeds the
+# differential drive through 1 F. R1 and R4 are noiseless in the .noise run.
 proc ota_second_opinion {} {
     if {[info exists ::ota_test::second]} {
         return $::ota_test::second
@@ -99,10 +99,11 @@ proc ota_second_opinion {} {
     puts "ota.test: writing the schematic netlist into $folder"
     ::ammos::schematic::write ota1 [::ammos::ota::devices $sizes] [::ammos::ota::ports] $folder
     set netlist [::ammos::schematic::netlist ota1 $folder]
-    set r1 [dict get [ota_first_loopfilter] components R1]
+    set components [dict get [ota_first_loopfilter] components]
     set values [dict create @NETLIST@ $netlist @VDD@ [dict get $spec vdd] \
         @VOCM@ [dict get $spec output_cm] @VICM@ [dict get $spec input_cm] \
-        @IBIAS@ [dict get $sizes ibias] @R1@ $r1 @CLOAD@ [dict get $sizes operating load]]
+        @IBIAS@ [dict get $sizes ibias] @R1@ [dict get $components R1] @R4@ [dict get $components R4] \
+        @CF@ [dict get $components Cf] @CLOAD@ [dict get $sizes operating wiring]]
     set deck [string map $values {OA1 sized by gm/ID, second opinion at tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -120,6 +121,10 @@ xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
 rl1 OUTP cmin @R1@ noisy=0
 rl2 OUTN cmin @R1@ noisy=0
+rm1 OUTP cmin @R4@ noisy=0
+rm2 OUTN cmin @R4@ noisy=0
+cf1 OUTP cmin @CF@
+cf2 OUTN cmin @CF@
 cl1 OUTP 0 @CLOAD@
 cl2 OUTN 0 @CLOAD@
 
@@ -308,11 +313,32 @@ test ota-changed-spec "a larger noise total gives less tail current and a narrow
 # by 1.25, the capacitors shrink to 0.9 of their value, and f0 falls by
 # 1.25 x 0.9 = 1.125 to 16000 / 1.125 = 14222.2 Hz.
 test ota-network-corner "the network at a capacitor ratio of 0.9 takes 0.9 C and 1.25 R" -body {
-    set network [dict create Ri 100e3 R1 400e3 R3 50e3 C1 10e-12 C2 2e-12 f0 16000.0 \
+    set network [dict create Ri 100e3 R1 400e3 R3 50e3 C1 10e-12 C2 2e-12 R4 2e6 Cf 1e-12 f0 16000.0 \
         ff_hot {resistor 1.25 capacitor 0.9}]
     set values [::ammos::ota::network_at $network ff_hot]
-    lmap name {Ri R1 R3 C1 C2 f0} {format %.6g [dict get $values $name]}
-} -result {125000 500000 62500 9e-12 1.8e-12 14222.2}
+    lmap name {Ri R1 R3 R4 C1 C2 Cf f0} {format %.6g [dict get $values $name]}
+} -result {125000 500000 62500 2.5e+06 9e-12 1.8e-12 9e-13 14222.2}
+
+# At tt R1 = 1.88728 MOhm and R4 = 2 MOhm take 0.529863 + 0.5 uS, so removing
+# R4 must raise the gain by 20 log10(g2 / (g2 - 0.5 uS)); the outputs carry
+# the 5 pF wiring estimate and Cf = 0.708712 pF.
+test ota-chip-load "the model loads each output with R1, R4, Cf and the wiring estimate" -body {
+    set sizes [ota_first_sizes]
+    set loopfilter [ota_first_loopfilter]
+    set tables [ota_tables]
+    set point [::ammos::ota::operating_point $sizes $tables tt]
+    set network [::ammos::ota::network $loopfilter]
+    set loaded [::ammos::ota::small_signal $sizes $network tt $point]
+    set light [::ammos::ota::small_signal $sizes [dict replace $network R4 1e30] tt $point]
+    set casc [dict get $point casc]
+    set g2 [expr {[dict get $point driver gds] + [dict get $casc gds] * [dict get $point sink gds] / [dict get $casc gm]
+        + 1.0 / [dict get $network R1] + 1.0 / [dict get $network R4]}]
+    set expected [expr {20.0 * log10($g2 / ($g2 - 1.0 / [dict get $network R4]))}]
+    set found [expr {20.0 * log10([dict get $light a0] / [dict get $loaded a0])}]
+    puts [format "ota.test: R4 costs %.3f dB of gain at tt, by hand %.3f dB; load capacitance %.4g F" \
+        $found $expected [::ammos::ota::load_cap $network tt]]
+    list [expr {abs($found - $expected) < 1e-6}] [format %.6g [::ammos::ota::load_cap $network tt]]
+} -result {1 5.70871e-12}
 
 # With gm2 = 100 uS, C1 = 1 pF, CL = 5 pF and Cc = 2 pF,
 # Rz = (1 + (C1 + CL) / Cc + C1 CL / Cc^2) / gm2 = (1 + 3 + 1.25) / 100 uS = 52.5 kOhm.
@@ -328,7 +354,7 @@ test ota-zero-on-pole "the Rz zero lies on the Miller estimate of p2 at tt withi
     set point [::ammos::ota::operating_point $sizes [ota_tables] tt]
     set gm2 [dict get $point driver gm]
     set c1 [dict get $point node_cap]
-    set cl [dict get $sizes operating load]
+    set cl [::ammos::ota::load_cap [::ammos::ota::network [ota_first_loopfilter]] tt]
     set cc [::ammos::ota::cc_value $sizes tt]
     set rz [::ammos::ota::rz_value $sizes tt]
     set pi 3.141592653589793

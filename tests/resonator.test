@@ -20,10 +20,8 @@ namespace eval ::resonator_test {
     # entry gives 3.5 uV rms over 20 Hz to 20 kHz: 1e-16 V2/Hz white and
     # kf_eff = 1.484e-12 V2, since 1e-16 * 19980 + 1.484e-12 ln(1000) = 1.225e-11.
     variable model {a0 6000 gbw 5e6 ugb 4.3e6 p2 8e6 zero 8e6 pm 62 idd 52e-6
-        noise {thermal 1e-16 kf_eff 1.484e-12 rms 3.5e-6} cin 3e-12 gout 1e-6}
-
-    # An ideal OA1 has no output resistance, so 1 kS leaves R4 and Cf no effect
-    variable ideal {a0 1e9 gbw 1e18 cin 0 gout 1e3}
+        noise {thermal 1e-16 kf_eff 1.484e-12 rms 3.5e-6} cin 3e-12}
+    variable ideal {a0 1e9 gbw 1e18 cin 0}
 }
 
 proc ::resonator_test::report {text} {
@@ -46,12 +44,6 @@ proc ::resonator_test::chip {} {
         set chip [::ammos::loopfilter::run [spec]]
         # Hold the corners to rhigh, for which the hand and scipy figures below were worked
         dict set chip corners [::ammos::passives::corners [dict get $chip components] [::ammos::passives::read] rhigh]
-
-        # Hold R4 and Cf to the rhigh area rule of those figures, C4 = sqrt(Ts/(K b) 1.5 fF/um2 / 1360 Ohm)
-        set product [expr {[dict get $chip ts] / ([dict get $chip scale] * [dict get $chip stages b])}]
-        set c4 [expr {sqrt($product * 1.5e-15 / 1360.0)}]
-        dict set chip components R4 [expr {$product / $c4}]
-        dict set chip components Cf [expr {[dict get $chip scale] * $c4}]
     }
     return $chip
 }
@@ -135,10 +127,9 @@ test resonator-real-poles "with C2 halved the poles are near 3 kHz and 159 kHz a
 # Q = 0.88508 and a natural frequency of 23740.6 Hz. The -90 degree crossing
 # of the nodal response, scanned on 200001 points from 1 to 100 kHz, lies at
 # 24897.4 Hz, 0.9474 of the passive 26278.4 Hz. These figures come from a
-# separate numpy model of the same node equations. The output conductance of
-# 1 kS keeps R4 and Cf out of these figures.
+# separate numpy model of the same node equations.
 test resonator-ff-hot-hand "ff_hot with a 4 MHz OA1 matches the hand figures" -body {
-    set model {a0 5000 gbw 4e6 cin 3e-12 gout 1e3}
+    set model {a0 5000 gbw 4e6 cin 3e-12}
     set chip [resonator_test::chip]
     set found [::ammos::resonator::singularities test $chip $model ff_hot]
     set ts [dict get $chip ts]
@@ -162,39 +153,6 @@ test resonator-ff-hot-hand "ff_hot with a 4 MHz OA1 matches the hand figures" -b
         [expr {[resonator_test::relative [dict get $poles q] 0.885083] < 1e-5}] \
         [expr {[resonator_test::relative $crossing 24897.4] < 1e-4}]
 } -result {{5.19763e+03 3.95779e-02 2.35180e-07 9.40600e-15} 1 1 1 1 1}
-
-# The same case with an output conductance of 1 uS, loaded at ff_hot by
-# R4 = 638102 Ohm and Cf = 1.93376 pF. OA1's first factor becomes
-# (1 + 1/(R4 gout)) + s (a0/(2 pi gbw) + Cf/gout) = 2.56715 + s 2.00869e-4, so
-#   D = 5507.35 + 4.03676e-2 s + 2.35757e-7 s^2 + 9.49743e-15 s^3
-# with roots -13644.5 +- j 20240.2 Hz and -3.92345 MHz, Q = 0.894491, and the
-# crossing, scanned as above and refined by bisection, lies at 25620.7 Hz.
-# The figures come from the same separate numpy model.
-test resonator-ff-hot-loaded-hand "ff_hot with a 4 MHz OA1 of 1 uS output conductance matches the hand figures" -body {
-    set model {a0 5000 gbw 4e6 cin 3e-12 gout 1e-6}
-    set chip [resonator_test::chip]
-    set found [::ammos::resonator::singularities test $chip $model ff_hot]
-    set ts [dict get $chip ts]
-    set denominator {}
-    set power 0
-    foreach c [dict get $found denominator] {
-        lappend denominator [format %.5e [expr {$c * $ts ** $power}]]
-        incr power
-    }
-    set poles [::ammos::resonator::q $chip $model ff_hot]
-    set crossing [::ammos::resonator::pole_frequency $chip $model ff_hot]
-    lassign [dict get $poles poles] first
-    set third [lindex [dict get $poles others] 0 0]
-    resonator_test::report "D = $denominator"
-    resonator_test::report [format "pair %.1f%+.1fj Hz, third pole %.6g Hz, Q %.6f, crossing %.1f Hz" \
-        {*}$first $third [dict get $poles q] $crossing]
-    list $denominator \
-        [expr {[resonator_test::relative [lindex $first 0] -13644.5] < 1e-5}] \
-        [expr {[resonator_test::relative [expr {abs([lindex $first 1])}] 20240.2] < 1e-5}] \
-        [expr {[resonator_test::relative $third -3.92345e6] < 1e-5}] \
-        [expr {[resonator_test::relative [dict get $poles q] 0.894491] < 1e-5}] \
-        [expr {[resonator_test::relative $crossing 25620.7] < 1e-5}]
-} -result {{5.50735e+03 4.03676e-02 2.35757e-07 9.49743e-15} 1 1 1 1 1}
 
 test resonator-nodal-polynomial "the nodal solve equals N/D of the polynomial form with p2, p3 and the zero" -body {
     set model [dict replace $resonator_test::model p3 40e6]
@@ -251,48 +209,6 @@ test resonator-finite-gain-shift "a 5 MHz OA1 pulls the crossing down, more at f
     list [expr {$typical < 0}] [expr {$hot < 1.5 * $typical}]
 } -result {1 1}
 
-# The integrator's load
-
-# 7e-7 + 8e-6 * 4.5e-6 / 2.4e-4 + 1/9309502.12 = 7e-7 + 1.5e-7 + 1.074171e-7 S
-test resonator-output-devices "the output conductance sums the driver, the cascoded sink and R1" -body {
-    set model {devices {M5 {gds 7e-7} M7 {gds 8e-6 gm 2.4e-4} M9 {gds 4.5e-6}}}
-    set found [::ammos::resonator::output_conductance test $model 9309502.12]
-    resonator_test::report [format "gout %.7g S against 9.574171e-7 S" $found]
-    expr {[resonator_test::relative $found 9.574171e-7] < 1e-6}
-} -result 1
-
-test resonator-output-given "a model's own gout is used before its devices" -body {
-    set model [dict create gout 2e-6 devices {M5 {gds 7e-7} M7 {gds 8e-6 gm 2.4e-4} M9 {gds 4.5e-6}}]
-    ::ammos::resonator::output_conductance test $model 9309502.12
-} -result 2e-6
-
-test resonator-output-devices-equal "devices and the gout they sum to give the same crossing" -body {
-    set chip [resonator_test::chip]
-    set devices {M5 {gds 7e-7} M7 {gds 8e-6 gm 2.4e-4} M9 {gds 4.5e-6}}
-    set r1 [expr {[dict get $chip components R1] * [dict get $chip corners ff_hot resistor]}]
-    set gout [expr {7e-7 + 8e-6 * 4.5e-6 / 2.4e-4 + 1.0 / $r1}]
-    set bare [dict remove $resonator_test::model gout]
-    set first [::ammos::resonator::pole_frequency $chip [dict replace $bare devices $devices] ff_hot]
-    set second [::ammos::resonator::pole_frequency $chip [dict replace $bare gout $gout] ff_hot]
-    resonator_test::report [format "%.4f Hz from the devices, %.4f Hz from gout" $first $second]
-    expr {[resonator_test::relative $first $second] < 1e-12}
-} -result 1
-
-test resonator-load-raises "R4 and Cf raise the crossing, and more as gout falls" -body {
-    set chip [resonator_test::chip]
-    set result {}
-    foreach corner {tt ff_hot} {
-        set crossings {}
-        foreach gout {1e3 2e-6 1e-6} {
-            lappend crossings [::ammos::resonator::pole_frequency $chip [dict replace $resonator_test::model gout $gout] $corner]
-        }
-        lassign $crossings bare light heavy
-        resonator_test::report [format "%s: %.1f Hz unloaded, %.1f Hz at 2 uS, %.1f Hz at 1 uS" $corner $bare $light $heavy]
-        lappend result [expr {$bare < $light && $light < $heavy}]
-    }
-    set result
-} -result {1 1}
-
 test resonator-section-ideal "with an ideal OA1 the resonator section is r1 u + r0 over u^2 + g1" -body {
     set chip [resonator_test::chip]
     set section [lindex [::ammos::resonator::sections $chip $resonator_test::ideal tt] 0]
@@ -311,8 +227,8 @@ test resonator-section-ideal "with an ideal OA1 the resonator section is r1 u + 
 test resonator-sections-sum "the sections add up to K times the stage's transfer" -body {
     set chip [resonator_test::chip]
     set result {}
-    foreach model [list $resonator_test::model {a0 6000 gbw 5e6 p2 3e6 cin 3e-12 gout 1e-6} \
-            {a0 8756 gbw 7.49e6 p2 2.03e6 p3 1.74e7 zero 2.4e6 cin 5.45e-12 gout 0.9e-6}] {
+    foreach model [list $resonator_test::model {a0 6000 gbw 5e6 p2 3e6 cin 3e-12} \
+            {a0 8756 gbw 7.49e6 p2 2.03e6 p3 1.74e7 zero 2.4e6 cin 5.45e-12}] {
         set sections [::ammos::resonator::sections $chip $model ff_hot]
         set worst 0.0
         foreach frequency {100 10e3 26e3 300e3 3e6} {
@@ -474,17 +390,19 @@ test resonator-margin-finite "a 5 MHz OA1 lowers the margin at tt" -body {
 } -result 1
 
 # A separate scipy model of the whole stage (every pole of the finite-gain
-# transfer under the R4 and Cf load, the integrator/adder, a0c and the delayed
+# transfer, the integrator/adder, a0c and the delayed
 # NRZ DAC, discretised by scipy.linalg.expm; the stage and Loop of
 # tests/test_resonator_scipy.py) gives, for the stand-in OA1: largest
-# closed-loop poles of 0.86745 (tt), 0.91524 (ss_cold) and 1.08408 (ff_hot),
-# margins of 10.247 dB (tt) and -2.086 dB (ss_cold) below 6.61 uV, and 0.95082
-# at ff_hot when only the resonator pair is kept.
+# closed-loop poles of 0.86745 (tt), 0.91524 (ss_cold) and 1.08500 (ff_hot),
+# margins of 10.340 dB (tt) and -2.129 dB (ss_cold) below 6.61 uV, and 0.95230
+# at ff_hot when only the resonator pair is kept (its residues as a
+# second-order section). The stand-in's gain holds its load, as the sized
+# model's does, so no R4 or Cf term is added.
 test resonator-full-order "the loop with every pole of the stage matches the scipy figures" -body {
     set spec [resonator_test::spec]
     set chip [resonator_test::chip]
     set result {}
-    foreach {corner pole margin} {tt 0.86745 10.247 ss_cold 0.91524 -2.086 ff_hot 1.08408 {}} {
+    foreach {corner pole margin} {tt 0.86745 10.340 ss_cold 0.91524 -2.129 ff_hot 1.08500 {}} {
         set found [::ammos::resonator::quantization $spec $chip $resonator_test::model $corner 6.61e-6]
         resonator_test::report [format "%s: largest pole %.4f, margin %s dB" $corner [dict get $found largest_pole] [dict get $found margin]]
         lappend result [expr {abs([dict get $found largest_pole] - $pole) < 1e-4}]
@@ -497,7 +415,7 @@ test resonator-full-order "the loop with every pole of the stage matches the sci
     set integrator [expr {[dict get $chip stages b] / ([dict get $stage resistor] * [dict get $stage capacitor])}]
     set pair [::ammos::resonator::closed_loop [lrange $sections 0 0] $integrator [dict get $chip compensated a0c] 0.5]
     resonator_test::report [format "ff_hot with the pair alone: largest pole %.4f" [dict get $pair largest_pole]]
-    lappend result [expr {abs([dict get $pair largest_pole] - 0.95082) < 1e-4}]
+    lappend result [expr {abs([dict get $pair largest_pole] - 0.95230) < 1e-4}]
 } -result {1 1 1 1 1 1}
 
 # Worst and least picks
@@ -570,28 +488,6 @@ test resonator-model-zero "a zero at 0 Hz and a negative cin are refused" -body 
     list [resonator_test::refusal {::ammos::resonator::q [resonator_test::chip] {a0 6000 gbw 5e6 cin 0 zero 0} tt}] \
         [resonator_test::refusal {::ammos::resonator::q [resonator_test::chip] {a0 6000 gbw 5e6 cin -1e-12} tt}]
 } -match glob -result {{AMMOS RESONATOR: resonator q: *zero = 0 is out of range*} {AMMOS RESONATOR: resonator q: *cin = -1e-12 is out of range*}}
-
-test resonator-output-unknown "a model with neither gout nor devices is refused" -body {
-    resonator_test::refusal {::ammos::resonator::pole_frequency [resonator_test::chip] {a0 6000 gbw 5e6 cin 0} tt}
-} -match glob -result {AMMOS RESONATOR: resonator pole_frequency: OA1 model has neither gout nor devices*}
-
-test resonator-output-garbled "a gout of 0 or not a number, or devices without M7 or with a garbled gds, are refused" -body {
-    set chip [resonator_test::chip]
-    list [resonator_test::refusal {::ammos::resonator::q $chip {a0 6000 gbw 5e6 cin 0 gout 0} tt}] \
-        [resonator_test::refusal {::ammos::resonator::q $chip {a0 6000 gbw 5e6 cin 0 gout 1uS} tt}] \
-        [resonator_test::refusal {::ammos::resonator::q $chip {a0 6000 gbw 5e6 cin 0 devices {M5 {gds 7e-7} M9 {gds 4.5e-6}}} tt}] \
-        [resonator_test::refusal {::ammos::resonator::q $chip {a0 6000 gbw 5e6 cin 0 devices {M5 {gds 7e-7} M7 {gds 8e-6 gm 2.4e-4} M9 {gds x}}} tt}]
-} -match glob -result {{AMMOS RESONATOR: resonator q: OA1 model gout = 0.0 is out of range*} {AMMOS RESONATOR: resonator q: OA1 model gout = '1uS' is not a number} {AMMOS RESONATOR: resonator q: OA1 model devices has no M7} {AMMOS RESONATOR: resonator q: OA1 device M9 gds = 'x' is not a number}}
-
-test resonator-load-missing "a loop filter without R4 or Cf is refused" -body {
-    set result {}
-    foreach name {R4 Cf} {
-        set chip [resonator_test::chip]
-        dict unset chip components $name
-        lappend result [resonator_test::refusal {::ammos::resonator::pole_frequency $chip $resonator_test::model tt}]
-    }
-    set result
-} -result {{AMMOS RESONATOR: resonator pole_frequency: component has no R4} {AMMOS RESONATOR: resonator pole_frequency: component has no Cf}}
 
 test resonator-component-missing "a loop filter without C2 is refused" -body {
     set chip [resonator_test::chip]

@@ -24,8 +24,7 @@ SUBSTEPS = 4
 # OA1 as sized at tt for the earlier coefficients, and R4 as the
 # loopfilter step maps them; every corner takes this model here
 MODEL = {"a0": 9876.29, "gbw": 5.77630e6, "p2": 5.38760e6, "p3": 19.7311e6,
-         "zero": 5.38804e6, "cin": 3.5621e-12, "M5.gds": 7.39098e-7, "M7.gds": 8.04612e-6,
-         "M7.gm": 2.34237e-4, "M9.gds": 4.34926e-6}
+         "zero": 5.38804e6, "cin": 3.5621e-12}
 OPAMP_NOISE = {"thermal": 2.95399e-16, "kf_eff": 9.61222e-13, "rms": 3.54146e-6}
 R4 = 973831.6
 
@@ -279,19 +278,6 @@ def test_unit_table_with_a_short_resistor_line_is_refused(tmp_path):
 
 # OA1 and the lossy loop
 
-def test_load_halves_the_gain():
-    model = {"a0": 8000.0, "gbw": 6e6, "cin": 0.0}
-    a, b, c = modulator.opamp_states(model, 1.0, (1e-6, 1e6, 2e-12))
-    dc = -c @ np.linalg.solve(a, b)
-    dominant = np.max(np.linalg.eigvals(a).real)
-
-    # Check by hand: wp = 2 pi 6 MHz / 8000 = 4712.39 rad/s, and the loaded pole
-    # is (1 + 1) uS / (1 uS / wp + 2 pF) = 2e-6 / 2.14207e-10 = 9336.78 rad/s.
-    print(f"gout = 1/R4: DC gain {dc:.1f} against 4000, dominant pole {dominant:.2f} rad/s")
-    assert dc == pytest.approx(4000.0, rel=1e-9)
-    assert dominant == pytest.approx(-9336.78, rel=1e-6)
-
-
 def test_opamp_states_are_the_model():
     ts = first_spec().ts
     a, b, c = modulator.opamp_states(MODEL, ts)
@@ -330,7 +316,7 @@ def test_ideal_loop_ntf_is_the_prototype_ntf():
 def test_large_gain_approaches_the_ideal_loop():
     spec = first_spec()
     network = modulator.network(spec, spec.coefficients, "larger", R4)
-    fast = {"a0": 1e8, "gbw": 1e13, "cin": 1e-15, "gout": 1e3}
+    fast = {"a0": 1e8, "gbw": 1e13, "cin": 1e-15}
     omega = np.array([0.01, 0.04, 1.0])
     ratio = modulator.Loop(network, 1.0, 1.0, fast).ntf(omega) / \
         modulator.Loop(network, 1.0, 1.0, None).ntf(omega)
@@ -341,8 +327,7 @@ def test_large_gain_approaches_the_ideal_loop():
 def test_margin_matches_ammos():
     print("quantization margin and largest pole at the rppd corners against "
           "::ammos::resonator::quantization")
-    # A model with a huge gout has no integrator load in either model.
-    model = dict(MODEL, gout=1e3)
+    model = dict(MODEL)
     factors = ntf.unit_factors("rppd")
     corners = " ".join(f"{corner} {{resistor {resistor!r} capacitor {capacitor!r}}}"
                        for corner, (resistor, capacitor) in factors.items())
@@ -691,15 +676,14 @@ def test_ammos_refusal_is_passed_on(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, phrase", [
-    ("M9.gds 4.3", "M9.gdz 4.3", "has no M9.gds"),
+    ("cin 3.6", "cim 3.6", "has no cin"),
     ("a0 9876.3", "a0 98x76", "is not a number"),
     ("{a0", "{{a0", "unbalanced braces"),
     ("noise {", "noises {", "neither a corner nor noise"),
     ("\nnoise {thermal 3e-16 kf_eff 1e-12 rms 3.5e-6 parts {pair 2e-6}}", "", "no OA1 noise"),
 ])
 def test_garbled_models_are_refused(old, new, phrase):
-    lines = [f"{corner} {{a0 9876.3 gbw 5.8e6 cin 3.6e-12 M5.gds 7.4e-7 M7.gds 8.0e-6 "
-             f"M7.gm 2.3e-4 M9.gds 4.3e-6}}" for corner in modulator.CORNERS]
+    lines = [f"{corner} {{a0 9876.3 gbw 5.8e6 cin 3.6e-12}}" for corner in modulator.CORNERS]
     lines.append("noise {thermal 3e-16 kf_eff 1e-12 rms 3.5e-6 parts {pair 2e-6}}")
     text = "\n".join(lines)
     ntf.read_models(text)

@@ -18,7 +18,6 @@ BUILD = Path(os.environ.get("AMMOS_BUILD") or ROOT / "build") / "mems_mic_20k"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf", "fs")
 LEVELS = 15
 MODEL_KEYS = ("a0", "gbw", "p2", "p3", "zero", "cin")
-OUTPUT_DEVICES = (("M5", "gds"), ("M7", "gds"), ("M7", "gm"), ("M9", "gds"))
 
 POLE_LIMIT = 0.002
 MARGIN_LIMIT_DB = 0.1
@@ -84,9 +83,9 @@ class Chip:
         # Loop filter
         loopfilter = self.loopfilter
         self.ts, self.delay, self.scale = numbers(loopfilter, ("ts", "delay", "scale"), "loopfilter")
-        self.components = dict(zip(("Ri", "R1", "R3", "C1", "C2", "R4", "Cf"), numbers(
+        self.components = dict(zip(("Ri", "R1", "R3", "C1", "C2"), numbers(
             tcl_dict(entry(loopfilter, "components", "loopfilter"), "components"),
-            ("Ri", "R1", "R3", "C1", "C2", "R4", "Cf"), "components")))
+            ("Ri", "R1", "R3", "C1", "C2"), "components")))
         (self.b,) = numbers(tcl_dict(entry(loopfilter, "stages", "loopfilter"), "stages"), ("b",), "stages")
         (self.a0c,) = numbers(tcl_dict(entry(loopfilter, "compensated", "loopfilter"), "compensated"),
                               ("a0c",), "compensated")
@@ -137,12 +136,9 @@ if {[catch {
                 lappend line $key [dict get $model $key]
             }
         }
-        foreach {device key} $::env(AMMOS_DEVICES) {
-            lappend line $device.$key [dict get $model devices $device $key]
-        }
         puts [list $corner $line]
     }
-    set ideal [::ammos::resonator::quantization $spec $loopfilter {a0 1e9 gbw 1e18 cin 0 gout 1e3} tt 1.0]
+    set ideal [::ammos::resonator::quantization $spec $loopfilter {a0 1e9 gbw 1e18 cin 0} tt 1.0]
     puts [list ideal_noise [dict get $ideal noise]]
 }]} {
     puts stderr $::errorInfo
@@ -155,8 +151,7 @@ exit 0
 def ammos_inputs(folder):
     """Run Ammos for OA1's model at every corner and the ideal-OA1 noise at tt."""
     environment = dict(os.environ, AMMOS_HOME=str(ROOT), AMMOS_CHIP=str(folder),
-                       AMMOS_CORNERS=" ".join(CORNERS), AMMOS_KEYS=" ".join(MODEL_KEYS),
-                       AMMOS_DEVICES=" ".join(" ".join(pair) for pair in OUTPUT_DEVICES))
+                       AMMOS_CORNERS=" ".join(CORNERS), AMMOS_KEYS=" ".join(MODEL_KEYS))
     print(f"running tclsh for OA1's model at {len(CORNERS)} corners")
     run = subprocess.run(["tclsh"], input=AMMOS_SCRIPT, capture_output=True, text=True,
                          env=environment, cwd=ROOT)
@@ -172,7 +167,7 @@ def ammos_inputs(folder):
     for corner in CORNERS:
         values = tcl_dict(entry(lines, corner, "tclsh output"), f"OA1 model at {corner}")
         models[corner] = {key: number(value, f"OA1 {key} at {corner}") for key, value in values.items()}
-        for key in ("a0", "gbw", "cin") + tuple(".".join(pair) for pair in OUTPUT_DEVICES):
+        for key in ("a0", "gbw", "cin"):
             entry(models[corner], key, f"OA1 model at {corner}")
     ideal_noise = number(entry(lines, "ideal_noise", "tclsh output"), "ideal_noise")
     return models, ideal_noise
@@ -194,24 +189,10 @@ def inputs():
 # virtual ground x, output y, C1 voltage y - x and the R3-C2 branch from the
 # opposite output -y. States are OA1's own, the C1 voltage and the C2 voltage.
 
-def output_conductance(model, r1):
-    """OA1's output node at DC: the driver, the cascoded sink and R1 at the corner."""
-    return model["M5.gds"] + model["M7.gds"] * model["M9.gds"] / model["M7.gm"] + 1.0 / r1
-
-
-def opamp_states(model, ts, load=None):
-    """OA1's differential gain as state space; y = -A x.
-
-    load is (gout, R4, Cf). The model's gain is the Norton current
-    A gout (1 + s/wp) into gout (1 + s/wp) + 1/R4 + s Cf, so the dominant
-    pole wp moves and the DC gain falls.
-    """
+def opamp_states(model, ts):
+    """OA1's differential gain as state space; y = -A x. The model already holds the chip's load."""
     dominant = 2.0 * math.pi * model["gbw"] / model["a0"]
     dc = model["a0"]
-    if load is not None:
-        gout, r4, cf = load
-        dc = model["a0"] * gout / (gout + 1.0 / r4)
-        dominant = (gout + 1.0 / r4) / (gout / dominant + cf)
     poles = [-dominant * ts]
     for key in ("p2", "p3"):
         if key in model:
@@ -226,11 +207,8 @@ def opamp_states(model, ts, load=None):
     return np.real(a), np.real(b[:, 0]), np.real(c[0])
 
 
-def stage(data, corner, model, loaded=True):
-    """K times the stage's transfer as (A, B, C); model None is an ideal OA1 and corner None the exact values.
-
-    loaded False leaves out the integrator's R4 and Cf, for the test that shows they matter.
-    """
+def stage(data, corner, model):
+    """K times the stage's transfer as (A, B, C); model None is an ideal OA1 and corner None the exact values."""
     resistor, capacitor = (1.0, 1.0) if corner is None else data.ratios[corner]
     parts = data.components
     gi = 1.0 / (parts["Ri"] * resistor)
@@ -248,12 +226,7 @@ def stage(data, corner, model, loaded=True):
         return a, np.linalg.solve(left, drive), np.array([-data.scale, 0.0])
 
     # Set up left q' = right q + drive e, with x = y - vC1
-    load = None
-    if loaded:
-        r1 = parts["R1"] * resistor
-        load = (model["gout"] if "gout" in model else output_conductance(model, r1),
-                parts["R4"] * resistor, parts["Cf"] * capacitor)
-    amp_a, amp_b, amp_c = opamp_states(model, data.ts, load)
+    amp_a, amp_b, amp_c = opamp_states(model, data.ts)
     n = len(amp_a)
     ci = model["cin"] / data.ts
     left = np.zeros((n + 2, n + 2))
@@ -289,9 +262,9 @@ def response(states, omega):
     return np.array([c @ np.linalg.solve(1j * w * np.eye(len(a)) - a, b) for w in np.atleast_1d(omega)])
 
 
-def pole_frequency(data, corner, model, loaded=True):
+def pole_frequency(data, corner, model):
     """First frequency at which the stage's phase, relative to DC, reaches -90 degrees."""
-    states = stage(data, corner, model, loaded)
+    states = stage(data, corner, model)
     dc = response(states, 0.0)[0]
     if not dc.real > 0 or abs(dc.imag) > 1e-9 * abs(dc):
         raise ValueError(f"the stage's DC gain {dc} is not positive")
@@ -450,33 +423,6 @@ def test_doubled_full_scale_disagrees():
     assert not margins_agree(wrong, theirs)
 
 
-@miss_mark("unloaded_stage_disagrees")
-def test_unloaded_stage_disagrees():
-    data = chip()
-    models, _ = inputs()
-    theirs = data.figures["ff_hot"]["pole_frequency"]
-    loaded = pole_frequency(data, "ff_hot", models["ff_hot"])
-    unloaded = pole_frequency(data, "ff_hot", models["ff_hot"], loaded=False)
-    print(f"ff_hot: pole frequency without R4 and Cf {unloaded:.2f} Hz, with them {loaded:.2f} Hz, "
-          f"Ammos {theirs:.2f} Hz")
-    assert loaded > unloaded
-    assert not frequencies_agree(unloaded, theirs)
-
-
-def test_output_conductance_halves_the_gain():
-    model = {"a0": 8000.0, "gbw": 6e6, "cin": 0.0}
-    r4, cf = 1e6, 2e-12
-    a, b, c = opamp_states(model, 1.0, (1e-6, r4, cf))
-    dc = -c @ np.linalg.solve(a, b)
-    dominant = np.max(np.linalg.eigvals(a).real)
-
-    # Check by hand: wp = 2 pi 6 MHz / 8000 = 4712.39 rad/s, and the loaded pole
-    # is (1 + 1) uS / (1 uS / wp + 2 pF) = 2e-6 / 2.14207e-10 = 9336.78 rad/s.
-    print(f"gout = 1/R4: DC gain {dc:.1f} against 4000, dominant pole {dominant:.2f} rad/s against -9336.78")
-    assert abs(dc - 4000.0) < 1e-6 * 4000.0
-    assert abs(dominant / -9336.78 - 1.0) < 1e-6
-
-
 # Time-domain run of the ideal resonator at typical
 
 def simulate(data, samples=SAMPLES):
@@ -592,7 +538,7 @@ def test_ideal_stage_is_the_lossless_resonator():
 
 def test_large_gain_approaches_the_ideal_stage():
     data = chip()
-    fast = {"a0": 1e7, "gbw": 1e13, "cin": 1e-12, "gout": 1e3}
+    fast = {"a0": 1e7, "gbw": 1e13, "cin": 1e-12}
     for f in (1e3, 5e3, 50e3):
         omega = 2.0 * math.pi * f * data.ts
         ratio = response(stage(data, "tt", fast), omega)[0] / response(stage(data, "tt", None), omega)[0]

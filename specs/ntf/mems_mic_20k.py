@@ -161,13 +161,10 @@ MODELS = r"""
     foreach corner $::env(AMMOS_CORNERS) {
         set model [::ammos::ota::model [dict get $sizing sizes] $loopfilter $tables $corner]
         set line {}
-        foreach key {a0 gbw p2 p3 zero cin gout} {
+        foreach key {a0 gbw p2 p3 zero cin} {
             if {[dict exists $model $key]} {
                 lappend line $key [dict get $model $key]
             }
-        }
-        foreach {device key} {M5 gds M7 gds M7 gm M9 gds} {
-            lappend line $device.$key [dict get $model devices $device $key]
         }
         puts [list $corner $line]
         if {$corner eq "tt"} {
@@ -312,7 +309,7 @@ def read_models(text):
                             for key, value in values.items()}
     for corner in modulator.CORNERS:
         model = modulator.entry(models, corner, "tclsh output")
-        for key in ("a0", "gbw", "cin", "M5.gds", "M7.gds", "M7.gm", "M9.gds"):
+        for key in ("a0", "gbw", "cin"):
             modulator.entry(model, key, f"OA1 model at {corner}")
     if opamp_noise is None:
         raise Refused("tclsh gave no OA1 noise at tt")

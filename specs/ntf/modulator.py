@@ -397,28 +397,16 @@ def network(spec, coefficients, root, r4):
             "b": b, "a0c": compensated["a0c"], "root": root}
 
 
-# OA1 under its load
+# OA1
 
-def output_conductance(model, r1):
-    """OA1's output node per side at DC: the driver, the cascoded sink and R1."""
-    if "gout" in model:
-        return model["gout"]
-    return model["M5.gds"] + model["M7.gds"] * model["M9.gds"] / model["M7.gm"] + 1.0 / r1
-
-
-def opamp_states(model, ts, load=None):
+def opamp_states(model, ts):
     """OA1's differential gain A(s) as state space, in time units of Ts.
 
-    LOAD is (gout, R4, Cf). The model's gain is taken as a Norton current
-    A gout (1 + s/wp) into gout (1 + s/wp) + 1/R4 + s Cf, so the integrator's
-    load lowers the DC gain and moves the dominant pole wp.
+    Ammos' model already holds the chip's load on the outputs (R1, R4, Cf and
+    the wiring), so the gain is taken as it stands.
     """
     dc = model["a0"]
     dominant = 2.0 * math.pi * model["gbw"] / model["a0"]
-    if load is not None:
-        gout, r4, cf = load
-        dc = model["a0"] * gout / (gout + 1.0 / r4)
-        dominant = (gout + 1.0 / r4) / (gout / dominant + cf)
     poles = [-dominant * ts]
     for key in ("p2", "p3"):
         if key in model:
@@ -464,10 +452,7 @@ def stage(loop_network, resistor, capacitor, model):
         drive = np.array([-gi, 0.0])
         return np.linalg.solve(left, right), np.linalg.solve(left, drive), np.array([-scale, 0.0])
 
-    # Load OA1 with R4 and Cf into OA2's virtual ground
-    load = (output_conductance(model, parts["R1"] * resistor),
-            parts["R4"] * resistor, parts["Cf"] * capacitor)
-    amp_a, amp_b, amp_c = opamp_states(model, ts, load)
+    amp_a, amp_b, amp_c = opamp_states(model, ts)
     n = len(amp_a)
     ci = model["cin"] / ts
     left = np.zeros((n + 2, n + 2))

@@ -184,8 +184,8 @@ C {lab_pin.sym} 1380 220 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {driver} 1560 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5
 l=1.5u
-w=57.72u
-ng=12
+w=62.14u
+ng=13
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -200,8 +200,8 @@ N 1620 0 1700 0 {lab=VDD}
 C {lab_pin.sym} 1700 0 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=M6
 l=1.5u
-w=57.72u
-ng=12
+w=62.14u
+ng=13
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -217,8 +217,8 @@ C {lab_pin.sym} 1700 220 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {casc} 1880 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M7
 l=2u
-w=24.96u
-ng=13
+w=26.88u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -233,8 +233,8 @@ N 1940 0 2020 0 {lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 220 0 0 {name=M8
 l=2u
-w=24.96u
-ng=13
+w=26.88u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -250,8 +250,8 @@ C {lab_pin.sym} 2020 220 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {sink} 2200 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M9
 l=8u
-w=54.47u
-ng=13
+w=58.66u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -266,8 +266,8 @@ N 2260 0 2340 0 {lab=VSS}
 C {lab_pin.sym} 2340 0 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 220 0 0 {name=M10
 l=8u
-w=54.47u
-ng=13
+w=58.66u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -446,8 +446,8 @@ C {lab_pin.sym} 3300 660 0 1 {name=l104 sig_type=std_logic lab=VDD}
 T {comp} 3480 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 0 0 0 {name=CC1
 model=cap_cmim
-w=26.89e-6
-l=26.89e-6
+w=26.94e-6
+l=26.94e-6
 m=4
 spiceprefix=X
 }
@@ -457,8 +457,8 @@ N 3520 30 3520 60 {lab=OUTP}
 C {lab_pin.sym} 3520 60 0 1 {name=l106 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 3520 220 0 0 {name=CC2
 model=cap_cmim
-w=26.89e-6
-l=26.89e-6
+w=26.94e-6
+l=26.94e-6
 m=4
 spiceprefix=X
 }
@@ -468,7 +468,7 @@ N 3520 250 3520 280 {lab=OUTN}
 C {lab_pin.sym} 3520 280 0 1 {name=l108 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 3520 440 0 0 {name=RZ1
 w=0.5e-6
-l=22e-6
+l=22.12e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -481,7 +481,7 @@ N 3520 470 3520 500 {lab=zp}
 C {lab_pin.sym} 3520 500 0 1 {name=l110 sig_type=std_logic lab=zp}
 C {sg13g2_pr/rppd.sym} 3520 660 0 0 {name=RZ2
 w=0.5e-6
-l=22e-6
+l=22.12e-6
 model=rppd
 body=VSS
 spiceprefix=X

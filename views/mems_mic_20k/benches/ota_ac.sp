@@ -1,4 +1,4 @@
-OA1 open-loop gain, outputs loaded by R1
+OA1 open-loop gain, outputs loaded by R1, R4 and Cf
 * Written by Ammos (ammos::benches::ota_ac); `make` rebuilds it
 
 * supplies and references
@@ -13,11 +13,17 @@ bib VDD IBIAS i = 2e-6 * (-i(vrb)) / 229.05e-6
 
 xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
-* loads; R1 follows one drawn segment, 49659.342 Ohm at tt
+* loads; R1 and R4 follow one drawn segment each, 49659.342 and 49999.577 Ohm at tt
 vr1 nr1 0 0.1
 xr1 nr1 0 0 rppd w=5e-07 l=9.7515e-05 m=1 b=0
 bl1 OUTP cmin i = v(OUTP, cmin) * (-i(vr1)) * 49659.342 / (0.1 * 1.88728e+06)
 bl2 OUTN cmin i = v(OUTN, cmin) * (-i(vr1)) * 49659.342 / (0.1 * 1.88728e+06)
+vr4 nr4 0 0.1
+xr4 nr4 0 0 rppd w=5e-07 l=9.8185e-05 m=1 b=0
+bm1 OUTP cmin i = v(OUTP, cmin) * (-i(vr4)) * 49999.577 / (0.1 * 2e+06)
+bm2 OUTN cmin i = v(OUTN, cmin) * (-i(vr4)) * 49999.577 / (0.1 * 2e+06)
+cf1 OUTP cmin 7.08712e-13
+cf2 OUTN cmin 7.08712e-13
 cl1 OUTP 0 5e-12
 cl2 OUTN 0 5e-12
 

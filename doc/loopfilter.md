@@ -51,7 +51,7 @@ With the scaling factor K (paper, Section III-B) the resonator of the paper's Fi
 
 The predictions are f0 = sqrt(g1)/(2 pi Ts) = 19.396 kHz (0.970 of the band edge), fz = r0/(2 pi r1 Ts) = 60.06 kHz (3.00 times the band edge) and G_DC = r0/(g1 K) = 39.86. These figures are from build/mems_mic_20k/loopfilter.tcl of `make` on the first chip's spec (run of 2026-12-20).
 
-R4 is held at 2 MOhm, because in the chip it loads each OA1 output beside R1, and OA1's second stage has an output resistance near 1 MOhm. C4 then follows from 1 / (R4 C4) = K b / Ts, and Cf from Cf = K C4. The predict step loads OA1's model with R4 and Cf to OA2's virtual ground at every corner.
+R4 is held at 2 MOhm, because in the chip it loads each OA1 output beside R1, and OA1's second stage has an output resistance near 1 MOhm. C4 then follows from 1 / (R4 C4) = K b / Ts, and Cf from Cf = K C4. OA1's sizing and its model load each output with R1 and R4 and with Cf at every corner ("OA1, the resonator opamp", section Sizing rules), so the predict step adds no load of its own.
 
 ## Network resistor
 

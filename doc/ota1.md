@@ -36,7 +36,7 @@ The sizing runs in the steps below. A mirror unit is one finger of the NMOS bias
 1. The total input noise is held at 0.83 of its limit. Ri, R1 and R3 take their thermal terms at 27 C, and OA1 gets the rest of the power.
 2. The tail current is the least even number of mirror units for which an input pair sized for the noise keeps its gate capacitance below C1 (1/0.76 - 1), so that the loop factor is at least 0.76 at tt. The rule is applied at tt only. At the other corners the gate capacitance and the network move, and `ammos size` on commit 21bcbea gives a loop factor at crossover from 0.726 (ff_hot) to 0.778 (ss_cold and ss_hot), against 0.761 at tt. The pair has L = 6 um. Its width is the least that brings the thermal noise of the first stage and the flicker noise of the pair and the loads within OA1's share. A wider pair runs at a higher gm/ID, which lowers every other term, so the width is found by bisection. The pair never runs below gm/ID 20.
 3. The quiet loads M3 and M4 have L = 8 um and gm/ID 15. Their total noise changes by less than 5 % between gm/ID 12 and 26 at this length. The CMFB loads M17 to M20 have L = 4 um and gm/ID 18.5 and carry one unit each. When a device is left short of headroom, the quiet loads move to gm/ID 18, 21 and then 24, which raises vbp, and the sizing starts again.
-4. The second stage starts with enough units that gm of the driver over the 5 pF load reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17, and the cascode L = 2 um and gm/ID 18. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the 5 pF load. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
+4. Each output is loaded by R1 and R4 to the two virtual grounds, by Cf into OA2's and by 5 pF for the wiring and the network's own capacitance at the output (C1 in series with the virtual ground, the R1 and R4 lines' body capacitance and the plates of C1, C2 and Cf). R1, R4 and Cf are scaled to each corner. The second stage starts with enough units that gm of the driver over the 5.71 pF of load capacitance reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17, and the cascode L = 2 um and gm/ID 18. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the load capacitance. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
 5. MB2, MB3, MT, M9, M10, M15 and M16 are fingers of the mirror unit (L = 8 um, gm/ID 15 at tt). IBIAS is 2 uA at tt and follows an rppd-set reference, so every current is scaled at each corner by the rppd factor (0.90 at ss_hot to 1.12 at ff_cold). This step is done before step 4 in the code, because the margin search solves the whole operating point.
 6. No finger is wider than 10 um. A finger that the steps above make wider is split into the fewest equal fingers within 10 um, so the device keeps its width to the 10 nm grid and the sizing is unchanged. For the first chip this gives the pair, MB4 and M11 to M14 one finger width of 8.23 um.
 7. Every device must keep at least 50 mV between |Vds| and the tables' vdsat at every corner, with the node voltages that the sizing predicts. The predicted DC gain must be at least 69 dB and the supply current at most 57 uA at every corner, and the total noise must meet its limit. Otherwise `sizes` stops with an error (errorcode AMMOS SIZE saturation, gain, supply or noise) that names the device or the figure and the corner.
@@ -45,7 +45,7 @@ The 10 um limit is that of the kit's xschem device check, which warns "finger wi
 
 The Miller estimate leaves RZ out, so the zero does not land on the exact second pole. The poles of the same small-signal circuit with RZ in it put the second pole at 7.60 MHz at tt, against the estimate of 5.39 MHz, and at 11.7 MHz against 6.05 MHz at ss_cold. The zero therefore sits below the second pole. The phase margin is computed from the full transfer function with RZ in it, so it holds for the RZ that is drawn. The model reports the estimate as p2, and the predict step reads it. With the exact poles in its place, the pole frequency, Q and quantization margin of every corner move by less than 0.1 %, and the largest closed-loop pole at ff_hot falls from 1.109 to 1.1025, which is still unstable. These figures come from a one-off Tcl script that is not kept in the repository. It factors the circuit's cubic denominator at every corner for the first chip and runs `::ammos::resonator::predict` on both sets of poles.
 
-`::ammos::ota::model SIZES LOOPFILTER TABLES CORNER` returns the small-signal model at one corner (DC gain with the outputs loaded by R1, unity-gain frequency into 5 pF, poles, zero, phase margin, supply current, input noise and input capacitance), which the resonator model reads.
+`::ammos::ota::model SIZES LOOPFILTER TABLES CORNER` returns the small-signal model at one corner (DC gain with the outputs loaded by R1 and R4, unity-gain frequency into the wiring estimate and Cf, poles, zero, phase margin, supply current, input noise and input capacitance), which the resonator model reads.
 
 ## Devices
 
@@ -111,19 +111,19 @@ At these two corners the sizing predicts o1, vbp and the cascode source within 6
 
 ## Results
 
-DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 to the input common mode and 5 pF. R1 is an rppd resistor value that tracks the unit table at each corner, 1.887 MOhm at tt for the first chip's present coefficients. IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The present figures are from `make test` on the first chip's spec with the coefficients {a1 0.86083 a2 0.36285 a3 0.029519 g1 0.0016502} (run of 2026-12-20), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met. The earlier figures, with R1 = 9.31 MOhm and the unity-gain frequency, are from the sign-off run on commit b9c3f1a.
+DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 and R4 to the input common mode, which stands for the two virtual grounds, with Cf to the same node and with the 5 pF wiring estimate to ground. R1 and R4 are rppd resistor values that track the unit table at each corner (1.887 MOhm and 2 MOhm at tt for the first chip). IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The figures under the chip's load are from `signoff run signoff/resonator.toml` on branch i10-ota1 (run of 2026-12-20, second stage of 14 units), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met. The figures under R1 alone are from `make test` on commit 325e9a1 (run of 2026-12-20, second stage of 13 units), before R4 and Cf were added to the bench and the sizing.
 
-| corner | DC gain, R1 1.887 MOhm | DC gain, R1 9.31 MOhm | unity-gain frequency, R1 9.31 MOhm | unity-gain frequency, sizing |
-| --- | --- | --- | --- | --- |
-| tt | 76.2 dB | 79.2 dB | 6.35 MHz | 6.51 MHz |
-| ss_cold | 75.7 dB | 77.8 dB | 8.65 MHz | 9.71 MHz |
-| ss_hot | 72.2 dB | 75.0 dB | 4.22 MHz | 4.18 MHz |
-| ff_cold | 80.5 dB | 83.5 dB | 10.31 MHz | 11.24 MHz |
-| ff_hot | 76.6 dB | 80.5 dB | 5.52 MHz | 5.49 MHz |
-| sf | 76.5 dB | 79.5 dB | 6.32 MHz | 6.54 MHz |
-| fs | 75.9 dB | 79.0 dB | 6.39 MHz | 6.49 MHz |
+| corner | DC gain, R1, R4 and Cf | DC gain, R1 alone | change | DC gain, sizing | unity-gain frequency | unity-gain frequency, sizing |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 73.9 dB | 76.2 dB | -2.3 dB | 74.5 dB | 6.35 MHz | 6.50 MHz |
+| ss_cold | 74.0 dB | 75.7 dB | -1.7 dB | 74.4 dB | 8.58 MHz | 9.52 MHz |
+| ss_hot | 70.0 dB | 72.2 dB | -2.2 dB | 70.7 dB | 4.24 MHz | 4.15 MHz |
+| ff_cold | 78.2 dB | 80.5 dB | -2.3 dB | 78.8 dB | 10.21 MHz | 11.22 MHz |
+| ff_hot | 74.0 dB | 76.6 dB | -2.6 dB | 74.9 dB | 5.50 MHz | 5.49 MHz |
+| sf | 74.2 dB | 76.5 dB | -2.3 dB | 74.8 dB | 6.33 MHz | 6.53 MHz |
+| fs | 73.6 dB | 75.9 dB | -2.3 dB | 74.3 dB | 6.39 MHz | 6.48 MHz |
 
-The worst corner, ss_hot, keeps 6.2 dB above the 66 dB row. The fivefold lower R1 of the present coefficients costs 2.1 to 3.9 dB. The bench does not yet load the outputs with the integrator's R4 and Cf, which the chip adds in parallel (design review, finding 14). Every corner lost 0.3 to 0.4 dB of gain when the fingers of the pair, MB4 and M11 to M14 were split to 8.23 um (79.5 dB at tt and 75.3 dB at ss_hot in the sign-off run on commit 5f1d250).
+The worst corner, ss_hot, keeps 4.0 dB above the 66 dB row. R4 adds about the conductance of R1 to the output node, which costs 1.7 to 2.6 dB, less than an estimate of 7 dB that took the second stage's output resistance as 1.4 MOhm, because the cascoded sink and the driver leave about 1 MOhm of output resistance against the 0.97 MOhm of R1 and R4 in parallel. The 0.71 pF of Cf added one unit to the second stage, so the supply current rose by about 2 uA.
 
 The figures in the next table are not signed off, and they were taken with the earlier coefficients. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built. They were run before the fingers were split and have not been repeated since.
 
@@ -141,7 +141,7 @@ The supply current includes IBIAS, which the testbench draws from VDD. At tt it 
 
 The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from a one-off .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm on the schematic netlist of commit b9c3f1a. The pair devices give 1.55 uV each, the loads M3 and M4 1.61 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit.
 
-tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm) and 5 pF. In the `make test` run of 2026-12-20 on the present coefficients the DC gain was 76.82 dB against 76.17 dB, the unity-gain frequency 6.51 MHz against 7.01 MHz, the supply current 44.0 uA against 45.0 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
+tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm), R4 (2 MOhm), Cf and 5 pF. In the `make check` run of 2026-12-20 on branch i10-ota1 the DC gain was 74.54 dB against 73.89 dB, the unity-gain frequency 6.50 MHz against 6.99 MHz, the supply current 46.0 uA against 47.0 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
 
