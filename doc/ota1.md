@@ -23,7 +23,7 @@ SENSEP and SENSEN are separate ports so that a common-mode loop probe can open t
 
 The input pair M1, M2 is a large long-channel NMOS pair biased by the tail MT. Its loads are split in two. M3 and M4 carry the pair current less one mirror unit from the bias node vbp, and M19 and M20 carry that one unit, which the CMFB adjusts. The split keeps the large, low-noise gates of M3 and M4 off the CMFB node, so that the CMFB loop keeps its phase margin. The second stage is a class-A PMOS common source (M5, M6) with a cascoded NMOS sink (M7 on M9, M8 on M10). Each side is compensated by a Miller capacitor CC (cap_cmim) in series with RZ (rppd), which adds a left-half-plane zero.
 
-The CMFB detector is two NMOS pairs, M11 against M12 on SENSEP and M13 against M14 on SENSEN, both referenced to VCM and fed by the tails M15 and M16. The sense halves feed the diode M17, which drives M19 and M20. The VCM halves feed the matching diode M18, which keeps both halves of each pair at one drain voltage. Because the two pairs are symmetric, a purely differential output swing leaves the detected common mode unchanged.
+The CMFB detector is two NMOS pairs, M11 against M12 on SENSEP and M13 against M14 on SENSEN, both referenced to VCM and fed by the tails M15 and M16. The sense halves feed the diode M17, which drives M19 and M20. The VCM halves feed the matching diode M18, which keeps both halves of each pair at one drain voltage. The pairs run in weak inversion at gm/ID 26.8, so each is linear over only about 50 to 70 mV. A purely differential output swing larger than that steers both pairs fully, the detector's common-mode gain collapses twice per signal cycle and the output common mode drifts (section Under the design swing).
 
 All bias comes from IBIAS. The stacked diodes MB1 and MB2 give vbn and, at the IBIAS pin, the cascode gate of M7 and M8. MB1 runs at twice the current density of M7, so M9 and M10 sit a few tens of mV above the drain voltage of MB2. MB3 pulls IBIAS through MB4 from the PMOS diode MB5 to make vbp.
 
@@ -144,6 +144,24 @@ The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from 
 tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm), R4 (2 MOhm), Cf and 5 pF. In the `make check` run of 2026-12-20 on branch i10-ota1 the DC gain was 74.54 dB against 73.89 dB, the unity-gain frequency 6.50 MHz against 6.99 MHz, the supply current 46.0 uA against 47.0 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
+
+## Under the design swing
+
+tests/swing_sweep.py holds OA1's outputs by feedback at rest and at plus and minus 1.25 times the design swing (differential, from predict.tcl) in a DC sweep of the schematic netlist, with R1 and R4 at the corner and IBIAS scaled by the rppd factor. It prints the output common-mode error against VCM and the least margin between |Vds| and the model's vdss over every device. tests/test_swing_build.py requires an error within 20 mV, which leaves 10 mV of the 30 mV row for mismatch, and a margin of at least 50 mV at every corner. The design swing enters predict.tcl with the swing step, so the test fails where predict.tcl has none.
+
+The table gives the present OA1 at 0.284 V differential (1.25 times 0.227 V) on branch i10-ota1, from one-off runs of `swing_sweep.measure` with the swing given by hand (run of 2026-12-20). No corner passes both limits.
+
+| corner | CM error at rest | CM error at the extremes | least margin | device |
+| --- | --- | --- | --- | --- |
+| tt | +0.3 mV | -21.1 mV | -8 mV | M7, M8 |
+| ss_cold | +0.1 mV | -44.6 mV | -48 mV | M8 |
+| ss_hot | +0.3 mV | -12.9 mV | -24 mV | M8 |
+| ff_cold | +0.3 mV | -39.3 mV | 1 mV | M7 |
+| ff_hot | +0.7 mV | -8.1 mV | 20 mV | M8 |
+| sf | +0.4 mV | -20.9 mV | -23 mV | M7 |
+| fs | +0.3 mV | -21.3 mV | 7 mV | M7 |
+
+The cascode of the output stage leaves saturation on the low side because its source x sits at vbn plus a few tens of mV, and vbn falls by about 0.1 V from ss_cold to ff_hot. At ss_cold x must drop for M7 and M8, and at ff_hot it must stay up for M9 and M10. A wider MB1 or a higher gm/ID in the bias devices trades one corner for the other in one-off runs, so the cascode gate needs a bias that holds x near 0.24 V at every corner. The detector is not degenerated yet.
 
 ## Bias current over corners
 
