@@ -166,10 +166,21 @@ proc ::ammos::build::step_loopfilter {folder spec} {
 proc ::ammos::build::step_size {folder spec} {
     set spec [read_data [file join $folder spec.tcl]]
     set loopfilter [read_data [file join $folder loopfilter.tcl]]
-    set sizes [::ammos::ota::sizes $spec $loopfilter [::ammos::gmid::read]]
+    set tables [::ammos::gmid::read]
+    set sizes [::ammos::ota::sizes $spec $loopfilter $tables [ideal_swing $spec $loopfilter]]
     set records [::ammos::ota::devices $sizes]
+    set detector [::ammos::ota::detector_ranges $sizes $tables]
     write_file [file join $folder sizing.tcl] \
-        "[header {gm/ID sizing of OA1}][list sizes $sizes]\n[list ports [::ammos::ota::ports]]\n[list records $records]\n"
+        "[header {gm/ID sizing of OA1}][list sizes $sizes]\n[list detector $detector]\n[list ports [::ammos::ota::ports]]\n[list records $records]\n"
+}
+
+# Design swing with an ideal OA1, since the size step runs before OA1 exists
+proc ::ammos::build::ideal_swing {spec loopfilter} {
+    set models {}
+    foreach corner $::ammos::resonator::corner_names {
+        dict set models $corner {}
+    }
+    return [dict get [::ammos::resonator::design_swing $spec $loopfilter $models] design]
 }
 
 proc ::ammos::build::step_predict {folder spec} {
@@ -181,8 +192,13 @@ proc ::ammos::build::step_predict {folder spec} {
     foreach corner $::ammos::resonator::corner_names {
         dict set models $corner [::ammos::ota::model [dict get $sizing sizes] $loopfilter $tables $corner]
     }
+    set prediction [::ammos::resonator::predict $spec $loopfilter $models]
+    set swing [::ammos::resonator::design_swing $spec $loopfilter $models]
+    dict set prediction swing [dict get $swing corners]
+    dict set prediction design_swing [dict get $swing design]
+    ::ammos::ota::check_range [dict get $sizing detector] [dict get $swing design]
     set text [header predict]
-    dict for {key value} [::ammos::resonator::predict $spec $loopfilter $models] {
+    dict for {key value} $prediction {
         append text [list $key $value] \n
     }
     write_file [file join $folder predict.tcl] $text
@@ -212,5 +228,5 @@ proc ::ammos::build::sizing_report {spec} {
     set loopfilter [::ammos::loopfilter::run $spec]
     dict set loopfilter corners [::ammos::passives::corners \
         [dict get $loopfilter components] [::ammos::passives::read]]
-    return [::ammos::ota::report $spec $loopfilter [::ammos::gmid::read]]
+    return [::ammos::ota::report $spec $loopfilter [::ammos::gmid::read] [ideal_swing $spec $loopfilter]]
 }

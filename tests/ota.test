@@ -28,6 +28,12 @@ proc ota_tables {} {
     return $::ota_test::tables
 }
 
+# Design swing of the first chip with an ideal OA1, V differential peak, as
+# ::ammos::resonator::design_swing gives it on the first chip's loop filter
+proc ota_swing {} {
+    return 0.2273
+}
+
 proc ota_first_spec {} {
     return [::ammos::spec::read $::ota_test::first]
 }
@@ -38,7 +44,7 @@ proc ota_first_sizes {} {
         puts "ota.test: sizing the first chip"
         set spec [ota_first_spec]
         set ::ota_test::loopfilter [ota_loopfilter $spec]
-        set ::ota_test::sizes [::ammos::ota::sizes $spec $::ota_test::loopfilter [ota_tables]]
+        set ::ota_test::sizes [::ammos::ota::sizes $spec $::ota_test::loopfilter [ota_tables] [ota_swing]]
     }
     return $::ota_test::sizes
 }
@@ -272,7 +278,7 @@ test ota-model-figures "gain, margin and current hold at every corner, unity gai
 } -result {}
 
 test ota-report "the report names every corner and noise term" -body {
-    set text [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables]]
+    set text [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set missing {}
     foreach word [concat $::ota_test::corners {Ri R1 R3 OA1 total supply}] {
         if {![regexp -line "^\\s+$word\\s" $text]} {
@@ -284,8 +290,8 @@ test ota-report "the report names every corner and noise term" -body {
 
 test ota-report-band "the noise heading names the spec's band" -body {
     set spec [ota_variant band16k.spec {^band .*$} {band {20 16e3}}]
-    set narrow [::ammos::ota::report $spec [ota_loopfilter $spec] [ota_tables]]
-    set full [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables]]
+    set narrow [::ammos::ota::report $spec [ota_loopfilter $spec] [ota_tables] [ota_swing]]
+    set full [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set result {}
     foreach text [list $narrow $full] {
         regexp -line {^Input noise, .*$} $text heading
@@ -301,7 +307,7 @@ test ota-hertz "frequencies in headings take Hz, kHz or MHz" -body {
 
 test ota-changed-spec "a larger noise total gives less tail current and a narrower pair" -body {
     set spec [ota_variant loose.spec {^noise .*$} {noise {resistor 5.6e-6 total 9e-6}}]
-    set loose [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]
+    set loose [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set sizes [ota_first_sizes]
     list [expr {[dict get $loose tail ng] < [dict get $sizes tail ng]}] \
         [expr {[dict get $loose pair w] < [dict get $sizes pair w]}]
@@ -393,7 +399,7 @@ test ota-second-noise "input noise over the band within 30 % of ngspice" -body {
 
 test ota-low-vdd "vdd 1.0 V is refused for saturation, naming device and corner" -body {
     set spec [::ammos::spec::read [file join $home tests cases ota low_vdd.spec]]
-    set result [ota_refusal {::ammos::ota::sizes $spec [ota_loopfilter $spec] [ota_tables]}]
+    set result [ota_refusal {::ammos::ota::sizes $spec [ota_loopfilter $spec] [ota_tables] [ota_swing]}]
     puts "ota.test: $result"
     regexp {^AMMOS SIZE saturation: OA1 sizing: M[B0-9]+ at (ss_cold|ss_hot) leaves saturation} $result
 } -result 1
@@ -467,14 +473,14 @@ test ota-noise-refused "a noise total the resistors nearly fill is refused" -bod
     # Set the total past the reader, which refuses it with the same limit
     set spec [ota_first_spec]
     dict set spec noise total 6.5e-6
-    ota_code {::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]}
+    ota_code {::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]}
 } -result {AMMOS SIZE noise}
 
 # Size the first chip with one choice changed and return the change in
 # second-stage units, or the error code
 proc ota_second_stage_with {key value spec} {
     ota_with_choice $key $value {
-        set result [ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]}]
+        set result [ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]}]
     }
     if {$result ne "accepted"} {
         return $result
@@ -508,7 +514,7 @@ test ota-margin-typical-limit "a margin at tt just above the first chip's adds a
 
 test ota-margin-out-of-reach "a corner margin that no second stage reaches is refused" -body {
     set result [ota_with_choice pm_corner 120.0 {
-        ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables]}}]
+        ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]}}]
     puts "ota.test: $result"
     set result
 } -match glob -result {AMMOS SIZE stability: OA1 sizing: no second stage up to * uA per side keeps a phase margin of 120.0 deg *}
@@ -527,7 +533,7 @@ test ota-noise-total-limit "a total just above the limit is refused, just below 
         set limit [expr {$total * $scale}]
         dict set spec noise total $limit
         set outcome [ota_with_choice noise_margin [expr {$held / $limit}] {
-            ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]}}]
+            ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]}}]
         if {$outcome eq "accepted"} {
             set outcome [expr {$sizes eq [ota_first_sizes] ? "same sizes" : "other sizes"}]
         }
@@ -591,7 +597,7 @@ test ota-rppd-width "an Rz width that the unit table lacks is refused" -body {
     dict set sizes rz w 1.0
     lappend result [ota_code {::ammos::ota::rz_value $sizes tt}]
     lappend result [ota_with_choice rz_width 1.0 {
-        ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables]}}]
+        ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]}}]
 } -result {accepted {AMMOS SIZE rppd} {AMMOS SIZE rppd}}
 
 test ota-unknown-corner "a model at an unknown corner is refused" -body {
@@ -615,18 +621,18 @@ foreach {name change} {
     test ota-loopfilter-$name "a loop filter with $name fails" -body {
         set lf [ota_first_loopfilter]
         eval $change
-        ota_code {::ammos::ota::sizes [ota_first_spec] $lf [ota_tables]}
+        ota_code {::ammos::ota::sizes [ota_first_spec] $lf [ota_tables] [ota_swing]}
     } -result {AMMOS SIZE loopfilter}
 }
 
 test ota-tables-empty "empty tables fail" -body {
-    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] {}}] 0
+    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] {} [ota_swing]}] 0
 } -result AMMOS
 
 test ota-tables-no-pmos "tables without the PMOS device fail" -body {
     set tables [ota_tables]
     dict unset tables pmos
-    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables}] 0
+    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables [ota_swing]}] 0
 } -result AMMOS
 
 test ota-tables-garbled "tables with a garbled block fail" -body {
@@ -634,12 +640,12 @@ test ota-tables-garbled "tables with a garbled block fail" -body {
     set blocks [dict get $tables nmos tt]
     set key [lindex [dict keys $blocks] 0]
     dict set tables nmos tt [dict create $key {gmid {a b}}]
-    expr {[ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables}] ne "accepted"}
+    expr {[ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables [ota_swing]}] ne "accepted"}
 } -result 1
 
 test ota-tables-missing-folder "a missing table folder fails" -body {
     ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] \
-        [::ammos::gmid::read [file join [temporaryDirectory] nofolder]]}
+        [::ammos::gmid::read [file join [temporaryDirectory] nofolder]] [ota_swing]}
 } -result {AMMOS GMID MISSING}
 
 # Progress of ammos size

@@ -15,7 +15,8 @@ set spec [::ammos::spec::read [file join $home specs mems_mic_20k.spec]]
 set loopfilter [::ammos::loopfilter::run $spec]
 dict set loopfilter corners [::ammos::passives::corners [dict get $loopfilter components] \
     [::ammos::passives::read]]
-set ota [::ammos::ota::devices [::ammos::ota::sizes $spec $loopfilter [::ammos::gmid::read]]]
+# 0.2273 V is the first chip's design swing with an ideal OA1
+set ota [::ammos::ota::devices [::ammos::ota::sizes $spec $loopfilter [::ammos::gmid::read] 0.2273]]
 
 # Small cell with every kit device, ports out of name order
 set small {

@@ -14,6 +14,7 @@ SWING_FACTOR = 1.25
 CM_LIMIT = 20e-3
 HEADROOM = 50e-3
 POINTS = ("rest", "plus", "minus")
+STEPS = 10
 DEVICE = re.compile(r"^X(M\w+)\s.*\s(sg13_lv_[np]mos)\s", re.MULTILINE)
 LINE = re.compile(r"^(rest|plus|minus)\s+(\S+)\s*=\s*(\S+)\s*$")
 
@@ -39,18 +40,24 @@ def devices(netlist_text):
 
 
 def deck(corner, conditions, netlist, parts, bias, input_cm, output_cm, differential, mos):
-    """DC deck that holds OA1's outputs at rest and at plus and minus the differential, by feedback."""
+    """DC deck that holds OA1's outputs at rest and sweeps them to plus and minus the differential by feedback."""
+    saves = ["save v(OUTP) v(OUTN) v(VCM)"]
+    for name, model in mos:
+        handle = f"@n.xdut.x{name.lower()}.n{model}"
+        saves.append(f"save {handle}[vds] {handle}[vdss]")
     blocks = []
-    for label, value in zip(POINTS, (0.0, differential, -differential)):
-        blocks += [f"alter vdiff dc = {value!r}", "op",
-                   "let cm = (v(OUTP) + v(OUTN)) / 2 - v(VCM)", "let dif = v(OUTP) - v(OUTN)",
-                   f"echo \"{label} cm = $&cm\"", f"echo \"{label} dif = $&dif\""]
-        for name, model in mos:
-            handle = f"@n.xdut.x{name.lower()}.n{model}"
-            blocks += [f"let margin = abs({handle}[vds]) - abs({handle}[vdss])",
-                       f"echo \"{label} {name} = $&margin\""]
+    for end, points in ((differential, (("rest", 0), ("plus", STEPS))), (-differential, (("minus", STEPS),))):
+        blocks.append(f"dc vdiff 0 {end!r} {end / STEPS!r}")
+        for label, index in points:
+            blocks += [f"let cm = (v(OUTP)[{index}] + v(OUTN)[{index}]) / 2 - v(VCM)[{index}]",
+                       f"let dif = v(OUTP)[{index}] - v(OUTN)[{index}]",
+                       f"echo \"{label} cm = $&cm\"", f"echo \"{label} dif = $&dif\""]
+            for name, model in mos:
+                handle = f"@n.xdut.x{name.lower()}.n{model}"
+                blocks += [f"let margin = abs({handle}[vds][{index}]) - abs({handle}[vdss][{index}])",
+                           f"echo \"{label} {name} = $&margin\""]
     bias_text = "\n".join(bias)
-    body = "\n".join(blocks)
+    body = "\n".join(saves + blocks)
     return f"""\
 ota1 under a differential output swing at {corner}
 .lib cornerMOSlv.lib {conditions['mos']}
@@ -79,10 +86,12 @@ vdiff dref 0 0
 bfp INP cmin v = 0.5 * (v(OUTN) - v(OUTP) + v(dref))
 bfn INN cmin v = 0.5 * (v(OUTP) - v(OUTN) - v(dref))
 
-* start at the common modes with more Newton steps, since at fs the first
-* operating point otherwise falls back to gmin stepping, which warns
+* Start at the common modes and walk to each extreme in steps, because a
+* fresh operating point at an extreme falls back to gmin stepping. Shunt
+* every node with 1 TOhm, because gmin stepping can otherwise meet a singular
+* matrix inside a chain of rppd segments.
 .nodeset v(OUTP)={output_cm!r} v(OUTN)={output_cm!r} v(INP)={input_cm!r} v(INN)={input_cm!r}
-.option itl1=2000
+.option itl1=2000 rshunt=1e12
 
 .control
 set num_threads=1
