@@ -215,7 +215,9 @@ proc ota_compare {label model ngspice scale unit} {
 
 # Drawable records
 
-test ota-records "thirty records, the pair at m = 4 and every finger drawable" -body {
+# 30 records before the swing work, plus MB6, M21, M22, two detector lines of
+# three segments and the cascode leg's line of five for the first chip
+test ota-records "forty-four records, the pair at m = 4 and every finger drawable" -body {
     set bad {}
     set records [::ammos::ota::devices [ota_first_sizes]]
     foreach record $records {
@@ -232,7 +234,7 @@ test ota-records "thirty records, the pair at m = 4 and every finger drawable" -
         }
     }
     list [llength $records] $bad
-} -result {30 {}}
+} -result {44 {}}
 
 test ota-pair-length "the pair is NMOS with L of 4 to 8 um" -body {
     set pair [dict get [ota_first_sizes] pair]
