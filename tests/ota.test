@@ -28,6 +28,12 @@ proc ota_tables {} {
     return $::ota_test::tables
 }
 
+# Design swing of the first chip with an ideal OA1, V differential peak, as
+# ::ammos::resonator::design_swing gives it on the first chip's loop filter
+proc ota_swing {} {
+    return 0.2273
+}
+
 proc ota_first_spec {} {
     return [::ammos::spec::read $::ota_test::first]
 }
@@ -38,7 +44,7 @@ proc ota_first_sizes {} {
         puts "ota.test: sizing the first chip"
         set spec [ota_first_spec]
         set ::ota_test::loopfilter [ota_loopfilter $spec]
-        set ::ota_test::sizes [::ammos::ota::sizes $spec $::ota_test::loopfilter [ota_tables]]
+        set ::ota_test::sizes [::ammos::ota::sizes $spec $::ota_test::loopfilter [ota_tables] [ota_swing]]
     }
     return $::ota_test::sizes
 }
@@ -86,9 +92,9 @@ proc ota_with_choice {key value script} {
 
 # ngspice on the schematic netlist of the sized OA1 at tt
 #
-# The deck loads the outputs with R1 to the input common mode and 5 pF,
-# holds the inputs at the common mode through 1 GH for DC, and feeds the
-# differential drive through 1 F. R1 is noiseless in the .noise run.
+# The deck loads the outputs with R1 and R4 to the input common mode, Cf
+# there and the wiring estimate to ground, holds the inputs at the common mode through 1 GH for DC, and feeds the
+# differential drive through 1 F. R1 and R4 are noiseless in the .noise run.
 proc ota_second_opinion {} {
     if {[info exists ::ota_test::second]} {
         return $::ota_test::second
@@ -99,10 +105,11 @@ proc ota_second_opinion {} {
     puts "ota.test: writing the schematic netlist into $folder"
     ::ammos::schematic::write ota1 [::ammos::ota::devices $sizes] [::ammos::ota::ports] $folder
     set netlist [::ammos::schematic::netlist ota1 $folder]
-    set r1 [dict get [ota_first_loopfilter] components R1]
+    set components [dict get [ota_first_loopfilter] components]
     set values [dict create @NETLIST@ $netlist @VDD@ [dict get $spec vdd] \
         @VOCM@ [dict get $spec output_cm] @VICM@ [dict get $spec input_cm] \
-        @IBIAS@ [dict get $sizes ibias] @R1@ $r1 @CLOAD@ [dict get $sizes operating load]]
+        @IBIAS@ [dict get $sizes ibias] @R1@ [dict get $components R1] @R4@ [dict get $components R4] \
+        @CF@ [dict get $components Cf] @CLOAD@ [dict get $sizes operating wiring]]
     set deck [string map $values {OA1 sized by gm/ID, second opinion at tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -120,6 +127,10 @@ xdut INP INN OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1
 
 rl1 OUTP cmin @R1@ noisy=0
 rl2 OUTN cmin @R1@ noisy=0
+rm1 OUTP cmin @R4@ noisy=0
+rm2 OUTN cmin @R4@ noisy=0
+cf1 OUTP cmin @CF@
+cf2 OUTN cmin @CF@
 cl1 OUTP 0 @CLOAD@
 cl2 OUTN 0 @CLOAD@
 
@@ -204,7 +215,9 @@ proc ota_compare {label model ngspice scale unit} {
 
 # Drawable records
 
-test ota-records "thirty records, the pair at m = 4 and every finger drawable" -body {
+# 30 records before the swing work, plus MB6, M21, M22, two detector lines of
+# three segments and the cascode leg's line of five for the first chip
+test ota-records "forty-four records, the pair at m = 4 and every finger drawable" -body {
     set bad {}
     set records [::ammos::ota::devices [ota_first_sizes]]
     foreach record $records {
@@ -221,7 +234,7 @@ test ota-records "thirty records, the pair at m = 4 and every finger drawable" -
         }
     }
     list [llength $records] $bad
-} -result {30 {}}
+} -result {44 {}}
 
 test ota-pair-length "the pair is NMOS with L of 4 to 8 um" -body {
     set pair [dict get [ota_first_sizes] pair]
@@ -267,7 +280,7 @@ test ota-model-figures "gain, margin and current hold at every corner, unity gai
 } -result {}
 
 test ota-report "the report names every corner and noise term" -body {
-    set text [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables]]
+    set text [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set missing {}
     foreach word [concat $::ota_test::corners {Ri R1 R3 OA1 total supply}] {
         if {![regexp -line "^\\s+$word\\s" $text]} {
@@ -279,8 +292,8 @@ test ota-report "the report names every corner and noise term" -body {
 
 test ota-report-band "the noise heading names the spec's band" -body {
     set spec [ota_variant band16k.spec {^band .*$} {band {20 16e3}}]
-    set narrow [::ammos::ota::report $spec [ota_loopfilter $spec] [ota_tables]]
-    set full [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables]]
+    set narrow [::ammos::ota::report $spec [ota_loopfilter $spec] [ota_tables] [ota_swing]]
+    set full [::ammos::ota::report [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set result {}
     foreach text [list $narrow $full] {
         regexp -line {^Input noise, .*$} $text heading
@@ -296,7 +309,7 @@ test ota-hertz "frequencies in headings take Hz, kHz or MHz" -body {
 
 test ota-changed-spec "a larger noise total gives less tail current and a narrower pair" -body {
     set spec [ota_variant loose.spec {^noise .*$} {noise {resistor 5.6e-6 total 9e-6}}]
-    set loose [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]
+    set loose [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]
     set sizes [ota_first_sizes]
     list [expr {[dict get $loose tail ng] < [dict get $sizes tail ng]}] \
         [expr {[dict get $loose pair w] < [dict get $sizes pair w]}]
@@ -308,11 +321,32 @@ test ota-changed-spec "a larger noise total gives less tail current and a narrow
 # by 1.25, the capacitors shrink to 0.9 of their value, and f0 falls by
 # 1.25 x 0.9 = 1.125 to 16000 / 1.125 = 14222.2 Hz.
 test ota-network-corner "the network at a capacitor ratio of 0.9 takes 0.9 C and 1.25 R" -body {
-    set network [dict create Ri 100e3 R1 400e3 R3 50e3 C1 10e-12 C2 2e-12 f0 16000.0 \
+    set network [dict create Ri 100e3 R1 400e3 R3 50e3 C1 10e-12 C2 2e-12 R4 2e6 Cf 1e-12 f0 16000.0 \
         ff_hot {resistor 1.25 capacitor 0.9}]
     set values [::ammos::ota::network_at $network ff_hot]
-    lmap name {Ri R1 R3 C1 C2 f0} {format %.6g [dict get $values $name]}
-} -result {125000 500000 62500 9e-12 1.8e-12 14222.2}
+    lmap name {Ri R1 R3 R4 C1 C2 Cf f0} {format %.6g [dict get $values $name]}
+} -result {125000 500000 62500 2.5e+06 9e-12 1.8e-12 9e-13 14222.2}
+
+# At tt R1 = 1.88728 MOhm and R4 = 2 MOhm take 0.529863 + 0.5 uS, so removing
+# R4 must raise the gain by 20 log10(g2 / (g2 - 0.5 uS)); the outputs carry
+# the 5 pF wiring estimate and Cf = 0.708712 pF.
+test ota-chip-load "the model loads each output with R1, R4, Cf and the wiring estimate" -body {
+    set sizes [ota_first_sizes]
+    set loopfilter [ota_first_loopfilter]
+    set tables [ota_tables]
+    set point [::ammos::ota::operating_point $sizes $tables tt]
+    set network [::ammos::ota::network $loopfilter]
+    set loaded [::ammos::ota::small_signal $sizes $network tt $point]
+    set light [::ammos::ota::small_signal $sizes [dict replace $network R4 1e30] tt $point]
+    set casc [dict get $point casc]
+    set g2 [expr {[dict get $point driver gds] + [dict get $casc gds] * [dict get $point sink gds] / [dict get $casc gm]
+        + 1.0 / [dict get $network R1] + 1.0 / [dict get $network R4]}]
+    set expected [expr {20.0 * log10($g2 / ($g2 - 1.0 / [dict get $network R4]))}]
+    set found [expr {20.0 * log10([dict get $light a0] / [dict get $loaded a0])}]
+    puts [format "ota.test: R4 costs %.3f dB of gain at tt, by hand %.3f dB; load capacitance %.4g F" \
+        $found $expected [::ammos::ota::load_cap $network tt]]
+    list [expr {abs($found - $expected) < 1e-6}] [format %.6g [::ammos::ota::load_cap $network tt]]
+} -result {1 5.70871e-12}
 
 # With gm2 = 100 uS, C1 = 1 pF, CL = 5 pF and Cc = 2 pF,
 # Rz = (1 + (C1 + CL) / Cc + C1 CL / Cc^2) / gm2 = (1 + 3 + 1.25) / 100 uS = 52.5 kOhm.
@@ -328,7 +362,7 @@ test ota-zero-on-pole "the Rz zero lies on the Miller estimate of p2 at tt withi
     set point [::ammos::ota::operating_point $sizes [ota_tables] tt]
     set gm2 [dict get $point driver gm]
     set c1 [dict get $point node_cap]
-    set cl [dict get $sizes operating load]
+    set cl [::ammos::ota::load_cap [::ammos::ota::network [ota_first_loopfilter]] tt]
     set cc [::ammos::ota::cc_value $sizes tt]
     set rz [::ammos::ota::rz_value $sizes tt]
     set pi 3.141592653589793
@@ -367,7 +401,7 @@ test ota-second-noise "input noise over the band within 30 % of ngspice" -body {
 
 test ota-low-vdd "vdd 1.0 V is refused for saturation, naming device and corner" -body {
     set spec [::ammos::spec::read [file join $home tests cases ota low_vdd.spec]]
-    set result [ota_refusal {::ammos::ota::sizes $spec [ota_loopfilter $spec] [ota_tables]}]
+    set result [ota_refusal {::ammos::ota::sizes $spec [ota_loopfilter $spec] [ota_tables] [ota_swing]}]
     puts "ota.test: $result"
     regexp {^AMMOS SIZE saturation: OA1 sizing: M[B0-9]+ at (ss_cold|ss_hot) leaves saturation} $result
 } -result 1
@@ -441,14 +475,14 @@ test ota-noise-refused "a noise total the resistors nearly fill is refused" -bod
     # Set the total past the reader, which refuses it with the same limit
     set spec [ota_first_spec]
     dict set spec noise total 6.5e-6
-    ota_code {::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]}
+    ota_code {::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]}
 } -result {AMMOS SIZE noise}
 
 # Size the first chip with one choice changed and return the change in
 # second-stage units, or the error code
 proc ota_second_stage_with {key value spec} {
     ota_with_choice $key $value {
-        set result [ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]}]
+        set result [ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]}]
     }
     if {$result ne "accepted"} {
         return $result
@@ -482,7 +516,7 @@ test ota-margin-typical-limit "a margin at tt just above the first chip's adds a
 
 test ota-margin-out-of-reach "a corner margin that no second stage reaches is refused" -body {
     set result [ota_with_choice pm_corner 120.0 {
-        ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables]}}]
+        ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]}}]
     puts "ota.test: $result"
     set result
 } -match glob -result {AMMOS SIZE stability: OA1 sizing: no second stage up to * uA per side keeps a phase margin of 120.0 deg *}
@@ -501,7 +535,7 @@ test ota-noise-total-limit "a total just above the limit is refused, just below 
         set limit [expr {$total * $scale}]
         dict set spec noise total $limit
         set outcome [ota_with_choice noise_margin [expr {$held / $limit}] {
-            ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables]]}}]
+            ota_code {set sizes [::ammos::ota::sizes $spec [ota_first_loopfilter] [ota_tables] [ota_swing]]}}]
         if {$outcome eq "accepted"} {
             set outcome [expr {$sizes eq [ota_first_sizes] ? "same sizes" : "other sizes"}]
         }
@@ -565,7 +599,7 @@ test ota-rppd-width "an Rz width that the unit table lacks is refused" -body {
     dict set sizes rz w 1.0
     lappend result [ota_code {::ammos::ota::rz_value $sizes tt}]
     lappend result [ota_with_choice rz_width 1.0 {
-        ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables]}}]
+        ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] [ota_tables] [ota_swing]}}]
 } -result {accepted {AMMOS SIZE rppd} {AMMOS SIZE rppd}}
 
 test ota-unknown-corner "a model at an unknown corner is refused" -body {
@@ -589,18 +623,18 @@ foreach {name change} {
     test ota-loopfilter-$name "a loop filter with $name fails" -body {
         set lf [ota_first_loopfilter]
         eval $change
-        ota_code {::ammos::ota::sizes [ota_first_spec] $lf [ota_tables]}
+        ota_code {::ammos::ota::sizes [ota_first_spec] $lf [ota_tables] [ota_swing]}
     } -result {AMMOS SIZE loopfilter}
 }
 
 test ota-tables-empty "empty tables fail" -body {
-    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] {}}] 0
+    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] {} [ota_swing]}] 0
 } -result AMMOS
 
 test ota-tables-no-pmos "tables without the PMOS device fail" -body {
     set tables [ota_tables]
     dict unset tables pmos
-    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables}] 0
+    lindex [ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables [ota_swing]}] 0
 } -result AMMOS
 
 test ota-tables-garbled "tables with a garbled block fail" -body {
@@ -608,12 +642,12 @@ test ota-tables-garbled "tables with a garbled block fail" -body {
     set blocks [dict get $tables nmos tt]
     set key [lindex [dict keys $blocks] 0]
     dict set tables nmos tt [dict create $key {gmid {a b}}]
-    expr {[ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables}] ne "accepted"}
+    expr {[ota_refusal {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] $tables [ota_swing]}] ne "accepted"}
 } -result 1
 
 test ota-tables-missing-folder "a missing table folder fails" -body {
     ota_code {::ammos::ota::sizes [ota_first_spec] [ota_first_loopfilter] \
-        [::ammos::gmid::read [file join [temporaryDirectory] nofolder]]}
+        [::ammos::gmid::read [file join [temporaryDirectory] nofolder]] [ota_swing]}
 } -result {AMMOS GMID MISSING}
 
 # Progress of ammos size

@@ -17,8 +17,10 @@ namespace eval ::swing_test {
     # Stand-in OA1, as in the resonator tests
     variable model {a0 6000 gbw 5e6 p2 8e6 zero 8e6 cin 3e-12 gout 1e-6}
 
-    # A stage that settles in 0.05 Ts, with a DC gain of R1/Ri = 0.25 and K = 2
-    variable fast {ts 1e-6 delay 0.5 scale 2.0 stages {b 0.1} compensated {a0c 0.0}
+    # An integrating stage, K times r1/u in u = s Ts, because g1 and r0 are too
+    # small to act within a run; the integrator/adder closes a second-order loop
+    variable fast {ts 1e-6 delay 0.5 scale 2.0 stages {r1 0.5 r0 1e-15 b 0.25}
+        coefficients {g1 1e-14} compensated {a0c 0.0}
         components {Ri 4e3 R1 1e3 R3 1e3 C1 1e-11 C2 5e-12 R4 1e6 Cf 1e-12}
         corners {tt {resistor 1.0 capacitor 1.0}}}
     variable fast_spec {full_scale 1.0 band {20 2e3}}
@@ -69,36 +71,79 @@ proc ::swing_test::show {name figures} {
 
 # Volt scaling
 
-# The fast stage's output inside a period is 0.25 step (u - v), with v the
-# previous code before the DAC edge and the new one after it, so the peak
-# follows from the run's codes and inputs alone.
-test swing-hand-scaling "a settled stage reads 0.25 step |u - v| in volts" -body {
+# The integrating stage's output moves by r1 (u - v) step/K per Ts, with v the
+# previous code before the DAC edge and the new one after it, so it is
+# piecewise linear and its peak lies at a period's start or its DAC edge. The
+# peak follows from the run's codes and inputs alone.
+test swing-hand-scaling "an integrating stage reads step/K r1 times the sum of u - v in volts" -body {
     set loopfilter $swing_test::fast
     set spec $swing_test::fast_spec
     set figures [::ammos::resonator::swing $spec $loopfilter tt {}]
-    swing_test::show "fast stage" $figures
+    swing_test::show "integrating stage" $figures
 
     # Rerun the band-edge input for its codes
     set step [expr {2.0 * sqrt(2.0) / 14.0}]
     set sections [::ammos::resonator::ideal_sections swing $loopfilter tt]
-    set pieces [::ammos::resonator::swing_pieces $sections 0.1 0.0 0.5 [expr {$step / 2.0}] 8]
+    set pieces [::ammos::resonator::swing_pieces $sections 0.25 0.0 0.5 [expr {$step / 2.0}] 8]
     set cycles [::ammos::resonator::swing_cycles 2e3 1e-6]
     set amplitude [expr {7.0 * 10.0 ** (-1.0 / 20.0)}]
     set settle $::ammos::resonator::swing_settle
     set run [::ammos::resonator::simulate $pieces $amplitude $cycles $settle $::ammos::resonator::swing_record]
 
-    # Take the peak by hand
+    # Integrate by hand from rest
     set codes [dict get $run codes]
+    set volts [expr {0.5 * $step / 2.0}]
+    set state 0.0
+    set previous 0.0
     set hand 0.0
-    set previous [lindex $codes [expr {$settle - 1}]]
-    for {set k $settle} {$k < [llength $codes]} {incr k} {
+    for {set k 0} {$k < [llength $codes]} {incr k} {
         set input [expr {$amplitude * sin(2.0 * acos(-1.0) * $cycles * $k)}]
         set code [lindex $codes $k]
-        set hand [expr {max($hand, 0.25 * $step * abs($input - $previous), 0.25 * $step * abs($input - $code))}]
+        set edge [expr {$state + 0.5 * ($input - $previous)}]
+        set next [expr {$edge + 0.5 * ($input - $code)}]
+        if {$k >= $settle} {
+            set hand [expr {max($hand, abs($state), abs($edge), abs($next)) }]
+        }
+        set state $next
         set previous $code
     }
+    set hand [expr {$hand * $volts}]
     swing_test::report [format "hand peak %.6f V at %.1f Hz, Ammos %.6f V" $hand [expr {$cycles / 1e-6}] [dict get $figures band_edge]]
     expr {abs([dict get $figures band_edge] / $hand - 1.0) < 1e-4}
+} -result 1
+
+# Ideal stage of the mapped components, K (R1/Ri) E/(E F - u R1 C2/Ts)
+proc ::swing_test::network_sections {loopfilter corner} {
+    set stage [::ammos::resonator::stage swing $loopfilter $corner]
+    dict with stage {}
+    set series [list 1.0 [expr {$R3 * $C2 / $ts}]]
+    set numerator [::ammos::resonator::poly_scale $series [expr {$scale * $R1 / $Ri}]]
+    set denominator [::ammos::resonator::poly_add \
+        [::ammos::resonator::poly_multiply $series [list 1.0 [expr {$R1 * $C1 / $ts}]]] \
+        [list 0.0 [expr {-$R1 * $C2 / $ts}]]]
+    lassign [::ammos::resonator::pair [::ammos::resonator::roots $denominator]] first second
+    return [list [::ammos::resonator::quadratic $first $second \
+        [::ammos::resonator::residue $numerator $denominator $first] \
+        [::ammos::resonator::residue $numerator $denominator $second]]]
+}
+
+test swing-coefficients-network "the ideal stage from the split coefficients runs as the first chip's mapped network" -body {
+    set chip [swing_test::chip]
+    set step [expr {2.0 * sqrt(2.0) / 14.0}]
+    set b [dict get $chip stages b]
+    set direct [dict get $chip compensated a0c]
+    set cycles [::ammos::resonator::swing_cycles 20e3 [dict get $chip ts]]
+    set amplitude [expr {7.0 * 10.0 ** (-1.0 / 20.0)}]
+    set peaks {}
+    foreach sections [list [::ammos::resonator::ideal_sections swing $chip ss_hot] \
+            [swing_test::network_sections $chip ss_hot]] {
+        set ratios [dict get $chip corners ss_hot]
+        set factor [expr {[dict get $ratios resistor] * [dict get $ratios capacitor]}]
+        set pieces [::ammos::resonator::swing_pieces $sections [expr {$b / $factor}] $direct 0.5 [expr {$step / 2.0}] 8]
+        lappend peaks [dict get [::ammos::resonator::simulate $pieces $amplitude $cycles 2048 4096] peak]
+    }
+    swing_test::report [format "ss_hot: coefficients %.6f V, mapped network %.6f V" {*}$peaks]
+    expr {abs([lindex $peaks 0] / [lindex $peaks 1] - 1.0) < 1e-6}
 } -result 1
 
 test swing-full-scale "doubling the full scale doubles the swing" -body {
@@ -116,10 +161,10 @@ test swing-full-scale "doubling the full scale doubles the swing" -body {
 test swing-larger-input "the peak is the larger of the two inputs, in either order" -body {
     set spec $swing_test::fast_spec
     set edge [::ammos::resonator::swing $spec $swing_test::fast tt {}]
-    swing_test::show "fast stage, band edge 2 kHz" $edge
+    swing_test::show "integrating stage, band edge 2 kHz" $edge
     dict set spec band {20 400}
     set low [::ammos::resonator::swing $spec $swing_test::fast tt {}]
-    swing_test::show "fast stage, band edge 400 Hz" $low
+    swing_test::show "integrating stage, band edge 400 Hz" $low
     list [expr {[dict get $edge band_edge] > [dict get $edge one_khz]}] \
         [expr {[dict get $edge peak] == [dict get $edge band_edge]}] \
         [expr {[dict get $low one_khz] > [dict get $low band_edge]}] \
