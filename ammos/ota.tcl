@@ -30,11 +30,11 @@ namespace eval ::ammos::ota {
         load_length     8.0
         load_gmids      {15.0 18.0 21.0 24.0}
         cmload_length   4.0
-        cmload_gmid     24.0
+        cmload_gmids    {24.0 27.0}
         bias_length     8.0
         bias_gmid       15.0
         driver_length   1.5
-        driver_gmid     17.0
+        driver_gmids    {17.0 20.0 23.0}
         driver_finger   5.0
         casc_length     2.0
         casc_gmid       24.0
@@ -282,22 +282,30 @@ proc ::ammos::ota::sizes {spec loopfilter tables swing} {
     if {![string is double -strict $swing] || !($swing > 0)} {
         fail swing "the design swing '$swing' is not a positive number"
     }
-    foreach load_gmid [dict get $choice load_gmids] {
-        try {
-            return [size_with $spec $loopfilter $tables $load_gmid $swing]
-        } trap {AMMOS SIZE saturation} {message options} {
-            set failure [list $message $options]
+
+    # Move the quiet loads, then the driver, then the CMFB loads toward weak inversion while a try falls short
+    foreach cmload_gmid [dict get $choice cmload_gmids] {
+        foreach driver_gmid [dict get $choice driver_gmids] {
+            foreach load_gmid [dict get $choice load_gmids] {
+                try {
+                    return [size_with $spec $loopfilter $tables $load_gmid $swing $driver_gmid $cmload_gmid]
+                } trap {AMMOS SIZE saturation} {message options} {
+                    set failure [list $message $options]
+                } trap {AMMOS SIZE noise tail} {message options} {
+                    set failure [list $message $options]
+                }
+            }
         }
     }
     return -options [lindex $failure 1] [lindex $failure 0]
 }
 
-proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing} {
+proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing {driver_gmid 17.0} {cmload_gmid 24.0}} {
     variable choice
     dict with choice {}
     set network [network $loopfilter]
     set unit [expr {$ibias / 2.0}]
-    set sizes [dict create ibias $ibias operating [dict create vdd [dict get $spec vdd] \
+    set sizes [dict create ibias $ibias driver_gmid $driver_gmid cmload_gmid $cmload_gmid operating [dict create vdd [dict get $spec vdd] \
         input_cm [dict get $spec input_cm] output_cm [dict get $spec output_cm] \
         wiring $wiring_cap band [dict get $spec band] swing $swing]]
 
@@ -305,7 +313,7 @@ proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing} {
     set share [dict get [budget $spec $network] share]
 
     # Size the pair and its tail, the least current whose pair keeps the loop factor
-    set first [pair_and_tail $spec $network $tables $share $load_gmid]
+    set first [pair_and_tail $spec $network $tables $share $load_gmid $driver_gmid $cmload_gmid]
     set units [dict get $first units]
     set pair [mos [expr {[dict get $first width] / 8.0}] $pair_length 2 4]
     set bias_point [design_point $tables nmos $bias_length 0.3 $bias_gmid]
@@ -353,7 +361,7 @@ proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing} {
 # the bias, the CMFB and a second stage whose gm over the load reaches the
 # unity-gain frequency. The pair's gate capacitance must stay below
 # C1 (1/loop_factor - 1), so that the loop factor holds.
-proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid} {
+proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid {driver_gmid 17.0} {cmload_gmid 24.0}} {
     variable choice
     dict with choice {}
     set unit [expr {$ibias / 2.0}]
@@ -363,7 +371,7 @@ proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid} {
     set gate [expr {[dict get $network C1] * (1.0 / $loop_factor - 1.0)}]
     set width Inf
     for {set units 4} {$units <= $most} {incr units 2} {
-        set first [first_stage $tables $spec $share $units $load_gmid]
+        set first [first_stage $tables $spec $share $units $load_gmid $cmload_gmid]
         set width [dict get $first width]
         set cgg [expr {$width == Inf ? Inf : [dict get [operate $tables M1 nmos tt $pair_length \
             $width [expr {$units * $unit / 2.0}] 0.4] cgg]}]
@@ -374,10 +382,11 @@ proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid} {
 
     set largest "[format %g [expr {max($units - 2, 4) * $unit * 1e6}]] uA"
     set budget [format %.2f [expr {sqrt($share) * 1e6}]]
+    # Mark the refusal as the supply's, so that a driver at a higher gm/ID can leave more tail
     if {$width == Inf} {
-        fail noise "OA1's share of $budget uV rms is taken by thermal noise and the loads even at the largest tail current that the supply allows ($largest)"
+        return -code error -errorcode {AMMOS SIZE noise tail} "OA1 sizing: OA1's share of $budget uV rms is taken by thermal noise and the loads even at the largest tail current that the supply allows ($largest)"
     }
-    fail noise "OA1's share of $budget uV rms needs an input pair of [format %.0f $width] um at L = $pair_length um even at the largest tail current that the supply allows ($largest), so its gate capacitance exceeds [format %.2f [expr {$gate * 1e12}]] pF (a loop factor of $loop_factor) or the pair exceeds $widest_pair um"
+    return -code error -errorcode {AMMOS SIZE noise tail} "OA1 sizing: OA1's share of $budget uV rms needs an input pair of [format %.0f $width] um at L = $pair_length um even at the largest tail current that the supply allows ($largest), so its gate capacitance exceeds [format %.2f [expr {$gate * 1e12}]] pF (a loop factor of $loop_factor) or the pair exceeds $widest_pair um"
 }
 
 # First stage at a tail current of some mirror units
@@ -386,7 +395,7 @@ proc ::ammos::ota::pair_and_tail {spec network tables share load_gmid} {
 # which the CMFB loads take. The pair width then follows from the flicker
 # share that the thermal noise and the loads leave. A wider pair has a higher
 # gm/ID, which lowers every other term, so the width is found by bisection.
-proc ::ammos::ota::first_stage {tables spec share units load_gmid} {
+proc ::ammos::ota::first_stage {tables spec share units load_gmid {cmload_gmid 24.0}} {
     variable choice
     dict with choice {}
     lassign [dict get $spec band] low high
@@ -461,7 +470,7 @@ proc ::ammos::ota::second_stage {sizes network tables unit_finger least} {
     dict with choice {}
     set unit [expr {$ibias / 2.0}]
     set swing [expr {[dict get $sizes operating vdd] - [dict get $sizes operating output_cm]}]
-    set driver_point [design_point $tables pmos $driver_length $swing $driver_gmid]
+    set driver_point [design_point $tables pmos $driver_length $swing [dict get $sizes driver_gmid]]
     set casc_point [design_point $tables nmos $casc_length 0.3 $casc_gmid]
     set fixed [expr {[dict get $sizes tail ng] + 8 + $leg_fingers / 3.0}]
     set most [expr {int(floor(($supply_most / [max_factor] / $unit - $fixed) / 2))}]

@@ -31,6 +31,12 @@ MARGIN_LIMIT = 0.050
 # The replay reaches this multiple of the design swing
 SWING_FACTOR = 1.25
 
+# The circuit's peak may stand this far above its aim before the replay is
+# scaled again, because the replayed DAC sequence runs open loop and the
+# circuit's resonator can ring past the model's
+PEAK_TOLERANCE = 0.05
+RESCALE_RUNS = 2
+
 # Loop run, as the NTF script runs it
 INPUT_DBFS = -1.0
 LOW_HZ = 1e3
@@ -417,14 +423,15 @@ def pwl(points):
 class Replay:
     """The loop's input and DAC sequence scaled so that OA1's outputs reach the target swing."""
 
-    def __init__(self, build, plan, target):
+    def __init__(self, build, plan, target, trim=1.0):
         self.corner = plan.corner
         self.ts = build.spec.ts
         self.samples = len(plan.drive)
         self.start = SETTLE_SAMPLES * self.ts
         self.stop = self.samples * self.ts
-        self.scale = target / plan.stretch_peak
+        self.scale = trim * target / plan.stretch_peak
         self.target = target
+        self.trim = trim
         width = EDGE_FRACTION * self.ts
         volts = self.scale * build.step
         ri = build.passives(plan.corner)["Ri"]
@@ -506,6 +513,10 @@ cfn OUTN virtual {parts['Cf']}
 .nodeset v(OUTP)={output_cm} v(OUTN)={output_cm} v(mp)={output_cm} v(mn)={output_cm}
 + v(xp)={input_cm} v(xn)={input_cm}
 .option itl1=2000
+
+* 1 TOhm from every node to ground, because gmin stepping otherwise meets a
+* singular matrix inside the rppd segment chains of the cascode leg at tt
+.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -720,11 +731,28 @@ def design_swing(build, plans):
     return swing
 
 
-def run_corner(build, corner, conditions, replay, folder):
-    text = deck(build, corner, conditions, replay, build.netlist.resolve())
-    result = measure(build, replay, run_ngspice(Path(folder) / corner, text))
-    report(result.line())
-    return result
+def peak_in_band(peak, target):
+    return target <= peak <= target * (1.0 + PEAK_TOLERANCE)
+
+
+def run_corner(build, corner, conditions, plan, target, folder):
+    """Replay at one corner, scaling again while the circuit's peak misses its band."""
+    trim = 1.0
+    for run in range(1 + RESCALE_RUNS):
+        replay = Replay(build, plan, target, trim)
+        text = deck(build, corner, conditions, replay, build.netlist.resolve())
+        result = measure(build, replay, run_ngspice(Path(folder) / corner, text))
+        report(result.line())
+        if peak_in_band(result.peak, target):
+            return result
+
+        # Aim the next run at the middle of the band
+        trim *= target * (1.0 + 0.5 * PEAK_TOLERANCE) / result.peak
+        report(f"{corner}: differential peak {result.peak:.4f} V is outside {target:.4f} to "
+               f"{target * (1.0 + PEAK_TOLERANCE):.4f} V; scaling the replay by {trim:.4f}")
+    raise CheckFailed(f"the differential peak at {corner} stayed outside {target:.4f} to "
+                      f"{target * (1.0 + PEAK_TOLERANCE):.4f} V after {1 + RESCALE_RUNS} runs "
+                      f"(last {result.peak:.4f} V)")
 
 
 def bench(folder, corners=modulator.CORNERS, work=None):
@@ -743,9 +771,9 @@ def bench(folder, corners=modulator.CORNERS, work=None):
     report(f"loop model ran in {time.monotonic() - began:.1f} s")
     target = SWING_FACTOR * design_swing(build, plans)
 
-    replays = {corner: Replay(build, plans[corner], target) for corner in corners}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {corner: pool.submit(run_corner, build, corner, conditions[corner], replays[corner], work)
+        jobs = {corner: pool.submit(run_corner, build, corner, conditions[corner], plans[corner],
+                                    target, work)
                 for corner in corners}
         results = {}
         for corner, job in jobs.items():

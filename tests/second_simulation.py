@@ -242,6 +242,10 @@ cfn OUTN virtual {value['Cf']}
 + v(xp)={input_cm!r} v(xn)={input_cm!r}
 .option itl1=2000
 
+* 1 TOhm from every node to ground, because gmin stepping otherwise meets a
+* singular matrix inside the rppd segment chains of OA1's cascode leg at tt
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set numdgt=15
