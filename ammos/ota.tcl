@@ -29,12 +29,12 @@ namespace eval ::ammos::ota {
         widest_pair     400.0
         load_length     8.0
         load_gmids      {15.0 18.0 21.0 24.0}
-        cmload_length   4.0
+        driver_gmids    {17.0 20.0 23.0}
         cmload_gmids    {24.0 27.0}
+        cmload_length   4.0
         bias_length     8.0
         bias_gmid       15.0
         driver_length   1.5
-        driver_gmids    {17.0 20.0 23.0}
         driver_finger   5.0
         casc_length     2.0
         casc_gmid       24.0
@@ -283,21 +283,42 @@ proc ::ammos::ota::sizes {spec loopfilter tables swing} {
         fail swing "the design swing '$swing' is not a positive number"
     }
 
-    # Move the quiet loads, then the driver, then the CMFB loads toward weak inversion while a try falls short
-    foreach cmload_gmid [dict get $choice cmload_gmids] {
-        foreach driver_gmid [dict get $choice driver_gmids] {
-            foreach load_gmid [dict get $choice load_gmids] {
-                try {
-                    return [size_with $spec $loopfilter $tables $load_gmid $swing $driver_gmid $cmload_gmid]
-                } trap {AMMOS SIZE saturation} {message options} {
-                    set failure [list $message $options]
-                } trap {AMMOS SIZE noise tail} {message options} {
-                    set failure [list $message $options]
-                }
-            }
+    # Move the gm/ID that the short device answers to, one step at a time
+    set steps {load 0 driver 0 cmload 0}
+    while 1 {
+        set gmids [dict map {knob step} $steps {lindex [dict get $choice ${knob}_gmids] $step}]
+        try {
+            return [size_with $spec $loopfilter $tables [dict get $gmids load] $swing \
+                [dict get $gmids driver] [dict get $gmids cmload]]
+        } trap {AMMOS SIZE} {message options} {
+            set failure [list $message $options]
+            set knob [knob [dict get $options -errorcode]]
         }
+        if {$knob eq "" || [dict get $steps $knob] + 1 >= [llength [dict get $choice ${knob}_gmids]]} {
+            break
+        }
+        dict incr steps $knob
     }
     return -options [lindex $failure 1] [lindex $failure 0]
+}
+
+# The gm/ID that helps a refusal: the quiet loads raise vbp, the driver raises
+# the first-stage output and frees second-stage current for the tail, and the
+# CMFB loads raise the detector's drains. Any other refusal has no step.
+proc ::ammos::ota::knob {errorcode} {
+    lassign $errorcode - - kind detail device
+    if {$kind eq "noise" && $detail eq "tail"} {
+        return driver
+    }
+    if {$kind ne "saturation"} {
+        return ""
+    }
+    switch -regexp -- $device {
+        {^(MB3|MB4|MB5|M3|M4)$} {return load}
+        {^(M1|M2|M5|M6)$} {return driver}
+        {^(M1[1-4]|M1[7-9]|M20)$} {return cmload}
+    }
+    return ""
 }
 
 proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing {driver_gmid 17.0} {cmload_gmid 24.0}} {
@@ -305,7 +326,7 @@ proc ::ammos::ota::size_with {spec loopfilter tables load_gmid swing {driver_gmi
     dict with choice {}
     set network [network $loopfilter]
     set unit [expr {$ibias / 2.0}]
-    set sizes [dict create ibias $ibias driver_gmid $driver_gmid cmload_gmid $cmload_gmid operating [dict create vdd [dict get $spec vdd] \
+    set sizes [dict create ibias $ibias load_gmid $load_gmid driver_gmid $driver_gmid cmload_gmid $cmload_gmid operating [dict create vdd [dict get $spec vdd] \
         input_cm [dict get $spec input_cm] output_cm [dict get $spec output_cm] \
         wiring $wiring_cap band [dict get $spec band] swing $swing]]
 
@@ -1137,7 +1158,9 @@ proc ::ammos::ota::check {sizes loopfilter tables} {
     # Check the headroom of the worst device
     lassign [least $margins] where margin vds vdsat
     if {$margin < $headroom} {
-        fail saturation "$where leaves saturation: |Vds| is [format %.3f $vds] V against a vdsat of [format %.3f $vdsat] V, a margin of [format %.0f [expr {$margin * 1e3}]] mV where [format %.0f [expr {$headroom * 1e3}]] mV is needed"
+        # Name the device in the error code, so that the sizing knows which gm/ID to move
+        set device [expr {[string match "the half tail*" $where] ? "halftail" : [lindex $where 0]}]
+        return -code error -errorcode [list AMMOS SIZE saturation at $device] "OA1 sizing: $where leaves saturation: |Vds| is [format %.3f $vds] V against a vdsat of [format %.3f $vdsat] V, a margin of [format %.0f [expr {$margin * 1e3}]] mV where [format %.0f [expr {$headroom * 1e3}]] mV is needed"
     }
 
     # Check the gain and the supply current

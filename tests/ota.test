@@ -699,6 +699,18 @@ test ota-progress-stdout "ammos size keeps progress off stdout and prints the po
 
 # Gm/ID ladder
 
+test ota-knob "each short device moves the gm/ID it answers to, and other refusals none" -body {
+    lmap code {
+        {AMMOS SIZE saturation at MB4} {AMMOS SIZE saturation at M3} {AMMOS SIZE saturation at M1}
+        {AMMOS SIZE saturation at M6} {AMMOS SIZE noise tail} {AMMOS SIZE saturation at M11}
+        {AMMOS SIZE saturation at M20} {AMMOS SIZE saturation at M8} {AMMOS SIZE saturation at halftail}
+        {AMMOS SIZE gain} {AMMOS SIZE noise} {AMMOS SIZE saturation at M10}
+    } {
+        set knob [::ammos::ota::knob $code]
+        expr {$knob eq "" ? "none" : $knob}
+    }
+} -result {load load driver driver driver cmload cmload none none none none none}
+
 test ota-ladder-first "the first chip sizes on the first rung: driver at gm/ID 17, CMFB loads at 24" -body {
     set sizes [ota_first_sizes]
     list [dict get $sizes driver_gmid] [dict get $sizes cmload_gmid]

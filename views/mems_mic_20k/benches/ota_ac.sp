@@ -38,6 +38,10 @@ van drn 0 dc 0 ac 0.5 180
 cdp drp INP 1
 cdn drn INN 1
 
+* Shunt every node with 1 TOhm, because the first operating point can otherwise
+* meet a singular matrix inside a chain of rppd segments during gmin stepping
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

@@ -35,8 +35,8 @@ The sizing runs in the steps below. A mirror unit is one finger of the NMOS bias
 
 1. The total input noise is held at 0.83 of its limit. Ri, R1 and R3 take their thermal terms at 27 C, and OA1 gets the rest of the power.
 2. The tail current is the least even number of mirror units for which an input pair sized for the noise keeps its gate capacitance below C1 (1/0.76 - 1), so that the loop factor is at least 0.76 at tt. The rule is applied at tt only. At the other corners the gate capacitance and the network move, and `ammos size` on commit 21bcbea gives a loop factor at crossover from 0.726 (ff_hot) to 0.778 (ss_cold and ss_hot), against 0.761 at tt. The pair has L = 6 um. Its width is the least that brings the thermal noise of the first stage and the flicker noise of the pair and the loads within OA1's share. A wider pair runs at a higher gm/ID, which lowers every other term, so the width is found by bisection. The pair never runs below gm/ID 20.
-3. The quiet loads M3 and M4 have L = 8 um and gm/ID 15. Their total noise changes by less than 5 % between gm/ID 12 and 26 at this length. The CMFB loads M17 to M20 have L = 4 um and gm/ID 18.5 and carry one unit each. When a device is left short of headroom, the quiet loads move to gm/ID 18, 21 and then 24, which raises vbp, and the sizing starts again.
-4. Each output is loaded by R1 and R4 to the two virtual grounds, by Cf into OA2's and by 5 pF for the wiring and the network's own capacitance at the output (C1 in series with the virtual ground, the R1 and R4 lines' body capacitance and the plates of C1, C2 and Cf). R1, R4 and Cf are scaled to each corner. The second stage starts with enough units that gm of the driver over the 5.71 pF of load capacitance reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17, and the cascode L = 2 um and gm/ID 18. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the load capacitance. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
+3. The quiet loads M3 and M4 have L = 8 um and gm/ID 15. Their total noise changes by less than 5 % between gm/ID 12 and 26 at this length. The CMFB loads M17 to M20 have L = 4 um and gm/ID 24. When a device is left short of headroom, the sizing moves the gm/ID that the device answers to by one step and starts again. A short MB3, MB4, MB5, M3 or M4 moves the quiet loads to gm/ID 18, 21 and then 24, which raises vbp. A short M1, M2, M5 or M6, or a supply that leaves the pair too little tail, moves the driver to gm/ID 20 and then 23, which raises the first-stage output and frees second-stage current. A short detector device (M11 to M14) or CMFB load (M17 to M20) moves the CMFB loads to gm/ID 27, which raises the detector's drains. Any other refusal, or a gm/ID at its last step, stops the sizing. The first chip sizes at the first step (quiet loads 15, driver 17, CMFB loads 24), and the first chip's spec with a resistor budget of 5 uV (tests/cases/ota/resistor_5u.spec) ends at 18, 20 and 27.
+4. Each output is loaded by R1 and R4 to the two virtual grounds, by Cf into OA2's and by 5 pF for the wiring and the network's own capacitance at the output (C1 in series with the virtual ground, the R1 and R4 lines' body capacitance and the plates of C1, C2 and Cf). R1, R4 and Cf are scaled to each corner. The second stage starts with enough units that gm of the driver over the 5.71 pF of load capacitance reaches the unity-gain target of 6.5 MHz. The driver has L = 1.5 um and gm/ID 17 on the first rung of step 3, and the cascode L = 2 um and gm/ID 24. CC sets the unity-gain frequency at tt from gm of the pair. RZ puts the zero, 1/(2 pi CC (RZ - 1/gm2)), on the textbook Miller estimate of the second pole at tt, gm2 CC / (2 pi (C1 CL + CC (C1 + CL))), in which C1 is the driver's gate with the drains at the first-stage output and CL is the load capacitance. The phase margin of the resonator loop is then computed at every corner from a three-pole model with RZ at its corner value and the loop factor of the network. The second stage grows by one unit until the margin is at least 60 degrees at tt and 57 degrees at every corner.
 5. MB2, MB3, MT, M9, M10, M15 and M16 are fingers of the mirror unit (L = 8 um, gm/ID 15 at tt). IBIAS is 2 uA at tt and follows an rppd-set reference, so every current is scaled at each corner by the rppd factor (0.90 at ss_hot to 1.12 at ff_cold). This step is done before step 4 in the code, because the margin search solves the whole operating point.
 6. No finger is wider than 10 um. A finger that the steps above make wider is split into the fewest equal fingers within 10 um, so the device keeps its width to the 10 nm grid and the sizing is unchanged. For the first chip this gives the pair, MB4 and M11 to M14 one finger width of 8.23 um.
 7. Every device must keep at least 50 mV between |Vds| and the tables' vdsat at every corner, with the node voltages that the sizing predicts. The predicted DC gain must be at least 69 dB and the supply current at most 57 uA at every corner, and the total noise must meet its limit. Otherwise `sizes` stops with an error (errorcode AMMOS SIZE saturation, gain, supply or noise) that names the device or the figure and the corner.
