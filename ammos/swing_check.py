@@ -742,14 +742,15 @@ def run_corner(build, corner, conditions, plan, target, folder):
         replay = Replay(build, plan, target, trim)
         text = deck(build, corner, conditions, replay, build.netlist.resolve())
         result = measure(build, replay, run_ngspice(Path(folder) / corner, text))
-        report(result.line())
         if peak_in_band(result.peak, target):
+            report(result.line())
             return result
 
         # Aim the next run at the middle of the band
         trim *= target * (1.0 + 0.5 * PEAK_TOLERANCE) / result.peak
         report(f"{corner}: differential peak {result.peak:.4f} V is outside {target:.4f} to "
-               f"{target * (1.0 + PEAK_TOLERANCE):.4f} V; scaling the replay by {trim:.4f}")
+               f"{target * (1.0 + PEAK_TOLERANCE):.4f} V, so this run is not judged; scaling the "
+               f"replay by {trim:.4f}")
     raise CheckFailed(f"the differential peak at {corner} stayed outside {target:.4f} to "
                       f"{target * (1.0 + PEAK_TOLERANCE):.4f} V after {1 + RESCALE_RUNS} runs "
                       f"(last {result.peak:.4f} V)")

@@ -375,3 +375,51 @@ def test_ideal_replay_follows_the_loop_model(tmp_path):
         assert value == pytest.approx(IDEAL_OFFSET, abs=1e-6)
     assert off <= IDEAL_LIMIT
     assert peak == pytest.approx(replay.target, rel=IDEAL_LIMIT)
+
+
+# Scaling the replay to its aim
+
+@pytest.mark.parametrize("peak, inside", [(1.0, True), (0.9999, False), (1.05, True), (1.0501, False)])
+def test_peak_band_limit_cases(peak, inside):
+    print(f"peak {peak} against an aim of 1.0: {'inside' if inside else 'outside'} the band")
+    assert swing.peak_in_band(peak, 1.0) is inside
+
+
+def fake_runs(monkeypatch, peaks):
+    """Make run_corner measure the given peaks in turn and record each replay's trim."""
+    trims = []
+    remaining = list(peaks)
+
+    def measure(build, replay, path):
+        trims.append(replay.trim)
+        return SimpleNamespace(peak=remaining.pop(0), line=lambda: "fake run")
+
+    monkeypatch.setattr(swing, "Replay", lambda build, plan, target, trim=1.0: SimpleNamespace(trim=trim))
+    monkeypatch.setattr(swing, "deck", lambda *arguments: "")
+    monkeypatch.setattr(swing, "run_ngspice", lambda folder, text: None)
+    monkeypatch.setattr(swing, "measure", measure)
+    build = SimpleNamespace(netlist=Path("ota1.spice"))
+    return build, trims
+
+
+def test_high_peak_is_scaled_down_once(monkeypatch, tmp_path):
+    build, trims = fake_runs(monkeypatch, [1.104, 1.02])
+    result = swing.run_corner(build, "ff_hot", {}, None, 1.0, tmp_path)
+    print(f"trims {trims}, final peak {result.peak}")
+    assert result.peak == 1.02
+    assert trims[0] == 1.0 and trims[1] == pytest.approx(1.025 / 1.104)
+
+
+def test_low_peak_is_scaled_up(monkeypatch, tmp_path):
+    build, trims = fake_runs(monkeypatch, [0.95, 1.01])
+    result = swing.run_corner(build, "tt", {}, None, 1.0, tmp_path)
+    print(f"trims {trims}, final peak {result.peak}")
+    assert trims[1] == pytest.approx(1.025 / 0.95)
+
+
+def test_peak_that_never_settles_fails(monkeypatch, tmp_path):
+    build, trims = fake_runs(monkeypatch, [1.2, 1.2, 1.2])
+    with pytest.raises(CheckFailed, match="stayed outside"):
+        swing.run_corner(build, "ss_cold", {}, None, 1.0, tmp_path)
+    print(f"trims {trims}")
+    assert len(trims) == 1 + swing.RESCALE_RUNS

@@ -111,31 +111,31 @@ At these two corners the sizing predicts o1, vbp and the cascode source within 6
 
 ## Results
 
-DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 and R4 to the input common mode, which stands for the two virtual grounds, with Cf to the same node and with the 5 pF wiring estimate to ground. R1 and R4 are rppd resistor values that track the unit table at each corner (1.887 MOhm and 2 MOhm at tt for the first chip). IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The figures under the chip's load are from `signoff run signoff/resonator.toml` on branch i10-ota1 (run of 2026-12-20, second stage of 14 units), in which drc, lvs, pex, rebuilt and faults passed and the dc_gain row was met. The figures under R1 alone are from `make test` on commit 325e9a1 (run of 2026-12-20, second stage of 13 units), before R4 and Cf were added to the bench and the sizing.
+DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 and R4 to the input common mode, which stands for the two virtual grounds, with Cf to the same node and with the 5 pF wiring estimate to ground. R1 and R4 are rppd resistor values that track the unit table at each corner (1.887 MOhm and 2 MOhm at tt for the first chip). IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The DC gain under the chip's load is from the sign-off run inside `make test` on the merged design with the degenerated detector and the cascode leg (the tree of commit 383e118, run of 2026-12-20), in which drc, lvs, pex and faults passed and the dc_gain row was met. The unity-gain frequencies are from an earlier sign-off run of the load change alone (second stage of 14 units, before the detector change). The figures under R1 alone are from `make test` on commit 325e9a1 (run of 2026-12-20, second stage of 13 units), before R4 and Cf were added to the bench and the sizing.
 
 | corner | DC gain, R1, R4 and Cf | DC gain, R1 alone | change | DC gain, sizing | unity-gain frequency | unity-gain frequency, sizing |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 73.9 dB | 76.2 dB | -2.3 dB | 74.5 dB | 6.35 MHz | 6.50 MHz |
-| ss_cold | 74.0 dB | 75.7 dB | -1.7 dB | 74.4 dB | 8.58 MHz | 9.52 MHz |
-| ss_hot | 70.0 dB | 72.2 dB | -2.2 dB | 70.7 dB | 4.24 MHz | 4.15 MHz |
+| ss_cold | 73.9 dB | 75.7 dB | -1.8 dB | 74.4 dB | 8.58 MHz | 9.52 MHz |
+| ss_hot | 69.9 dB | 72.2 dB | -2.3 dB | 70.7 dB | 4.24 MHz | 4.15 MHz |
 | ff_cold | 78.2 dB | 80.5 dB | -2.3 dB | 78.8 dB | 10.21 MHz | 11.22 MHz |
 | ff_hot | 74.0 dB | 76.6 dB | -2.6 dB | 74.9 dB | 5.50 MHz | 5.49 MHz |
-| sf | 74.2 dB | 76.5 dB | -2.3 dB | 74.8 dB | 6.33 MHz | 6.53 MHz |
+| sf | 74.1 dB | 76.5 dB | -2.4 dB | 74.8 dB | 6.33 MHz | 6.53 MHz |
 | fs | 73.6 dB | 75.9 dB | -2.3 dB | 74.3 dB | 6.39 MHz | 6.48 MHz |
 
-The worst corner, ss_hot, keeps 4.0 dB above the 66 dB row. R4 adds about the conductance of R1 to the output node, which costs 1.7 to 2.6 dB, less than an estimate of 7 dB that took the second stage's output resistance as 1.4 MOhm, because the cascoded sink and the driver leave about 1 MOhm of output resistance against the 0.97 MOhm of R1 and R4 in parallel. The 0.71 pF of Cf added one unit to the second stage, so the supply current rose by about 2 uA.
+The worst corner, ss_hot, keeps 3.9 dB above the 66 dB row. R4 adds about the conductance of R1 to the output node, which costs 1.8 to 2.6 dB, less than an estimate of 7 dB that took the second stage's output resistance as 1.4 MOhm, because the cascoded sink and the driver leave about 1 MOhm of output resistance against the 0.97 MOhm of R1 and R4 in parallel. The 0.71 pF of Cf added one unit to the second stage, so the supply current rose by about 2 uA.
 
 The figures in the next table are not signed off, and they were taken with the earlier coefficients. They come from design testbenches that are not kept in the repository, run on the schematic netlist before layout: OA1 inside the resonator network drawn with ideal parts (Ri 47.34 kOhm, R1 9.31 MOhm, C1 11.53 pF, R3 84.36 kOhm, C2 11.64 pF), with 3 pF per output for the next stage and the wiring, and IBIAS scaled by the rppd factor. The loop gain is taken by double injection (voltage and current) at the break. For the differential loop the break is between the outputs and the network, and the phase margin is read at the last unity crossing above 10 f0. For the CMFB loop the break is between OUTP, OUTN and SENSEP, SENSEN. The loop and cmloop benches of signoff replace them when the resonator is built. They were run before the fingers were split and have not been repeated since.
 
 | corner | differential crossover | phase margin | CMFB crossover | CMFB phase margin | output CM error | supply current |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4.11 MHz | 86.0 deg | 0.48 MHz | 72.4 deg | 1.7 mV | 45.0 uA |
-| ss_cold | 5.52 MHz | 88.9 deg | 0.50 MHz | 75.3 deg | 1.5 mV | 40.7 uA |
-| ss_hot | 2.57 MHz | 92.8 deg | 0.33 MHz | 74.2 deg | 1.9 mV | 40.6 uA |
-| ff_cold | 7.26 MHz | 75.0 deg | 0.76 MHz | 69.6 deg | 1.4 mV | 50.3 uA |
-| ff_hot | 3.76 MHz | 78.7 deg | 0.50 MHz | 69.9 deg | 2.0 mV | 50.0 uA |
-| sf | 4.10 MHz | 86.5 deg | 0.48 MHz | 72.4 deg | 1.8 mV | 44.9 uA |
-| fs | 4.11 MHz | 85.6 deg | 0.49 MHz | 72.4 deg | 1.6 mV | 45.2 uA |
+| tt | 73.9 dB | 86.0 deg | -2.3 dB | 72.4 deg | 1.7 mV | 45.0 uA |
+| ss_cold | 73.9 dB | 88.9 deg | -1.8 dB | 75.3 deg | 1.5 mV | 40.7 uA |
+| ss_hot | 69.9 dB | 92.8 deg | -2.3 dB | 74.2 deg | 1.9 mV | 40.6 uA |
+| ff_cold | 78.2 dB | 75.0 deg | -2.3 dB | 69.6 deg | 1.4 mV | 50.3 uA |
+| ff_hot | 74.0 dB | 78.7 deg | -2.6 dB | 69.9 deg | 2.0 mV | 50.0 uA |
+| sf | 74.1 dB | 86.5 deg | -2.4 dB | 72.4 deg | 1.8 mV | 44.9 uA |
+| fs | 73.6 dB | 85.6 deg | -2.3 dB | 72.4 deg | 1.6 mV | 45.2 uA |
 
 The supply current includes IBIAS, which the testbench draws from VDD. At tt it splits into 12.6 uA of tail, 2 x 13.2 uA in the second stage, 2.1 uA in the CMFB tails, 2.1 uA for vbp and 2 uA of IBIAS. The sizing's three-pole model puts the differential margin 1 to 11 degrees above these figures (91.3 deg at tt, 86.1 deg at ff_cold), partly because it loads each output with 5 pF rather than with the network and 3 pF.
 
@@ -177,11 +177,13 @@ The drive comes from Ammos' loop model (specs/ntf/modulator.py) with OA1's small
 
 The design swing is the largest settled peak of the resonator's differential output over all corners, for -1 dBFS at 1 kHz and at the band edge. The bench reads it from `design_swing` in predict.tcl. Until the predict step writes that key, the bench takes the peak from its own loop runs (8192 samples, 16 points per sample, the first 100 samples left out) and says so.
 
+The replay runs open loop, so the circuit's own resonator can ring past the model's. The bench therefore measures the circuit's differential peak over the stretch, and when it lies outside 1 to 1.05 times its aim, it scales the replay toward 1.025 times the aim and runs the corner again, at most twice. A corner whose peak stays outside fails, and only a run inside the band is judged.
+
 At each corner the bench prints the output common-mode error against output_cm (the highest and lowest value and the time average over the stretch) and the least saturation margin, |Vds| minus the model's vdss, with the device that sets it. A corner fails when either extreme of the common-mode error is beyond 30 mV, the output_cm row, or when a device keeps less than 50 mV of margin. tests/test_swing_build.py holds every corner to 20 mV, which leaves 10 mV of the row for mismatch, and to the 50 mV margin. Each ngspice run must end without a warning.
 
-### Figures of the present OA1
+### Figures before the detector change
 
-The figures come from `make swing-check` on commit 066a772 (run of 2026-12-20), before the detector is changed. The design swing came from the bench's own loop runs, 0.2114 V at ff_cold and 20 kHz, so the replay aims at 0.2643 V.
+The figures come from `make swing-check` on commit 066a772 (run of 2026-12-20), before the detector was changed and before the bench scaled its replay again. The design swing came from the bench's own loop runs, 0.2114 V at ff_cold and 20 kHz, so the replay aims at 0.2643 V.
 
 | corner | CM error, highest | CM error, lowest | CM error, average | least margin | device | differential peak | rms off the loop model |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -196,6 +198,22 @@ The figures come from `make swing-check` on commit 066a772 (run of 2026-12-20), 
 The output common mode stays within 11.6 mV of output_cm at every corner, so the 20 mV rule holds at this swing. The present coefficients give a smaller swing than the 0.26 to 0.30 V of the earlier ones, at which the detector's error reached tens of mV (design review, finding 13). Every corner fails on saturation instead. The cascodes M7 and M8 lose their drain voltage nearly one for one as their output falls. In the tt waveform of this run, M8 keeps 151.4 mV of margin at rest and OUTN falls to 0.4610 V, 139.0 mV below output_cm, which leaves about 12 mV by hand against 15.0 mV measured. At ss_cold and ss_hot the margin is negative.
 
 The replay's differential peak is 2.5 to 10.6 % above the aim, and its waveform is 2.5 to 4.2 % rms off the loop model. With the ideal OA1 of the tests the replay follows the model within 0.08 % (below), so this difference is that of OA1's netlist against its small-signal model. The replay has no loop around it to correct the difference. The bench runs on the schematic netlist, without layout parasitics or mismatch, and it replays only the band-edge input. In this run the bench took 46 s with two ngspice runs at once, 8 to 10 s each.
+
+### Figures after the detector change
+
+The figures come from `make swing-check` on the tree of commit 383e118 with the rescaling above (run of 2026-12-20), with the design swing of 0.2261 V from predict.tcl, so the replay aims at 0.2826 V. At ff_hot the first run peaked at 0.3121 V, 10.4 % above its aim, and was scaled by 0.928; the table gives the second run. Every corner passes.
+
+| corner | CM error, highest | CM error, lowest | CM error, average | least margin | device | differential peak | rms off the loop model |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +8.1 mV | +3.4 mV | +4.35 mV | 95.1 mV | M10 | 0.2923 V | 3.7 % |
+| ss_cold | +6.1 mV | +2.6 mV | +3.43 mV | 76.7 mV | M16 | 0.2917 V | 3.0 % |
+| ss_hot | +8.2 mV | +3.9 mV | +4.75 mV | 73.3 mV | M8 | 0.2956 V | 3.4 % |
+| ff_cold | +7.3 mV | +2.4 mV | +3.75 mV | 111.8 mV | M9 | 0.2928 V | 2.4 % |
+| ff_hot | +8.6 mV | +4.5 mV | +5.57 mV | 53.2 mV | M8 | 0.2897 V | 3.2 % |
+| sf | +8.4 mV | +3.6 mV | +4.62 mV | 90.1 mV | M10 | 0.2913 V | 4.0 % |
+| fs | +7.8 mV | +3.1 mV | +4.15 mV | 97.0 mV | M8 | 0.2922 V | 3.6 % |
+
+The output common mode stays within 8.6 mV of output_cm, about +4 mV of it at rest, which leaves about 21 mV of the 30 mV row for mismatch. The tightest device is the cascode M8 at ff_hot, with 53.2 mV. The whole bench took 40.6 s with two ngspice runs at once.
 
 ### Checks of the bench
 
