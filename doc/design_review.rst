@@ -196,8 +196,8 @@ The plan's review of the change that draws the network in rppd and places the NT
    * - 13
      - The CMFB detector pairs run in weak inversion and are linear over about 60 mV, while the loop drives the resonator's differential output to about 0.26 to 0.30 V at -1 dBFS. Under that swing the output common mode moves by tens of mV (-42 mV in a 20 kHz transient at ss_cold), while the row measured at rest reads 1.5 mV.
      - high
-     - Not built yet. The predict step must write the design swing, the detector must be linear over 1.25 times it, and the sizing's saturation check must cover the swing.
-     - Open under ``resonator:spec:output_cm``, ``resonator:spec:output_cm_mismatch`` and ``resonator:spec:cm_phase_margin``, whose reasons require a measurement under the design swing as well as at rest.
+     - The predict step writes the design swing (0.226 V for the first chip), the detector pairs are degenerated so that they stay linear over 1.25 times it, and the sizing checks saturation at both output extremes (section Review of OA1 under the chip's load and swing, case 0a).
+     - tests/test_swing_build.py and tests/test_swing_sweep_build.py at every corner. The signed-off rows are still open under ``resonator:spec:output_cm``, ``resonator:spec:output_cm_mismatch`` and ``resonator:spec:cm_phase_margin``, whose reasons require a measurement under the design swing as well as at rest.
    * - 14
      - The dc_gain row leaves out the integrator's load: the chip loads each OA1 output with R1 and R4 in parallel and with Cf, while the ota_ac bench loads R1 alone, so the in-place gain is several dB below the figure signed off.
      - high
@@ -206,8 +206,8 @@ The plan's review of the change that draws the network in rppd and places the NT
    * - 15
      - A full-scale sine into the stage with no DAC only clips it: about 15 uA peak flows into each virtual ground, which only the DAC can return, so every figure of such a bench describes a state the chip never reaches.
      - high
-     - Not built yet. A bench under swing must close the loop with a behavioural rest of the modulator or replay the loop model's DAC sequence into the summing nodes.
-     - Open under ``resonator:spec:output_cm``, whose reason requires the design swing of the loop.
+     - The swing bench (``make swing-check``) replays the loop model's input and DAC sequence into the summing nodes, scaled to 1.25 times the design swing. The signed-off cm bench is not built yet and must do the same.
+     - tests/test_swing_build.py at every corner; the row stays open under ``resonator:spec:output_cm``, whose reason requires the design swing of the loop.
    * - 16
      - The supply row fed with the ideal bias current never sees a bias 5 % high, which the bandgap's bench would accept and which adds about 2.5 uA at ff_cold.
      - medium
