@@ -29,17 +29,17 @@ With rhigh the factor spans 0.590 to 1.599, well beyond the ±30 % of time const
 
 ## First chip
 
-The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec with its loopfilter line {a1 0.86083 a2 0.36285 a3 0.029519 g1 0.0016502} and split smaller (branch i10-ota1, run of 2026-12-20), with the network in rppd, R4 held at 2 MOhm and OA1 as sized by gm/ID (6.5 MHz into 5 pF of wiring and Cf at typical, each output loaded by R1 and R4). The coefficients come from specs/ntf/mems_mic_20k.py (doc/loopfilter.md). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec with its loopfilter line {a1 0.86083 a2 0.36285 a3 0.029519 g1 0.0016502} and split smaller (the tree of commit 383e118, run of 2026-12-20), with the network in rppd, R4 held at 2 MOhm and OA1 as sized by gm/ID (6.5 MHz into 5 pF of wiring and Cf at typical, each output loaded by R1 and R4). The coefficients come from specs/ntf/mems_mic_20k.py (doc/loopfilter.md). The passive part of the pole frequency is the unit table's alone, and the shift is OA1's.
 
 | corner | pole frequency | passive part | shift | Q | margin | largest pole |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 19224 Hz | 19396 Hz | -0.88 % | 7.53 | 4.8 dB | 0.896 |
-| ss_cold | 16095 Hz | 16189 Hz | -0.58 % | 9.44 | 3.8 dB | 0.912 |
-| ss_hot | 15708 Hz | 15849 Hz | -0.89 % | 6.28 | 2.8 dB | 0.914 |
-| ff_cold | 23992 Hz | 24183 Hz | -0.79 % | 9.59 | 4.2 dB | 0.872 |
-| ff_hot | 23390 Hz | 23675 Hz | -1.20 % | 6.35 | 4.2 dB | 0.874 |
-| sf | 19222 Hz | 19396 Hz | -0.89 % | 7.53 | 4.8 dB | 0.896 |
-| fs | 19226 Hz | 19396 Hz | -0.87 % | 7.53 | 4.8 dB | 0.896 |
+| tt | 19226 Hz | 19396 Hz | -0.88 % | 7.52 | 4.8 dB | 0.896 |
+| ss_cold | 16096 Hz | 16189 Hz | -0.57 % | 9.43 | 3.8 dB | 0.912 |
+| ss_hot | 15710 Hz | 15849 Hz | -0.88 % | 6.27 | 2.8 dB | 0.914 |
+| ff_cold | 23994 Hz | 24183 Hz | -0.78 % | 9.57 | 4.2 dB | 0.872 |
+| ff_hot | 23393 Hz | 23675 Hz | -1.19 % | 6.34 | 4.2 dB | 0.874 |
+| sf | 19224 Hz | 19396 Hz | -0.89 % | 7.52 | 4.8 dB | 0.896 |
+| fs | 19228 Hz | 19396 Hz | -0.87 % | 7.52 | 4.8 dB | 0.896 |
 
 The loop is stable at every corner, and the largest closed-loop pole is 0.914 (ss_hot). The thermal floor is 6.70 uV (Ri 5.60 uV, OA1 3.53 uV, R1 0.89 uV, R3 0.54 uV). OA1's term is its own input noise as the sizing gives it, raised by the stage's noise gain 1 + Ri (1/R1 + s C1 + s C2/(1 + s R3 C2)), which grows with frequency. R1 is 1.887 MOhm, a fifth of the 9.31 MOhm of the earlier coefficients, because the smaller root puts G_DC at 39.9 instead of 196.6, so R1's noise term has grown from 0.40 to 0.89 uV.
 
