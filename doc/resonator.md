@@ -86,18 +86,18 @@ An unstable loop is refused before it runs. `swing` and `design_swing` stop with
 
 ### First chip
 
-The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec at commit 90bbd6f (run of 2026-12-20), with OA1 as sized by gm/ID.
+The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec on the tree of commit 383e118 (run of 2026-12-20), with OA1 as sized by gm/ID under the chip's load and with the degenerated detector. The run of commit 90bbd6f, before OA1's model took R4 and Cf in place of the resonator model, gave a design swing of 0.227 V.
 
 | corner | band edge | 1 kHz | peak | quantizer input |
 | --- | --- | --- | --- | --- |
-| tt | 0.219 V | 0.109 V | 0.219 V | 6.90 LSB |
-| ss_cold | 0.213 V | 0.091 V | 0.213 V | 6.85 LSB |
-| ss_hot | 0.203 V | 0.088 V | 0.203 V | 6.85 LSB |
-| ff_cold | 0.220 V | 0.142 V | 0.220 V | 7.26 LSB |
-| ff_hot | 0.227 V | 0.142 V | 0.227 V | 7.27 LSB |
-| sf | 0.213 V | 0.113 V | 0.213 V | 6.93 LSB |
-| fs | 0.220 V | 0.110 V | 0.220 V | 6.98 LSB |
+| tt | 0.217 V | 0.108 V | 0.217 V | 6.94 LSB |
+| ss_cold | 0.213 V | 0.087 V | 0.213 V | 6.85 LSB |
+| ss_hot | 0.207 V | 0.091 V | 0.207 V | 6.84 LSB |
+| ff_cold | 0.218 V | 0.140 V | 0.218 V | 7.34 LSB |
+| ff_hot | 0.226 V | 0.140 V | 0.226 V | 7.31 LSB |
+| sf | 0.218 V | 0.108 V | 0.218 V | 6.96 LSB |
+| fs | 0.220 V | 0.110 V | 0.220 V | 6.91 LSB |
 
-The design swing is 0.227 V (ff_hot), so 1.25 times it is 0.284 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners added 5.4 to 5.6 s to the predict step on one core, in timed calls of `::ammos::resonator::design_swing` on this build.
+The design swing is 0.226 V (ff_hot), so 1.25 times it is 0.283 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners added 5.4 to 5.6 s to the predict step on one core, in timed calls of `::ammos::resonator::design_swing` on this build.
 
 tests/test_swing_scipy.py runs the Loop model of tests/test_resonator_scipy.py at tt with the same settings and holds both peaks to within 2 % of predict.tcl and the quantizer input to within 0.05 LSB. On this build the two agree to the last printed digit, because they make the same codes, and the same run with K left in the output reads 0.437 V. tests/swing.test checks the volt scaling by hand on a stage that settles within 0.05 Ts, where the output is 0.25 step (u - v).
