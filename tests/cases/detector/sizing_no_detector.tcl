@@ -1,0 +1,2 @@
+# Sizing without detector ranges
+sizes {ibias 2e-6}

@@ -1,0 +1,2 @@
+# Detector range that is not a number
+detector {criterion {largest differential output at which each detector pair keeps 0.8 of its incremental gm at rest} corners {tt 0.331 ss_cold 0.3x}}
