@@ -759,18 +759,27 @@ proc ::ammos::ota::detector_ranges {sizes tables} {
 
 # Refuse a detector whose linear range at some corner is below the swing's
 # factor times a design swing
+# A plain decimal number that is neither infinite nor NaN
+proc ::ammos::ota::finite {value} {
+    if {![string is double -strict $value] || [string match -nocase *0x* $value]
+            || [string trim $value] ne $value || [string match -nocase *nan* $value]} {
+        return 0
+    }
+    return [expr {abs($value) < Inf}]
+}
+
 proc ::ammos::ota::check_range {ranges swing} {
     variable choice
-    if {![string is double -strict $swing] || !($swing > 0)} {
+    if {![finite $swing] || !($swing > 0)} {
         fail detector "the design swing '$swing' is not a positive number"
     }
-    if {[catch {dict get $ranges corners} corners] || ![dict size $corners]} {
+    if {[catch {dict get $ranges corners} corners] || [llength $corners] % 2 || ![dict size $corners]} {
         fail detector "sizing.tcl gives no detector range per corner"
     }
     set items {}
     dict for {corner range} $corners {
-        if {![string is double -strict $range]} {
-            fail detector "the detector range at $corner is '$range', not a number"
+        if {![finite $range]} {
+            fail detector "the detector range at $corner is '$range', not a finite number"
         }
         lappend items [list $corner $range]
     }

@@ -124,11 +124,14 @@ test detector-check-garbled "a range that is not a number is refused and named" 
     set result
 } -result {{AMMOS SIZE detector} 1 {AMMOS SIZE detector} 1 {AMMOS SIZE detector} 1}
 
-# A NaN range passes the string check and then stops the comparison with a
-# plain Tcl error, so only the failure itself is required here.
-test detector-check-nan "a range of NaN fails" -body {
-    catch {::ammos::ota::check_range {corners {tt 0.4 ss_hot NaN}} 0.2}
-} -result 1
+test detector-check-nonfinite "a range of NaN, Inf, 1e400, hexadecimal or padded is refused at its corner" -body {
+    set result {}
+    foreach range {NaN Inf 1e400 0x10 { 0.3}} {
+        lassign [detector_refusal {::ammos::ota::check_range [list corners [list tt 0.4 ss_hot $range]] 0.2}] code message
+        lappend result [expr {$code eq {AMMOS SIZE detector} && [string match "*at ss_hot*" $message]}]
+    }
+    set result
+} -result {1 1 1 1 1}
 
 test detector-check-missing "a missing or empty corners entry is refused" -body {
     set result {}
@@ -138,11 +141,9 @@ test detector-check-missing "a missing or empty corners entry is refused" -body 
     set result
 } -result [lrepeat 3 {AMMOS SIZE detector}]
 
-# A corners entry that is not a dictionary stops dict for with a plain Tcl
-# error, so only the failure itself is required here.
-test detector-check-odd "a corners entry of a corner without its range fails" -body {
-    catch {::ammos::ota::check_range {corners {tt}} 0.2}
-} -result 1
+test detector-check-odd "a corners entry of a corner without its range is refused" -body {
+    lindex [detector_refusal {::ammos::ota::check_range {corners {tt}} 0.2}] 0
+} -result {AMMOS SIZE detector}
 
 test detector-check-swing "a swing that is not a positive number is refused" -body {
     set result {}
