@@ -49,65 +49,60 @@ The Miller estimate leaves RZ out, so the zero does not land on the exact second
 
 ## Devices
 
-Widths and lengths are in um. `w` is the width of one instance with `ng` fingers, and an instance with `m` > 1 is drawn as m parallel units. The current is from the .op of the ota_ac configuration on the schematic netlist at tt, and gm/ID is the sizing's prediction at tt. The sizes are those for specs/mems_mic_20k.spec. The currents here and the headroom figures below come from one-off ngspice runs, not kept in the repository, of the ota_ac bench on the schematic netlist that `make` writes on commit b9c3f1a, with the models of each corner.
+Widths and lengths are in um. `w` is the width of one instance with `ng` fingers, and an instance with `m` > 1 is drawn as m parallel units. The sizes are those that `tclsh bin/ammos size specs/mems_mic_20k.spec` prints on commit adc746c. The current and gm/ID are from a one-off ngspice .op, not kept in the repository, of the committed ota_ac bench (R1, R4 and Cf on each output) on the schematic netlist of the same commit at tt, in which OA1 draws 48.96 uA from VDD with IBIAS counted. The current of an instance is its total over its fingers and units.
 
 | device | role | model | w | l | ng | m | current at tt | gm/ID at tt |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | bias | nmos | 1.92 | 2 | 1 | 1 | 2.00 uA | 14.4 |
-| MB2 | bias | nmos | 8.38 | 8 | 2 | 1 | 2.00 uA | 15.0 |
-| MB3 | bias | nmos | 8.38 | 8 | 2 | 1 | 2.07 uA | 15.0 |
-| MB4 | bias | nmos | 65.84 | 6 | 8 | 1 | 2.07 uA | 26.8 |
-| MB5 | pbias | pmos | 33.6 | 8 | 6 | 1 | 2.07 uA | 15.0 |
-| MT | tail | nmos | 50.28 | 8 | 12 | 1 | 12.45 uA | 15.0 |
-| M1, M2 | pair | nmos | 49.38 | 6 | 6 | 4 | 6.22 uA | 26.8 |
-| M3, M4 | load | pmos | 84 | 8 | 15 | 1 | 5.18 uA | 15.0 |
-| M5, M6 | driver | pmos | 57.72 | 1.5 | 12 | 1 | 13.16 uA | 17.0 |
-| M7, M8 | casc | nmos | 24.96 | 2 | 13 | 1 | 13.16 uA | 18.0 |
-| M9, M10 | sink | nmos | 54.47 | 8 | 13 | 1 | 13.16 uA | 15.0 |
-| M11 to M14 | cmfb | nmos | 16.46 | 6 | 2 | 1 | 0.52 uA | 26.8 |
-| M15, M16 | cmtail | nmos | 4.19 | 8 | 1 | 1 | 1.04 uA | 15.0 |
-| M17 to M20 | cmload | pmos | 15.8 | 4 | 4 | 1 | 1.03 to 1.04 uA | 18.5 |
-| CC1, CC2 | comp | cap_cmim | 26.58 | 26.58 | | 4 | 4.26 pF | |
-| RZ1, RZ2 | comp | rppd | 0.5 | 22.3 | | 1 | 11.46 kOhm | |
+| MB1 | bias | nmos | 2.79 | 8.0 | 1 | 1 | 0.70 uA | 14.8 |
+| MB2 | bias | nmos | 8.38 | 8.0 | 2 | 1 | 2.00 uA | 15.0 |
+| MB3 | bias | nmos | 8.38 | 8.0 | 2 | 1 | 2.08 uA | 14.8 |
+| MB4 | bias | nmos | 70.08 | 6.0 | 8 | 1 | 2.08 uA | 27.5 |
+| MB5 | pbias | pmos | 33.6 | 8.0 | 6 | 1 | 2.08 uA | 14.8 |
+| MB6 | pbias | pmos | 11.2 | 8.0 | 2 | 1 | 0.70 uA | 14.8 |
+| MT | tail | nmos | 50.28 | 8.0 | 12 | 1 | 12.46 uA | 14.8 |
+| M1, M2 | pair | nmos | 52.56 | 6.0 | 6 | 4 | 6.23 uA | 27.5 |
+| M3, M4 | load | pmos | 84.0 | 8.0 | 15 | 1 | 5.19 uA | 14.8 |
+| M5, M6 | driver | pmos | 62.14 | 1.5 | 13 | 1 | 13.82 uA | 17.1 |
+| M7, M8 | casc | nmos | 84.28 | 2.0 | 14 | 1 | 13.81 uA | 24.4 |
+| M9, M10 | sink | nmos | 58.66 | 8.0 | 14 | 1 | 13.81 uA | 15.0 |
+| M11 to M14 | cmfb | nmos | 8.76 | 6.0 | 1 | 1 | 1.04 uA | 20.6 |
+| M15, M16, M21, M22 | cmtail | nmos | 4.19 | 8.0 | 1 | 1 | 1.02 uA | 14.9 |
+| M17, M18 | cmload | pmos | 87.04 | 4.0 | 16 | 1 | 2.08 uA | 23.8 |
+| M19, M20 | cmload | pmos | 43.52 | 4.0 | 8 | 1 | 1.04 uA | 23.8 |
+| CC1, CC2 | comp | cap_cmim | 26.75 | 26.75 | | 4 | | |
+| RZ1, RZ2 | comp | rppd | 0.5 | 22.38 | | 1 | | |
+| RDA1 to RDA3, RDB1 to RDB3 | cmline | rppd | 0.5 | 85.22 | | 1 | | |
+| RB1 to RB5 | legline | rppd | 0.5 | 96.88 | | 1 | | |
 
-For the first chip OA1 is allotted 3.53 uV rms. The pair width is set against this share at a nominal drain voltage, so at the solved operating point the model gives 3.54 uV, and the sizing holds the total (6.64 uV) to the 8 uV limit rather than OA1 to its share. The tail takes 12 uA, the least current whose pair keeps the loop factor (3.56 pF of gate capacitance against 3.64 pF allowed), and the pair is 197.5 um wide per side, in four units of six fingers.
+For the first chip OA1 is allotted 3.41 uV rms (`ammos size` on commit adc746c). The pair width is set against this share at a nominal drain voltage, so at the solved operating point the model gives 3.42 uV, and the sizing holds the total (6.64 uV) to the 8 uV limit rather than OA1 to its share. The tail takes 12 uA, the least current whose pair keeps the loop factor, and the pair is 210.2 um wide per side, in four units of six fingers.
 
 ## Headroom at the worst corners
 
-The table lists Vds, the model's saturation voltage (vdss) and their difference for every device, from the .op of the ota_ac configuration on the schematic netlist, with R1 = 9.31 MOhm of the earlier coefficients and 5 pF per output and IBIAS scaled by the rppd factor. At ss_cold the supply is 1.08 V at -40 C, and at ff_hot it is 1.32 V at 85 C.
+The table lists Vds, the model's saturation voltage (vdss) and their difference for each device at rest, from a one-off .op, not kept in the repository, of the committed ota_ac bench (R1, R4 and Cf on each output, IBIAS scaled by the rppd factor) on the schematic netlist of commit adc746c. At ss_cold the supply is 1.08 V at -40 C, and at ff_hot it is 1.32 V at 85 C. The mirrored devices (M2, M4, M6, M8, M10, M13, M14, M16, M22, M20) match their partners.
 
 | device | Vds ss_cold | Vdsat ss_cold | margin ss_cold | Vds ff_hot | Vdsat ff_hot | margin ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | 0.431 | 0.116 | 0.314 | 0.297 | 0.177 | 0.120 |
+| MB1 | 0.365 | 0.115 | 0.250 | 0.265 | 0.177 | 0.088 |
 | MB2 | 0.338 | 0.115 | 0.223 | 0.231 | 0.174 | 0.057 |
-| MB3 | 0.322 | 0.115 | 0.207 | 0.464 | 0.174 | 0.290 |
-| MB4 | 0.261 | 0.088 | 0.173 | 0.495 | 0.132 | 0.362 |
-| MB5 | 0.497 | 0.114 | 0.383 | 0.361 | 0.166 | 0.196 |
-| MT | 0.322 | 0.115 | 0.207 | 0.465 | 0.174 | 0.290 |
-| M1, M2 | 0.273 | 0.088 | 0.185 | 0.520 | 0.132 | 0.388 |
-| M3, M4 | 0.484 | 0.114 | 0.370 | 0.336 | 0.166 | 0.170 |
-| M5, M6 | 0.480 | 0.106 | 0.374 | 0.719 | 0.154 | 0.566 |
-| M7, M8 | 0.237 | 0.105 | 0.133 | 0.323 | 0.155 | 0.168 |
-| M9, M10 | 0.363 | 0.115 | 0.248 | 0.278 | 0.174 | 0.103 |
-| M11, M13 | 0.292 | 0.088 | 0.203 | 0.538 | 0.132 | 0.406 |
-| M12, M14 | 0.292 | 0.088 | 0.204 | 0.539 | 0.132 | 0.407 |
-| M15, M16 | 0.323 | 0.115 | 0.208 | 0.465 | 0.174 | 0.291 |
-| M17 | 0.466 | 0.100 | 0.365 | 0.317 | 0.148 | 0.169 |
-| M18 | 0.466 | 0.100 | 0.365 | 0.316 | 0.148 | 0.168 |
-| M19, M20 | 0.484 | 0.100 | 0.384 | 0.336 | 0.148 | 0.188 |
+| MB3 | 0.325 | 0.115 | 0.210 | 0.468 | 0.174 | 0.293 |
+| MB4 | 0.258 | 0.088 | 0.170 | 0.491 | 0.132 | 0.359 |
+| MB5 | 0.497 | 0.114 | 0.383 | 0.362 | 0.166 | 0.196 |
+| MB6 | 0.551 | 0.114 | 0.437 | 0.878 | 0.166 | 0.712 |
+| MT | 0.325 | 0.115 | 0.210 | 0.468 | 0.174 | 0.294 |
+| M1 | 0.273 | 0.088 | 0.185 | 0.516 | 0.132 | 0.384 |
+| M3 | 0.481 | 0.114 | 0.367 | 0.336 | 0.166 | 0.170 |
+| M5 | 0.476 | 0.105 | 0.371 | 0.714 | 0.154 | 0.561 |
+| M7 | 0.391 | 0.090 | 0.301 | 0.331 | 0.137 | 0.194 |
+| M9 | 0.212 | 0.115 | 0.097 | 0.274 | 0.174 | 0.100 |
+| M11 | 0.362 | 0.097 | 0.265 | 0.646 | 0.146 | 0.501 |
+| M12 | 0.366 | 0.097 | 0.269 | 0.651 | 0.145 | 0.506 |
+| M15 | 0.290 | 0.115 | 0.175 | 0.412 | 0.174 | 0.238 |
+| M21 | 0.288 | 0.115 | 0.173 | 0.410 | 0.174 | 0.235 |
+| M17 | 0.428 | 0.088 | 0.340 | 0.261 | 0.132 | 0.129 |
+| M18 | 0.427 | 0.088 | 0.339 | 0.259 | 0.132 | 0.127 |
+| M19 | 0.481 | 0.088 | 0.393 | 0.336 | 0.132 | 0.203 |
 
-Every device keeps more than 50 mV. The smallest margin is that of the diode MB2 at ff_hot (57 mV), where the low threshold brings its Vgs close to the model's vdss. The sizing predicted 54 mV for it. Over all seven corners the smallest margin besides MB2 is that of MB4 at ss_hot (97 mV measured, 60 mV predicted), whose drain is vbp.
-
-| node | ss_cold | ff_hot |
-| --- | --- | --- |
-| input common mode | 0.600 | 0.600 |
-| tail (MT drain) | 0.322 | 0.465 |
-| first-stage output o1 | 0.596 | 0.984 |
-| output common mode | 0.600 | 0.601 |
-| cascode source xp (M9 drain) | 0.363 | 0.278 |
-| IBIAS pin (cascode gate) | 0.769 | 0.528 |
-
-At these two corners the sizing predicts o1, vbp and the cascode source within 6 mV. It puts the tail and vbm 25 to 48 mV high and the IBIAS pin 43 to 59 mV low, because the pair, MB4 and MB1 have their sources above ground while the tables hold the source at the bulk. Before the fingers were split the tail came within 21 mV, because the kit's model gives a wide finger a lower |Vgs| at the same current, which hid part of this error. In a one-off ngspice run at tt of one 49.38 um NMOS at L = 6 um, diode-connected at 6.2 uA, |Vgs| rose by 27 mV from 2 to 6 fingers. The high tail makes the predicted margin of M1 smaller than the real one and that of MT larger, and MT keeps more than 200 mV at every corner.
+Every device keeps more than 50 mV at rest. The smallest margins are those of the diode MB2 at ff_hot (57 mV), where the low threshold brings its Vgs close to the model's vdss, and of the cascode leg's diode MB1 at ff_hot (88 mV). The sink M9 keeps about 0.1 V at both corners, which the swing's low extreme shares with the cascode M7 (section Under the design swing). The node comparison between the sizing and ngspice that this section held for the earlier devices (commit b9c3f1a) has not been repeated.
 
 ## Results
 
