@@ -134,9 +134,9 @@ The figures in the next table are not signed off, and they were taken with the e
 
 The supply current includes IBIAS, which the testbench draws from VDD. At tt it splits into 12.6 uA of tail, 2 x 13.2 uA in the second stage, 2.1 uA in the CMFB tails, 2.1 uA for vbp and 2 uA of IBIAS. The sizing's three-pole model puts the differential margin 1 to 11 degrees above these figures (91.3 deg at tt, 86.1 deg at ff_cold), partly because it loads each output with 5 pF rather than with the network and 3 pF.
 
-The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from a one-off .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm on the schematic netlist of commit b9c3f1a. The pair devices give 1.55 uV each, the loads M3 and M4 1.61 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit. That run used the earlier coefficients and devices and has not been repeated; for the present sizes the sizing predicts 3.42 uV, and tests/ota.test's ngspice .noise of the ota_ac configuration gave 3.37 uV in the `make test` run of 2026-12-20 on commit 325e9a1.
+The input-referred noise of OA1 from 20 Hz to 20 kHz at tt is 3.50 uV rms, from a one-off .noise run of the ota_ac configuration with noiseless R1 = 9.31 MOhm on the schematic netlist of commit b9c3f1a. The pair devices give 1.55 uV each, the loads M3 and M4 1.61 uV each and M19 and M20 1.06 uV each. The sizing predicted 3.54 uV. With the resistor terms (Ri 5.60 uV, R1 0.40 uV, R3 0.30 uV) the total comes to 6.6 uV against the 8 uV limit. That run used the earlier coefficients and devices and has not been repeated; for the present sizes the sizing predicts 3.42 uV, and tests/ota.test's ngspice .noise of the ota_ac configuration gave 3.37 uV in the CI run of 2026-12-20 on commit adc746c.
 
-tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm), R4 (2 MOhm), Cf and 5 pF. In the `make check` run of 2026-12-20 on branch i10-ota1 the DC gain was 74.54 dB against 73.89 dB, the unity-gain frequency 6.50 MHz against 6.99 MHz, the supply current 46.0 uA against 47.0 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
+tests/ota.test compares the sizing at tt with ngspice on the schematic netlist that xschem writes, in the ota_ac configuration with the first chip's R1 (1.887 MOhm), R4 (2 MOhm), Cf and 5 pF. In the CI run of 2026-12-20 on commit adc746c the DC gain was 74.57 dB against 73.86 dB, the unity-gain frequency 6.51 MHz against 6.90 MHz, the supply current 48.67 uA against 48.96 uA and the input noise 3.42 uV against 3.37 uV (sizing first). The test allows 3 dB, 30 %, 15 % and 30 %.
 
 The mismatch and transient runs that were made on the hand-sized OA1 have not been repeated for these sizes.
 
