@@ -35,7 +35,7 @@ namespace eval ::ammos::layout {
         port_reach    2.0
         block_gap     3.0
         unit_width    60.0
-        row_width     130.0
+        row_width     265.0
     }
 
     # Kit generator geometry: gate edge to S/D and to poly contact centres,
@@ -43,6 +43,10 @@ namespace eval ::ammos::layout {
     variable gate_to_diffcont 0.19
     variable gate_to_polycont 0.22
     variable res_contact 0.24
+
+    # Nets of the left half, each followed by its image in the right half
+    # (the detector lines' inner nets rda1, rdb1, ... pair up by number)
+    variable halves {INP INN o1m o1p zp zn OUTP OUTN xp xn SENSEP SENSEN cta ctb cra crb}
 }
 
 # Rule lookup
@@ -230,25 +234,130 @@ proc ::ammos::layout::interleave {lists} {
     return $result
 }
 
-# Group the records into blocks of rows
+# Mirror image of a net, the net itself when both halves share it
+proc ::ammos::layout::mirror_net {net} {
+    variable halves
+    set index [lsearch -exact $halves $net]
+    if {$index >= 0} {
+        return [lindex $halves [expr {$index ^ 1}]]
+    }
+    if {[regexp {^rd([ab])([0-9]+)$} $net -> half number]} {
+        return rd[expr {$half eq "a" ? "b" : "a"}]$number
+    }
+    return $net
+}
+
+# Half that a net belongs to: left, right or both
+proc ::ammos::layout::net_side {net} {
+    variable halves
+    set index [lsearch -exact $halves $net]
+    if {$index >= 0} {
+        return [expr {$index % 2 ? "right" : "left"}]
+    }
+    if {[regexp {^rd([ab])[0-9]+$} $net -> half]} {
+        return [expr {$half eq "a" ? "left" : "right"}]
+    }
+    return both
+}
+
+# Half that a record belongs to, from the nets on its pins
+proc ::ammos::layout::record_side {record} {
+    set sides {}
+    foreach net [dict values [dict get $record pins]] {
+        set side [net_side $net]
+        if {$side ne "both" && $side ni $sides} {
+            lappend sides $side
+        }
+    }
+    if {[llength $sides] > 1} {
+        error "ota1 layout: [dict get $record name] has nets of both halves"
+    }
+    if {![llength $sides]} {
+        return both
+    }
+    return [lindex $sides 0]
+}
+
+# Right-hand record that mirrors a left-hand one
+proc ::ammos::layout::partner {record records} {
+    set pins {}
+    dict for {key net} [dict get $record pins] {
+        dict set pins $key [mirror_net $net]
+    }
+    foreach other $records {
+        if {[dict get $other role] eq [dict get $record role]
+                && [dict get $other model] eq [dict get $record model]
+                && [dict get $other params] eq [dict get $record params]
+                && [dict get $other pins] eq $pins} {
+            return $other
+        }
+    }
+    error "ota1 layout: [dict get $record name] has no mirror image in the other half"
+}
+
+# Mirror the terminals of a unit about its own centre
+proc ::ammos::layout::mirror_unit {unit} {
+    set terminals {}
+    foreach terminal [dict get $unit terminals] {
+        set x [lindex $terminal 2]
+        lappend terminals [lreplace $terminal 2 2 [expr {$x == 0 ? 0.0 : -$x}]]
+    }
+    return [dict replace $unit terminals $terminals]
+}
+
+# Group the records into blocks
 #
 # The input pair is one block of two rows (ABBA over BAAB, a dummy at each
 # row end) inside the substrate guard ring. Every other role gets a block
-# of its own, one row that plan folds to width: NMOS in a substrate-tap
+# of its own: the units that both halves share, and the units of each
+# left-hand record beside those of its mirror image. The resistors share one
+# block, because their rows are tall and narrow. NMOS sit in a substrate-tap
 # ring, PMOS in an n-well with an n-tap ring, resistors and capacitors
 # without a ring.
 proc ::ammos::layout::blocks {records} {
     set pair {}
-    set groups [dict create]
+    set keys {}
+    set shared [dict create]
+    set lefts [dict create]
+    set rights [dict create]
+    set mirrored {}
     foreach record $records {
-        set unit_list [device_units $record]
         if {[dict get $record role] eq "pair"} {
-            lappend pair $unit_list
+            lappend pair [device_units $record]
             continue
         }
+        set side [record_side $record]
+        if {$side eq "right"} {
+            continue
+        }
+        set unit_list [device_units $record]
         set first [lindex $unit_list 0]
-        set key [list [dict get $first kind] [dict get $record role] [dict get $first body]]
-        dict lappend groups $key $unit_list
+        set kind [dict get $first kind]
+        set group [expr {$kind eq "res" ? "lines" : [dict get $record role]}]
+        set key [list $kind $group [dict get $first body]]
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+        if {$side eq "both"} {
+            dict lappend shared $key $unit_list
+            continue
+        }
+        set image [partner $record $records]
+        lappend mirrored [dict get $image name]
+        set left {}
+        foreach unit $unit_list {
+            lappend left [mirror_unit $unit]
+        }
+        dict lappend lefts $key $left
+        dict lappend rights $key [device_units $image]
+    }
+
+    # Every right-hand record must be the image of a left-hand one
+    foreach record $records {
+        if {[dict get $record role] ne "pair" && [record_side $record] eq "right"
+                && [dict get $record name] ni $mirrored} {
+            error "ota1 layout: [dict get $record name] has no mirror image in the other half"
+        }
     }
 
     if {[llength $pair] != 2} {
@@ -271,12 +380,13 @@ proc ::ammos::layout::blocks {records} {
     set bottom_row [list [dummy $unit_a DUMMY_3 $ground] \
         [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] \
         [dummy $unit_a DUMMY_4 $ground]]
-    set pair_block [dict create cell ota1_pair rows [list $top_row $bottom_row] \
+    set pair_block [dict create cell ota1_pair \
+        rows [list [list $top_row {} {}] [list $bottom_row {} {}]] \
         ring ptap ring_net $ground guard 1]
 
     # Order the blocks from the top: PMOS, the pair, NMOS, resistors, capacitors
     set order {pmos {} pair {} nmos {} res {} cap {}}
-    dict for {key lists} $groups {
+    foreach key $keys {
         lassign $key kind role body
         switch -- $kind {
             nmos {
@@ -288,7 +398,16 @@ proc ::ammos::layout::blocks {records} {
             pmos {set ring ntap}
             default {set ring none}
         }
-        set block [dict create cell ota1 rows [list [interleave $lists]] \
+        set part {}
+        foreach name {shared lefts rights} {
+            set lists {}
+            if {[dict exists [set $name] $key]} {
+                set lists [dict get [set $name] $key]
+            }
+            lappend part [interleave $lists]
+        }
+        lassign $part centre left right
+        set block [dict create cell ota1 centre $centre left $left right $right \
             ring $ring ring_net $body guard 0]
         dict lappend order $kind $block
     }
@@ -301,17 +420,29 @@ proc ::ammos::layout::blocks {records} {
     return $result
 }
 
+# Every unit of a block
+proc ::ammos::layout::block_units {block} {
+    if {[dict exists $block rows]} {
+        set units {}
+        foreach row [dict get $block rows] {
+            foreach part $row {
+                lappend units {*}$part
+            }
+        }
+        return $units
+    }
+    return [concat [dict get $block centre] [dict get $block left] [dict get $block right]]
+}
+
 # All nets in trunk order: ports first, then inner nets
 proc ::ammos::layout::net_order {blocks ports} {
     set inner {}
     foreach block $blocks {
-        foreach row [dict get $block rows] {
-            foreach unit $row {
-                foreach terminal [dict get $unit terminals] {
-                    set net [lindex $terminal 0]
-                    if {$net ni $ports && $net ni $inner} {
-                        lappend inner $net
-                    }
+        foreach unit [block_units $block] {
+            foreach terminal [dict get $unit terminals] {
+                set net [lindex $terminal 0]
+                if {$net ni $ports && $net ni $inner} {
+                    lappend inner $net
                 }
             }
         }
@@ -323,6 +454,212 @@ proc ::ammos::layout::net_order {blocks ports} {
     return [concat $ports [lsort $inner]]
 }
 
+# Gap between the units of a row
+proc ::ammos::layout::gap {units} {
+    set kind [dict get [lindex $units 0] kind]
+    return [rule [expr {$kind eq "cap" ? "cap_gap" : "unit_gap"}]]
+}
+
+# Width of a row with its shared units across the axis and the halves outside
+proc ::ammos::layout::span {centre side bboxes} {
+    set width [row_width $centre $bboxes]
+    if {![llength $side]} {
+        return $width
+    }
+    set gap [gap $side]
+    set half [row_width $side $bboxes]
+    if {![llength $centre]} {
+        return [expr {2 * $half + $gap}]
+    }
+    return [expr {$width + 2 * ($gap + $half)}]
+}
+
+# Fold a block into rows no wider than fold, shared units first
+proc ::ammos::layout::fold_rows {block fold bboxes} {
+    set rows {}
+    set centre {}
+    foreach unit [dict get $block centre] {
+        if {[llength $centre] && [row_width [concat $centre [list $unit]] $bboxes] > $fold} {
+            lappend rows [list $centre {} {}]
+            set centre {}
+        }
+        lappend centre $unit
+    }
+    set left {}
+    set right {}
+    foreach image [dict get $block left] unit [dict get $block right] {
+        if {([llength $centre] || [llength $right])
+                && [span $centre [concat $right [list $unit]] $bboxes] > $fold} {
+            lappend rows [list $centre $left $right]
+            set centre {}
+            set left {}
+            set right {}
+        }
+        lappend left $image
+        lappend right $unit
+    }
+    if {[llength $centre] || [llength $right]} {
+        lappend rows [list $centre $left $right]
+    }
+    return $rows
+}
+
+# Place a unit with its outline starting at x
+proc ::ammos::layout::place_at {unit x bboxes} {
+    lassign [dict get $bboxes [unit_key $unit]] bx1 by1 bx2 by2 ax ay
+    dict set unit ox [snap [expr {$x - $bx1}]]
+    dict set unit outline [list $bx1 $by1 $bx2 $by2 $ax $ay]
+    return $unit
+}
+
+# Place one row about the axis x = 0
+#
+# The shared units are centred on the axis. Right-hand units follow them
+# outwards, and each left-hand unit takes the mirror image of its partner's
+# place.
+proc ::ammos::layout::place_row {centre left right bboxes} {
+    set units {}
+    set height 0.0
+    foreach unit [concat $centre $right] {
+        lassign [dict get $bboxes [unit_key $unit]] bx1 by1 bx2 by2
+        set height [expr {max($height, $by2 - $by1)}]
+    }
+
+    # Centre the shared units
+    set gap [gap [concat $centre $right]]
+    set start [snap [expr {-[row_width $centre $bboxes] / 2.0}]]
+    set x $start
+    foreach unit $centre {
+        lassign [dict get $bboxes [unit_key $unit]] bx1 by1 bx2 by2
+        if {$x > $start} {
+            set x [snap [expr {$x + $gap}]]
+        }
+        lappend units [place_at $unit $x $bboxes]
+        set x [snap [expr {$x + $bx2 - $bx1}]]
+    }
+    set low $start
+    set high $x
+
+    # Mirror the halves outwards
+    if {[llength $centre]} {
+        set x [snap [expr {max($x, -$start) + $gap}]]
+    } else {
+        set x [snap [expr {$gap / 2.0}]]
+    }
+    foreach image $left unit $right {
+        lassign [dict get $bboxes [unit_key $unit]] bx1 by1 bx2 by2
+        set end [snap [expr {$x + $bx2 - $bx1}]]
+        lappend units [place_at $unit $x $bboxes]
+        lappend units [place_at $image [expr {-$end}] $bboxes]
+        set low [expr {min($low, -$end)}]
+        set high [expr {max($high, $end)}]
+        set x [snap [expr {$end + $gap}]]
+    }
+    return [dict create units $units height $height low $low high $high]
+}
+
+# Stub ends of one side of a row, as net, x and half width
+proc ::ammos::layout::reaches {row side} {
+    set result {}
+    foreach unit [dict get $row units] {
+        lassign [dict get $unit outline] bx1 by1 bx2 by2 ax ay
+        foreach terminal [dict get $unit terminals] {
+            lassign $terminal net way tx ty start
+            if {$way ne $side} {
+                continue
+            }
+            set half [expr {[rule [expr {$start in {tm1 m5} ? "cap_stub" : "stub"}]] / 2.0}]
+            lappend result $net [expr {[dict get $unit ox] + $ax + $tx}] $half
+        }
+    }
+    return $result
+}
+
+# Horizontal extent of each net's track in one channel
+#
+# A track runs from its trunk to its farthest stub: from the left edge for
+# a left-hand net, to the right edge for a right-hand one, and edge to edge
+# for a net that both halves share.
+proc ::ammos::layout::spans {reaches trunks} {
+    set lows [dict create]
+    set highs [dict create]
+    foreach {net x half} $reaches {
+        set low [expr {$x - $half}]
+        set high [expr {$x + $half}]
+        if {![dict exists $lows $net] || [dict get $lows $net] > $low} {
+            dict set lows $net $low
+        }
+        if {![dict exists $highs $net] || [dict get $highs $net] < $high} {
+            dict set highs $net $high
+        }
+    }
+    set result [dict create]
+    dict for {net low} $lows {
+        set ends [dict get $trunks $net]
+        switch -- [net_side $net] {
+            left {set span [list [lindex $ends 0 0] [dict get $highs $net]]}
+            right {set span [list $low [lindex $ends end 1]]}
+            default {set span [list [lindex $ends 0 0] [lindex $ends end 1]]}
+        }
+        dict set result $net $span
+    }
+    return $result
+}
+
+# Place the trunks in slots outside inner, mirrored about the axis
+#
+# A net of one half gets a trunk on its own side and its image the same
+# slot on the other. A shared net gets a trunk on each side. Ports take the
+# outer slots.
+proc ::ammos::layout::trunks {nets supplies inner} {
+    set groups {}
+    foreach net $nets {
+        set image [mirror_net $net]
+        switch -- [net_side $net] {
+            left {
+                if {$image ni $nets} {
+                    error "ota1 layout: net $net has no image $image in the other half"
+                }
+                lappend groups [list $net $image]
+            }
+            right {
+                if {$image ni $nets} {
+                    error "ota1 layout: net $net has no image $image in the other half"
+                }
+            }
+            default {lappend groups [list $net $net]}
+        }
+    }
+
+    set widths {}
+    set total [expr {-[rule trunk_gap]}]
+    foreach group $groups {
+        set width [rule trunk]
+        if {[lindex $group 0] in $supplies} {
+            set width [rule supply_trunk]
+        }
+        lappend widths $width
+        set total [expr {$total + $width + [rule trunk_gap]}]
+    }
+
+    set trunks [dict create]
+    set x [snap [expr {$inner + $total}]]
+    foreach group $groups width $widths {
+        lassign $group left right
+        set x1 [snap [expr {$x - $width}]]
+        set east [list $x1 $x]
+        set west [list [expr {-$x}] [expr {-$x1}]]
+        if {$left eq $right} {
+            dict set trunks $left [list $west $east]
+        } else {
+            dict set trunks $left [list $west]
+            dict set trunks $right [list $east]
+        }
+        set x [snap [expr {$x1 - [rule trunk_gap]}]]
+    }
+    return $trunks
+}
+
 # Place everything and route it
 #
 # bboxes maps each unit key to the gencell outline {x1 y1 x2 y2} relative
@@ -330,6 +667,7 @@ proc ::ammos::layout::net_order {blocks ports} {
 # instances, shapes (painted first), contacts (painted after the metals),
 # ring drawings and port labels, all in the coordinates of ota1. ota1_pair
 # is placed at the origin, so its own coordinates are those of ota1 too.
+# The axis of the input pair is x = 0.
 proc ::ammos::layout::plan {records ports bboxes} {
     set blocks [blocks $records]
     set nets [net_order $blocks $ports]
@@ -342,72 +680,45 @@ proc ::ammos::layout::plan {records ports bboxes} {
         }
     }
 
-    # Lay out the trunks from the left edge
-    set trunks [dict create]
-    set x 0.0
-    foreach net $nets {
-        set width [expr {$net in $supplies ? [rule supply_trunk] : [rule trunk]}]
-        dict set trunks $net [list $x [snap [expr {$x + $width}]]]
-        set x [snap [expr {$x + $width + [rule trunk_gap]}]]
-    }
-    set x0 [snap [expr {$x + [rule trunk_clear] + [rule well_margin] \
-        + [rule ntap] + [rule ring_clear]}]]
-
     # Fold long rows, to the input pair's width at least
     set fold [rule row_width]
     foreach block $blocks {
         if {[dict get $block guard]} {
             foreach row [dict get $block rows] {
-                set fold [expr {max($fold, [row_width $row $bboxes])}]
+                set fold [expr {max($fold, [row_width [lindex $row 0] $bboxes])}]
             }
         }
-    }
-    set folded {}
-    foreach block $blocks {
-        if {![dict get $block guard]} {
-            set rows {}
-            set row {}
-            foreach unit [lindex [dict get $block rows] 0] {
-                if {[llength $row] && [row_width [concat $row [list $unit]] $bboxes] > $fold} {
-                    lappend rows $row
-                    set row {}
-                }
-                lappend row $unit
-            }
-            lappend rows $row
-            dict set block rows $rows
-        }
-        lappend folded $block
     }
 
-    # Place units along each row
+    # Place the rows of every block about the axis
     set placed {}
-    foreach block $folded {
-        set rows {}
-        set right $x0
-        foreach row [dict get $block rows] {
-            set x $x0
-            set height 0.0
-            set row_units {}
-            foreach unit $row {
-                lassign [dict get $bboxes [unit_key $unit]] bx1 by1 bx2 by2 ax ay
-                set gap [expr {[dict get $unit kind] eq "cap" ? [rule cap_gap] : [rule unit_gap]}]
-                if {$x > $x0} {
-                    set x [snap [expr {$x + $gap}]]
-                }
-                dict set unit ox [snap [expr {$x - $bx1}]]
-                dict set unit outline [list $bx1 $by1 $bx2 $by2 $ax $ay]
-                set x [snap [expr {$x + $bx2 - $bx1}]]
-                set height [expr {max($height, $by2 - $by1)}]
-                lappend row_units $unit
-            }
-            set right [expr {max($right, $x)}]
-            lappend rows [dict create units $row_units height $height]
+    set edge 0.0
+    foreach block $blocks {
+        if {[dict get $block guard]} {
+            set rows [dict get $block rows]
+        } else {
+            set rows [fold_rows $block $fold $bboxes]
         }
-        dict set block rows $rows
-        dict set block right $right
+        set placed_rows {}
+        set low 0.0
+        set high 0.0
+        foreach row $rows {
+            set placed_row [place_row {*}$row $bboxes]
+            lappend placed_rows $placed_row
+            set low [expr {min($low, [dict get $placed_row low])}]
+            set high [expr {max($high, [dict get $placed_row high])}]
+        }
+        dict set block rows $placed_rows
+        dict set block low $low
+        dict set block high $high
+        set edge [expr {max($edge, -$low, $high)}]
         lappend placed $block
     }
+
+    # Place the trunks outside the widest ring
+    set inner [snap [expr {$edge + [rule ring_clear] + [rule ntap] \
+        + [rule well_margin] + [rule trunk_clear]}]]
+    set trunks [trunks $nets $supplies $inner]
 
     # Stack the blocks downwards from y = 0
     set y 0.0
@@ -427,6 +738,12 @@ proc ::ammos::layout::plan {records ports bboxes} {
         set rows [dict get $block rows]
         set last [expr {[llength $rows] - 1}]
         set cell [dict get $block cell]
+        set left [snap [expr {[dict get $block low] - [rule ring_clear] - $ring_width}]]
+        set right [snap [expr {[dict get $block high] + [rule ring_clear] + $ring_width}]]
+        set tie_reaches {}
+        foreach x [list [expr {$left + $ring_width / 2.0}] [expr {$right - $ring_width / 2.0}]] {
+            lappend tie_reaches $ring_net $x [expr {[rule ring_stub] / 2.0}]
+        }
 
         for {set i 0} {$i <= $last} {incr i} {
             set row [lindex $rows $i]
@@ -435,22 +752,15 @@ proc ::ammos::layout::plan {records ports bboxes} {
             if {$i > 0} {
                 set y [expr {$y - [rule channel_clear]}]
             }
-            set up_nets {}
-            foreach unit [dict get $row units] {
-                foreach terminal [dict get $unit terminals] {
-                    if {[lindex $terminal 1] eq "up"} {
-                        lappend up_nets [lindex $terminal 0]
-                    }
-                }
-            }
+            set up [reaches $row up]
             if {$i == 0 && $ring ne "none"} {
-                lappend up_nets $ring_net
+                lappend up {*}$tie_reaches
             }
             set top_channel [llength $channels]
             if {$i == 0} {
                 set ring_channel $top_channel
             }
-            lassign [channel $nets $up_nets $supplies $y] channel y
+            lassign [channel $nets [spans $up $trunks] $supplies $y] channel y
             lappend channels $channel
             set y [expr {$y - [rule channel_clear]}]
             if {$i == 0 && $ring ne "none"} {
@@ -464,22 +774,15 @@ proc ::ammos::layout::plan {records ports bboxes} {
             set centre [expr {($row_top + $y) / 2.0}]
 
             # Stack the channel below the row
-            set down_nets {}
-            foreach unit [dict get $row units] {
-                foreach terminal [dict get $unit terminals] {
-                    if {[lindex $terminal 1] eq "down"} {
-                        lappend down_nets [lindex $terminal 0]
-                    }
-                }
-            }
+            set down [reaches $row down]
             if {$i == $last && $ring ne "none"} {
-                lappend down_nets $ring_net
+                lappend down {*}$tie_reaches
                 set y [expr {$y - [rule ring_clear] - $ring_width}]
                 set ring_bottom $y
             }
             set y [expr {$y - [rule channel_clear]}]
             set bottom_channel [llength $channels]
-            lassign [channel $nets $down_nets $supplies $y] channel y
+            lassign [channel $nets [spans $down $trunks] $supplies $y] channel y
             lappend channels $channel
 
             # Record the instances and their stubs
@@ -505,15 +808,15 @@ proc ::ammos::layout::plan {records ports bboxes} {
             }
         }
 
-        # Outline the ring and its two corner ties
+        # Outline the ring and tie it at its four corners
         if {$ring ne "none"} {
-            set left [snap [expr {$x0 - [rule ring_clear] - $ring_width}]]
-            set right [snap [expr {[dict get $block right] + [rule ring_clear] + $ring_width}]]
             set rect [list $left [snap $ring_bottom] $right [snap $ring_top]]
-            set tie_x [expr {$left + $ring_width / 2.0}]
-            set ties [list \
-                [list $ring_net $ring_channel $tie_x [expr {$ring_top - $ring_width / 2.0}] up] \
-                [list $ring_net $bottom_channel $tie_x [expr {$ring_bottom + $ring_width / 2.0}] down]]
+            set ties {}
+            foreach x [list [expr {$left + $ring_width / 2.0}] [expr {$right - $ring_width / 2.0}]] {
+                lappend ties \
+                    [list $ring_net $ring_channel $x [expr {$ring_top - $ring_width / 2.0}] up] \
+                    [list $ring_net $bottom_channel $x [expr {$ring_bottom + $ring_width / 2.0}] down]
+            }
             lappend rings [dict create cell $cell kind $ring net $ring_net \
                 rect $rect width $ring_width ties $ties guard [dict get $block guard]]
         }
@@ -535,19 +838,35 @@ proc ::ammos::layout::row_width {row bboxes} {
 }
 
 # Stack the tracks of one channel downwards from y
-proc ::ammos::layout::channel {nets channel_nets supplies y} {
+#
+# Each track is {y1 y2 x1 x2}. A net and its image share one track when
+# their spans stay apart.
+proc ::ammos::layout::channel {nets spans supplies y} {
     set tracks [dict create]
     set first 1
     foreach net $nets {
-        if {$net ni $channel_nets} {
+        if {![dict exists $spans $net] || [dict exists $tracks $net]} {
             continue
+        }
+        set members [list $net]
+        set image [mirror_net $net]
+        if {$image ne $net && [dict exists $spans $image]} {
+            lassign [dict get $spans $net] a1 a2
+            lassign [dict get $spans $image] b1 b2
+            set gap [rule track_gap]
+            if {$a2 + $gap <= $b1 || $b2 + $gap <= $a1} {
+                lappend members $image
+            }
         }
         if {!$first} {
             set y [expr {$y - [rule track_gap]}]
         }
         set first 0
         set width [expr {$net in $supplies ? [rule supply_track] : [rule track]}]
-        dict set tracks $net [list [snap [expr {$y - $width}]] [snap $y]]
+        foreach member $members {
+            dict set tracks $member [concat [snap [expr {$y - $width}]] [snap $y] \
+                [dict get $spans $member]]
+        }
         set y [expr {$y - $width}]
     }
     return [list $tracks $y]
@@ -689,52 +1008,41 @@ proc ::ammos::layout::route {channels stubs rings instances trunks ports nets} {
     set contacts {}
     set wires {}
 
-    # Draw the stubs and note how far right each track must run
-    set extent [dict create]
+    # Draw the stubs
     foreach stub $stubs {
         lassign $stub net index x y yend start side
         set track [dict get [lindex $channels $index] $net]
         lassign [stub $start $side $x $y $yend $track] stub_shapes stub_contacts
-        set half [expr {[rule [expr {$start in {tm1 m5} ? "cap_stub" : "stub"}]] / 2.0}]
         lappend shapes {*}$stub_shapes
         lappend contacts {*}$stub_contacts
         foreach shape $stub_shapes {
             lappend wires [concat $net $shape]
-        }
-        set key [list $index $net]
-        set right [expr {$x + $half}]
-        if {![dict exists $extent $key] || [dict get $extent $key] < $right} {
-            dict set extent $key $right
         }
     }
     set ring_drawings {}
     foreach ring $rings {
         foreach tie [dict get $ring ties] {
             lassign $tie net index x y side
-            set key [list $index $net]
             set track [dict get [lindex $channels $index] $net]
             foreach shape [lindex [stub m1 $side $x $y {} $track] 0] {
                 lappend wires [concat $net $shape]
-            }
-            set right [expr {$x + [rule ring_stub] / 2.0}]
-            if {![dict exists $extent $key] || [dict get $extent $key] < $right} {
-                dict set extent $key $right
             }
         }
         lappend ring_drawings [ring_drawing $ring $channels]
     }
 
-    # Run each track from its trunk to its last stub
+    # Draw the tracks and drop them onto their trunks
     set spans [dict create]
     set top 0.0
     for {set index 0} {$index < [llength $channels]} {incr index} {
         dict for {net track} [lindex $channels $index] {
-            lassign $track ty1 ty2
-            lassign [dict get $trunks $net] tx1 tx2
-            set right [dict get $extent [list $index $net]]
-            lappend shapes [rect m4 $tx1 $ty1 $right $ty2]
-            lappend contacts [rect via3 $tx1 $ty1 $tx2 $ty2]
-            lappend wires [concat $net [rect m4 $tx1 $ty1 $right $ty2]]
+            lassign $track ty1 ty2 x1 x2
+            lappend shapes [rect m4 $x1 $ty1 $x2 $ty2]
+            lappend wires [concat $net [rect m4 $x1 $ty1 $x2 $ty2]]
+            foreach trunk [dict get $trunks $net] {
+                lassign $trunk tx1 tx2
+                lappend contacts [rect via3 $tx1 $ty1 $tx2 $ty2]
+            }
             dict lappend spans $net $ty1 $ty2
             set top [expr {max($top, $ty2)}]
         }
@@ -744,7 +1052,6 @@ proc ::ammos::layout::route {channels stubs rings instances trunks ports nets} {
     set top [snap [expr {$top + [rule port_reach]}]]
     set labels {}
     foreach net $nets {
-        lassign [dict get $trunks $net] tx1 tx2
         if {[dict exists $spans $net]} {
             set ys [lsort -real [dict get $spans $net]]
             set low [lindex $ys 0]
@@ -754,15 +1061,19 @@ proc ::ammos::layout::route {channels stubs rings instances trunks ports nets} {
             set high $low
         }
         set index [lsearch -exact $ports $net]
-        if {$index >= 0} {
-            set high $top
-            lappend labels [list $net [expr {$index + 1}] \
-                [rect m3 $tx1 [expr {$top - 0.5}] $tx2 $top]]
-        }
-        if {$high > $low} {
-            set low [expr {min($low, $high - 1.0)}]
-            lappend shapes [rect m3 $tx1 $low $tx2 $high]
-            lappend wires [concat $net [rect m3 $tx1 $low $tx2 $high]]
+        foreach trunk [dict get $trunks $net] {
+            lassign $trunk tx1 tx2
+            set trunk_high $high
+            if {$index >= 0} {
+                set trunk_high $top
+                lappend labels [list $net [expr {$index + 1}] \
+                    [rect m3 $tx1 [expr {$top - 0.5}] $tx2 $top]]
+            }
+            if {$trunk_high > $low} {
+                set trunk_low [expr {min($low, $trunk_high - 1.0)}]
+                lappend shapes [rect m3 $tx1 $trunk_low $tx2 $trunk_high]
+                lappend wires [concat $net [rect m3 $tx1 $trunk_low $tx2 $trunk_high]]
+            }
         }
     }
     check_clearance $wires
@@ -819,12 +1130,10 @@ proc ::ammos::layout::paint_list {list} {
 proc ::ammos::layout::measure {records} {
     set keys {}
     foreach block [blocks $records] {
-        foreach row [dict get $block rows] {
-            foreach unit $row {
-                set key [unit_key $unit]
-                if {$key ni $keys} {
-                    lappend keys $key
-                }
+        foreach unit [block_units $block] {
+            set key [unit_key $unit]
+            if {$key ni $keys} {
+                lappend keys $key
             }
         }
     }
