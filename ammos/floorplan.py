@@ -11,6 +11,9 @@ LAMBDA_UM = 0.01
 # Largest difference of two distances from the axis, in um (two grid steps)
 TOLERANCE_UM = 0.01
 
+# Rounding allowance of the comparisons, far below one grid step
+ROUNDING_UM = 1e-9
+
 PIN_PAIRS = [("INP", "INN"), ("OUTP", "OUTN"), ("SENSEP", "SENSEN")]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "SENSEP", "SENSEN", "VCM", "IBIAS", "VDD", "VSS"]
 
@@ -165,6 +168,7 @@ def device_pairs(centroids):
 
 def mirrored(left, right, axis, tolerance, on_axis=False):
     """Why two points are not mirror images about x = axis, or None."""
+    tolerance += ROUNDING_UM
     distance_left = axis - left[0]
     distance_right = right[0] - axis
     if abs(left[1] - right[1]) > tolerance:
@@ -192,7 +196,7 @@ def check(folder, tolerance=TOLERANCE_UM):
             failures.append(f"port {port} has no label")
             continue
         for box in pins[port]:
-            if abs(box[3] - top) > tolerance:
+            if abs(box[3] - top) > tolerance + ROUNDING_UM:
                 failures.append(f"port {port} ends at y = {box[3]:.3f} um, off the top edge")
     report(f"floorplan: {len(pins)} ports read")
 
@@ -219,11 +223,11 @@ def check(folder, tolerance=TOLERANCE_UM):
     return failures
 
 
-def main():
+def main_with(argv):
     parser = argparse.ArgumentParser(description="Check the mirrored floorplan of a built ota1")
     parser.add_argument("build", help="build folder holding ota1.mag and ota1_pair.mag")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_UM)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     try:
         failures = check(args.build, args.tolerance)
     except Garbled as error:
@@ -239,4 +243,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main_with(sys.argv[1:]))

@@ -760,7 +760,8 @@ proc ::ammos::layout::plan {records ports bboxes} {
             if {$i == 0} {
                 set ring_channel $top_channel
             }
-            lassign [channel $nets [spans $up $trunks] $supplies $y] channel y
+            set swap [expr {[dict get $block guard] && $i % 2}]
+            lassign [channel $nets [spans $up $trunks] $supplies $y $swap] channel y
             lappend channels $channel
             set y [expr {$y - [rule channel_clear]}]
             if {$i == 0 && $ring ne "none"} {
@@ -782,7 +783,7 @@ proc ::ammos::layout::plan {records ports bboxes} {
             }
             set y [expr {$y - [rule channel_clear]}]
             set bottom_channel [llength $channels]
-            lassign [channel $nets [spans $down $trunks] $supplies $y] channel y
+            lassign [channel $nets [spans $down $trunks] $supplies $y $swap] channel y
             lappend channels $channel
 
             # Record the instances and their stubs
@@ -840,30 +841,44 @@ proc ::ammos::layout::row_width {row bboxes} {
 # Stack the tracks of one channel downwards from y
 #
 # Each track is {y1 y2 x1 x2}. A net and its image share one track when
-# their spans stay apart.
-proc ::ammos::layout::channel {nets spans supplies y} {
-    set tracks [dict create]
-    set first 1
+# their spans stay apart. When they cannot, swap puts the image's track
+# first, so that alternate rows of the input pair give each input the
+# upper track once.
+proc ::ammos::layout::channel {nets spans supplies y {swap 0}} {
+    set groups {}
+    set seen {}
     foreach net $nets {
-        if {![dict exists $spans $net] || [dict exists $tracks $net]} {
+        if {![dict exists $spans $net] || $net in $seen} {
             continue
         }
-        set members [list $net]
         set image [mirror_net $net]
-        if {$image ne $net && [dict exists $spans $image]} {
-            lassign [dict get $spans $net] a1 a2
-            lassign [dict get $spans $image] b1 b2
-            set gap [rule track_gap]
-            if {$a2 + $gap <= $b1 || $b2 + $gap <= $a1} {
-                lappend members $image
-            }
+        if {$image eq $net || ![dict exists $spans $image]} {
+            lappend groups [list $net]
+            lappend seen $net
+            continue
         }
+        lassign [dict get $spans $net] a1 a2
+        lassign [dict get $spans $image] b1 b2
+        set gap [rule track_gap]
+        if {$a2 + $gap <= $b1 || $b2 + $gap <= $a1} {
+            lappend groups [list $net $image]
+        } elseif {$swap} {
+            lappend groups [list $image] [list $net]
+        } else {
+            lappend groups [list $net] [list $image]
+        }
+        lappend seen $net $image
+    }
+
+    set tracks [dict create]
+    set first 1
+    foreach group $groups {
         if {!$first} {
             set y [expr {$y - [rule track_gap]}]
         }
         set first 0
-        set width [expr {$net in $supplies ? [rule supply_track] : [rule track]}]
-        foreach member $members {
+        set width [expr {[lindex $group 0] in $supplies ? [rule supply_track] : [rule track]}]
+        foreach member $group {
             dict set tracks $member [concat [snap [expr {$y - $width}]] [snap $y] \
                 [dict get $spans $member]]
         }
