@@ -12,13 +12,13 @@ PYTHON ?= .venv/bin/python
 BUILD_TESTS = tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py \
 	tests/test_resonator_scipy.py tests/test_second_simulation.py tests/test_ntf_build.py \
 	tests/test_swing_build.py tests/test_swing_scipy.py tests/test_swing_sweep_build.py \
-	tests/test_detector_range.py
+	tests/test_detector_range.py tests/test_floorplan_build.py
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 
 # Python environment, made from requirements.txt unless PYTHON names another
 VENV := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/installed)
 
-.PHONY: all check test venv units gmid loopfilter-report table1-doc pulse-check swing-check guard-ring views signoff pending clean
+.PHONY: all check test venv units gmid loopfilter-report table1-doc pulse-check swing-check guard-ring floorplan views signoff pending clean
 
 all:
 	tclsh bin/ammos build $(SPEC)
@@ -78,6 +78,10 @@ swing-check: $(VENV)
 # Input pair's guard ring in the built layout
 guard-ring:
 	$(PYTHON_EXE) ammos/guard_ring.py $(BUILD)/ota1.gds
+
+# Mirrored floorplan and top-edge ports of the built ota1
+floorplan: $(VENV)
+	$(PYTHON) ammos/floorplan.py $(BUILD)
 
 # Build, then copy the schematic, symbol and benches into views/CHIP for committing
 views: all
