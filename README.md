@@ -13,7 +13,7 @@ Ammos runs on Debian with the EDA tools and the kit listed under Tools, and with
 
 The first target that runs Python makes a virtual environment in .venv and installs requirements.txt into it, which needs no root but does need access to the Python package index. `make venv` does this step alone, and `PYTHON=python3` uses a Python that already has pytest, numpy and scipy. xschem needs a folder `~/.xschem`, so create it once in a new HOME.
 
-`make check` runs the unit tests alone. `make loopfilter-report` runs the independent checks of the loop filter on the build (the pulse response against a scipy model, an ideal .ac of the resonator and the input-resistor noise, each in ngspice) and writes the Table I comparison into the build as table1.md. `make swing-check` runs OA1's schematic inside the resonator network under the loop's own input and DAC sequence at every corner and prints the output common-mode error and the least saturation margin (doc/ota1.md, section Swing bench). `make table1-doc` writes the first chip's comparison into doc/reports/table1.md, the only copy that is committed. `make units` remakes the kit's unit table and `make gmid` the gm/ID tables, both from one-device ngspice runs.
+`make check` runs the unit tests alone. `make loopfilter-report` runs the independent checks of the loop filter on the build (the pulse response against a scipy model, an ideal .ac of the resonator and the input-resistor noise, each in ngspice) and writes the Table I comparison into the build as table1.md. `make swing-check` runs OA1's schematic inside the resonator network under the loop's own input and DAC sequence at every corner and prints the output common-mode error and the least saturation margin (doc/ota1.md, section Swing bench). `make floorplan` checks that the drawn ota1 mirrors its halves about the input pair's axis and has every port on its top edge (doc/ota1.md, section Layout). `make table1-doc` writes the first chip's comparison into doc/reports/table1.md, the only copy that is committed. `make units` remakes the kit's unit table and `make gmid` the gm/ID tables, both from one-device ngspice runs.
 
 The sign-off compares the schematic, symbol and benches in views/CHIP/ with the build. After you change a spec file or the code that writes these files, run `make views` (with `SPEC=` for another chip) and commit views/CHIP/ with the change.
 

@@ -109,6 +109,46 @@ Every device keeps more than 50 mV. The smallest margin is that of the diode MB2
 
 At these two corners the sizing predicts o1, vbp and the cascode source within 6 mV. It puts the tail and vbm 25 to 48 mV high and the IBIAS pin 43 to 59 mV low, because the pair, MB4 and MB1 have their sources above ground while the tables hold the source at the bulk. Before the fingers were split the tail came within 21 mV, because the kit's model gives a wide finger a lower |Vgs| at the same current, which hid part of this error. In a one-off ngspice run at tt of one 49.38 um NMOS at L = 6 um, diode-connected at 6.2 uA, |Vgs| rose by 27 mV from 2 to 6 fingers. The high tail makes the predicted margin of M1 smaller than the real one and that of MT larger, and MT keeps more than 200 mV at every corner.
 
+## Layout
+
+`make` draws ota1 in Magic from the device records of the sizing (ammos/layout.tcl). The two signal halves mirror each other about one vertical axis, the centre line of the input pair's array, which is x = 0 in ota1. The half of INP, o1m, OUTP and SENSEP lies at negative x and the half of INN, o1p, OUTN and SENSEN at positive x. Every device of one half has an image of equal size in the other half, and its units are placed at the mirror image of its image's units, with the drain and source strips mirrored as well. Devices that both halves share are centred on the axis. Each role forms one block, whose rows hold the shared units across the axis and the mirrored units outside them. A row is folded when it would be wider than 265 um or the input pair's array, whichever is wider. The resistors share one row, because their segments are tall and narrow. Every NMOS block sits in a substrate-tap ring tied to VSS, every PMOS block in an n-well with an n-tap ring tied to VDD, and no finger is wider than 10 um.
+
+The input pair keeps its two-row array (ABBA over BAAB) with a dummy at each row end and its closed substrate guard ring, so M1 and M2 share one centroid on the axis. Because the pair's gate tracks cannot be mirrored, INP takes the upper track under the first row and INN the upper track under the second.
+
+Wiring runs on Metal4 tracks in the channels above and below each row and on Metal3 trunks along the left and right edges. A net of one half has its trunk on its own side, and its image has the mirrored trunk and the same track height. A shared net has a trunk on each side, and its tracks run from edge to edge.
+
+Every port ends on the top edge of the cell, the side that faces resnet, on the Metal3 end of its trunk. The ports take the outermost trunks. VCM, IBIAS, VDD and VSS have a trunk on each side, and both ends are labelled as one port, so the resonator's top level can reach them from either side.
+
+The cell is 320.72 um wide and 367.86 um high. Signoff measured ota1.area_um2 = 117,980 um2 in `signoff run signoff/resonator.toml` on commit ca87907 (run of 2026-12-20). In that run drc, lvs, pex and the faults passed, and dc_gain was met at every corner with the figures it had before the redraw (69.91 dB at ss_hot, the worst corner, to 78.19 dB). The strip drawn before covered 152,177 um2 in the sign-off report of commit adc746c. Its wiring capacitance was 3279 fF, and the mirrored cell has 5046 fF, most of the rise on VSS, VDD and the bias nets, whose tracks now run from edge to edge.
+
+| block, from the top | devices | placement |
+| --- | --- | --- |
+| PMOS bias | MB5, MB6 | centred on the axis |
+| loads | M3, M4 | three units a side |
+| drivers | M5, M6 | one unit a side |
+| CMFB loads | M17, M18, M19, M20 | M17 and M18 across the axis, M19 and M20 outside them |
+| input pair | M1, M2, four dummies | two rows in the guard ring, centred on the axis |
+| NMOS bias | MB1 to MB4 | centred on the axis |
+| tail | MT | centred on the axis |
+| cascodes | M7, M8 | one unit a side |
+| sinks | M9, M10 | two units a side |
+| detector pairs | M11, M12, M13, M14 | M11 and M12 left, M13 and M14 right |
+| detector half tails | M15, M21, M16, M22 | M15 and M21 left, M16 and M22 right |
+| resistors | RB1 to RB5, RZ1, RZ2, RDA1 to RDA3, RDB1 to RDB3 | the RB line centred, RZ and the detector lines mirrored outside it |
+| Miller capacitors | CC1, CC2 | four units a side |
+
+| port | distance from the axis | side | trunk width |
+| --- | --- | --- | --- |
+| INP, INN | 160.16 um | left, right | 0.4 um |
+| OUTP, OUTN | 159.26 um | left, right | 0.4 um |
+| SENSEP, SENSEN | 158.36 um | left, right | 0.4 um |
+| VCM | 157.46 um | both | 0.4 um |
+| IBIAS | 156.56 um | both | 0.4 um |
+| VDD | 154.86 um | both | 2.0 um |
+| VSS | 152.36 um | both | 2.0 um |
+
+Distances are to the centre of each trunk. `make floorplan` checks the drawn views of a build (ammos/floorplan.py). It reads ota1.mag and ota1_pair.mag and takes the axis from the centre of the placed ota1_pair. It fails unless every port ends on the top edge, the pins of INP and INN, OUTP and OUTN and SENSEP and SENSEN lie on opposite sides at equal distances and heights, and the centroids of M1 and M2 lie on the axis. The same holds for the units of each matched pair of devices: M3 and M4, M5 and M6, M7 and M8, M9 and M10, M11 and M13, M12 and M14, M15 and M16, M21 and M22, M19 and M20, CC1 and CC2, RZ1 and RZ2, and each RDA segment with its RDB segment. The tolerance is 0.01 um, two grid steps. tests/test_floorplan_build.py runs the check on the first chip's build.
+
 ## Results
 
 DC gain comes from the ota_ac testbench (views/mems_mic_20k/benches/ota_ac.sp, written by `::ammos::benches::ota_ac`) in `signoff run signoff/resonator.toml`, on the netlist that signoff extracts from the layout (capacitance only), with the models of each corner in the limits file. The bench loads each output with the loop filter's R1 and R4 to the input common mode, which stands for the two virtual grounds, with Cf to the same node and with the 5 pF wiring estimate to ground. R1 and R4 are rppd resistor values that track the unit table at each corner (1.887 MOhm and 2 MOhm at tt for the first chip). IBIAS is 2 uA scaled by the current of an rppd resistor at the corner. The DC gain under the chip's load is from the sign-off run inside `make test` on the merged design with the degenerated detector and the cascode leg (the tree of commit 383e118, run of 2026-12-20), in which drc, lvs, pex and faults passed and the dc_gain row was met. The unity-gain frequencies are from an earlier sign-off run of the load change alone (second stage of 14 units, before the detector change). The figures under R1 alone are from `make test` on commit 325e9a1 (run of 2026-12-20, second stage of 13 units), before R4 and Cf were added to the bench and the sizing.
