@@ -213,6 +213,8 @@ proc ::ammos::build::step_schematic {folder spec} {
     set sizing [read_data [file join $folder sizing.tcl]]
     ::ammos::schematic::write ota1 [dict get $sizing records] [dict get $sizing ports] $folder
     ::ammos::schematic::netlist ota1 $folder
+    set loopfilter [read_data [file join $folder loopfilter.tcl]]
+    ::ammos::resnet::write_schematic [dict get $loopfilter drawn] $folder
 }
 
 proc ::ammos::build::step_benches {folder spec} {
@@ -226,6 +228,8 @@ proc ::ammos::build::step_benches {folder spec} {
 proc ::ammos::build::step_layout {folder spec} {
     set sizing [read_data [file join $folder sizing.tcl]]
     ::ammos::layout::build_ota1 [dict get $sizing records] [dict get $sizing ports] $folder
+    set loopfilter [read_data [file join $folder loopfilter.tcl]]
+    ::ammos::resnet::build [dict get $loopfilter drawn] $folder
 }
 
 # Printed sizing of OA1
