@@ -855,5 +855,206 @@ quit -noprompt}
     if {[catch {exec $python $markers $gds --resistors 2>@1} message]} {
         fail "marker step failed: $message"
     }
+
+    # Hold the drawn cell to the drawn set
+    set faults [audit [survey $dir] $drawn]
+    if {[llength $faults]} {
+        fail "the layout differs from the drawn set: [join $faults {; }]"
+    }
+    puts "resnet: layout holds the drawn set"
     return $gds
+}
+
+# Layout audit ----------------------------------------------------------------------
+
+namespace eval ::ammos::resnet {
+    # Largest distance of a capacitor's centroid from the array centre, and the
+    # largest difference between a drawn and a planned length, in um
+    variable centroid_limit 1.0
+    variable length_limit 0.01
+}
+
+# Instances of dir/resnet.mag as {name gencell w l cx cy}, lengths in um
+proc ::ammos::resnet::survey {dir} {
+    set path [file join $dir resnet.mag]
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lsearch -exact $lines "magscale 1 2"] < 0} {
+        fail "$path does not say magscale 1 2"
+    }
+    set result {}
+    set parameters [dict create]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {![string match "use *" $line]} {
+            continue
+        }
+        if {[llength $line] != 3} {
+            fail "$path: cannot read '$line'"
+        }
+        lassign $line - def name
+        set transform [lindex $lines [expr {$i + 2}]]
+        if {![regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)$} $transform -> x y]} {
+            fail "$path: $name has no plain transform ('$transform')"
+        }
+        if {![dict exists $parameters $def]} {
+            dict set parameters $def [gencell_parameters [file join $dir $def.mag]]
+        }
+        lassign [dict get $parameters $def] gencell w l
+        lappend result [list $name $gencell $w $l [expr {$x * 0.005}] [expr {$y * 0.005}]]
+    }
+    if {![llength $result]} {
+        fail "$path places no cell"
+    }
+    return $result
+}
+
+# Gencell name, w and l of one subcell .mag
+proc ::ammos::resnet::gencell_parameters {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^string gencell (\S+)$} $text -> gencell]
+            || ![regexp -line {^string parameters (.*)$} $text -> parameters]
+            || ![string is list $parameters] || [llength $parameters] % 2} {
+        fail "$path has no gencell parameters"
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+            fail "$path has no number for $key"
+        }
+    }
+    return [list $gencell [dict get $parameters w] [dict get $parameters l]]
+}
+
+# Compare surveyed instances with the drawn set; returns the faults found
+proc ::ammos::resnet::audit {instances drawn} {
+    variable centroid_limit
+    variable length_limit
+    set parts [parts $drawn]
+    set faults {}
+
+    # Sort the instances by capacitor or chain
+    set groups [dict create]
+    foreach instance $instances {
+        if {[llength $instance] != 6} {
+            fail "instance '$instance' is not {name gencell w l x y}"
+        }
+        lassign $instance name gencell w l x y
+        if {![regexp {^([A-Z0-9]+)_(\d+|T)$} $name -> group index]} {
+            lappend faults "instance $name has no group name"
+            continue
+        }
+        if {$index eq "T"} {
+            append group _T
+        }
+        dict lappend groups $group [list $index $gencell $w $l $x $y]
+    }
+
+    # Capacitor units, their sizes and centroids
+    set units {}
+    foreach group [dict keys $groups] {
+        if {[string match C* $group]} {
+            lappend units {*}[dict get $groups $group]
+        }
+    }
+    if {![llength $units]} {
+        return [list "no capacitor units"]
+    }
+    set cx 0.0
+    set cy 0.0
+    foreach unit $units {
+        set cx [expr {$cx + [lindex $unit 4] / [llength $units]}]
+        set cy [expr {$cy + [lindex $unit 5] / [llength $units]}]
+    }
+    foreach side {P N} {
+        foreach name {C1 C2} {
+            set part [dict get $parts $name]
+            set members {}
+            if {[dict exists $groups $name$side]} {
+                set members [dict get $groups $name$side]
+            }
+            if {[llength $members] != [dict get $part count]} {
+                lappend faults "$name$side has [llength $members] units, the drawn set [dict get $part count]"
+            }
+            set shapes [list [list [dict get $part width] [dict get $part length] $members]]
+            if {$name eq "C1"} {
+                set trims {}
+                if {[dict exists $groups C1${side}_T]} {
+                    set trims [dict get $groups C1${side}_T]
+                }
+                if {[llength $trims] != 1} {
+                    lappend faults "C1$side has [llength $trims] trim units, not 1"
+                }
+                lappend shapes [list [dict get $part trim width] [dict get $part trim length] $trims]
+            }
+            set area 0.0
+            set sx 0.0
+            set sy 0.0
+            foreach shape $shapes {
+                lassign $shape w l members
+                foreach unit $members {
+                    lassign $unit - gencell uw ul x y
+                    if {$gencell ne "cap_cmim" || abs($uw - $w) > $length_limit || abs($ul - $l) > $length_limit} {
+                        lappend faults "a unit of $name$side is a $gencell of $uw x $ul um, not $w x $l"
+                    }
+                    set area [expr {$area + $uw * $ul}]
+                    set sx [expr {$sx + $uw * $ul * $x}]
+                    set sy [expr {$sy + $uw * $ul * $y}]
+                }
+            }
+            if {$area > 0} {
+                set distance [expr {hypot($sx / $area - $cx, $sy / $area - $cy)}]
+                if {$distance > $centroid_limit} {
+                    lappend faults [format "the centroid of %s%s lies %.3f um from the array centre, over %.3f" \
+                        $name $side $distance $centroid_limit]
+                }
+            }
+        }
+    }
+
+    # Resistor chains, their segments and the order of each row group
+    foreach {name prefix} {Ri RI R1 R1 R3 R3} {
+        set part [dict get $parts $name]
+        set count [dict get $part count]
+        set row {}
+        foreach group [list ${prefix}P ${prefix}N ${prefix}D] {
+            set members {}
+            if {[dict exists $groups $group]} {
+                set members [dict get $groups $group]
+            }
+            set expected [expr {$group eq "${prefix}D" ? 2 : $count}]
+            if {[llength $members] != $expected} {
+                lappend faults "$group has [llength $members] segments, not $expected"
+            }
+            foreach member $members {
+                lassign $member index gencell w l x y
+                if {$gencell ne "rppd" || abs($w - [dict get $part width]) > $length_limit
+                        || abs($l - [dict get $part length]) > $length_limit} {
+                    lappend faults "segment ${group}_$index is a $gencell of $w x $l um, not [dict get $part width] x [dict get $part length]"
+                }
+                lappend row [list [string index $group end] $index $x]
+            }
+        }
+        set order {}
+        foreach item [lsort -real -index 2 $row] {
+            lappend order [lindex $item 0][lindex $item 1]
+        }
+        set expected D1
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend expected P$i N$i
+        }
+        lappend expected D2
+        if {$order ne $expected} {
+            lappend faults "the $name segments run [join $order { }], not [join $expected { }]"
+        }
+    }
+    return $faults
 }

@@ -6,6 +6,7 @@ set home [file normalize [file join [file dirname [info script]] ..]]
 set ammos [file join $home bin ammos]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set first_spec [file join $home specs mems_mic_20k.spec]
+source [file join $home ammos ammos.tcl]
 
 proc ammos {root args} {
     set ::env(AMMOS_BUILD) $root
@@ -168,6 +169,19 @@ test build-magic-log "Magic writes every cell it holds" -body {
     set log [contents [file join $root mems_mic_20k ota1.magic.log]]
     list [string match *UNNAMED* $log] [regexp {Can't write} $log]
 } -result {0 0}
+
+test build-resnet-drawn "resnet holds the drawn set in both builds, odd segment counts included" -body {
+    set result {}
+    foreach folder [list [file join $root mems_mic_20k] [file join $fresh_root mems_mic_20k]] {
+        set channel [open [file join $folder loopfilter.tcl] r]
+        regexp -line {^drawn (.*)$} [read $channel] -> line
+        close $channel
+        set drawn [lindex $line 0]
+        lappend result [dict get $drawn R3 count] \
+            [::ammos::resnet::audit [::ammos::resnet::survey $folder] $drawn]
+    }
+    set result
+} -result {3 {} 3 {}}
 
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]
