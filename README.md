@@ -34,8 +34,10 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 | sizing.tcl | size (OA1 sized by gm/ID, and its device list) |
 | predict.tcl | predict (pole frequency, Q, quantization margin and loop stability at every corner, the noise terms, the resonator's swing at every corner and the design swing) |
 | ota1.sch, ota1.sym, ota1.spice | schematic (xschem netlists the schematic) |
+| resnet.sch, resnet.sym, resnet.spice | schematic (the passive network, doc/resonator.md) |
 | benches/ota_ac.sp | benches |
 | ota1.mag, ota1.gds | layout (Magic, then the marker step) |
+| resnet.mag, resnet.gds | layout (Magic, the marker step, then a check against the drawn set) |
 | table1.md | `make loopfilter-report`, after the steps (the Table I comparison) |
 
 ## Spec file

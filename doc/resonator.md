@@ -101,3 +101,37 @@ The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec on the tr
 The design swing is 0.226 V (ff_hot), so 1.25 times it is 0.283 V. With an ideal OA1 the same run gives 0.210 V at tt, 0.209 V at ss_cold and 0.227 V at ff_hot. The band-edge input sets the peak at every corner. The seven corners added 5.4 to 5.6 s to the predict step on one core, in timed calls of `::ammos::resonator::design_swing` on this build.
 
 tests/test_swing_scipy.py runs the Loop model of tests/test_resonator_scipy.py at tt with the same settings and holds both peaks to within 2 % of predict.tcl and the quantizer input to within 0.05 LSB. On this build the two agree to the last printed digit, because they make the same codes, and the same run with K left in the output reads 0.437 V. tests/swing.test checks the volt scaling by hand on a stage that settles within 0.05 Ts, where the output is 0.25 step (u - v).
+
+## Passive network cell
+
+The cell `resnet` holds Ri, R1, R3, C1 and C2 of both sides, drawn from the `drawn` entry of loopfilter.tcl. Ammos writes its schematic, symbol and netlist in the `schematic` step and its layout in the `layout` step (ammos/resnet.tcl), and the layout step refuses a drawn cell whose units, segments or centroids differ from the drawn set. The two R3-C2 midpoints (mp, mn) stay inside the cell.
+
+| port | connects |
+| --- | --- |
+| INP, INN | the input ends of the Ri chains |
+| SUMP, SUMN | OA1's virtual grounds, where Ri, R1, C1 and the far plate of C2 meet |
+| OUTP, OUTN | OA1's outputs, the near ends of R1 and R3 and the bottom plates of C1 |
+| VSS | the substrate ring and every dummy |
+
+Each side is wired as in the benches: R1 and C1 from OUTP to SUMP, R3 from OUTP to mp, and C2 from mp to SUMN, mirrored for the other side. Every MIM bottom plate faces OUTP, OUTN, mp or mn, and every top plate faces SUMP or SUMN.
+
+### Floorplan
+
+The capacitors form one array of cap_cmim units (19.57 x 20.15 um for the first chip) at a pitch of 1 um between bottom plates. C1 and C2 of both sides fill the inner slots, which come in pairs mirrored about the array centre. A pair holds two units of one capacitor, or a P unit and its N twin where a count is odd, and the two C1 trims take the innermost pair. A ring of dummy units surrounds the array, and slots left over inside are dummies too. Under each column, Metal4 buses carry the bottom-plate nets down to Metal3 collectors below the array. Over each column, TopMetal2 buses carry the top-plate nets down to TopMetal1 collectors, which join their Metal3 twins at the left end, where the ports are labelled.
+
+The rppd segments lie in one row under the array, inside a substrate-tap ring tied to VSS. The row holds three groups (Ri, R1, R3), and in each group the segments of the two sides alternate (P1, N1, P2, N2 and so on) between a dummy at each end. Consecutive segments of one chain are joined on their own side's Metal3 track above or below the row, and the chain ends drop on Metal2 to the collectors. A chain with an odd count ends at the top, so its group gets two exit wires at its right end. Every dummy has both heads and its body on VSS, and every dummy capacitor has both plates on VSS.
+
+For the first chip the inner array is 8 x 12 slots (96 units: 22 + 25 of each side and two trims) inside 44 dummies, and the resistor ring covers 209 x 105 um of the 304 x 223 um array. The whole cell, including the collectors, covers 77,633 um2 (0.078 mm2). The centroid of C1 (trim included, by area) lies 0.51 um from the array centre on each side and that of C2 0.62 um, against the 1 um that the layout step and tests/resnet.test allow.
+
+### Sign-off
+
+resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 111ec35 (run of 2026-12-20, 6 minutes on this machine, faults included) gave the following for resnet, with ota1 passing alongside it.
+
+| check | result |
+| --- | --- |
+| drc | pass |
+| lvs | pass (after series chains and parallel units are merged, 10 devices and 9 nets on both sides) |
+| pex | pass, resnet.wiring_fF = 4492 |
+| area | resnet.area_um2 = 77633 |
+
+Magic's extraction notes each dummy segment as a device that misses a terminal, because both heads sit on VSS (6 notes for the first chip). The cell's response has not been simulated on its own, since the pole bench runs on the whole resonator.
