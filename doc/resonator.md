@@ -125,7 +125,7 @@ For the first chip the inner array is 8 x 12 slots (96 units: 22 + 25 of each si
 
 ### Sign-off
 
-resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 111ec35 (run of 2026-12-20, 6 minutes on this machine, faults included) gave the following for resnet, with ota1 passing alongside it.
+resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 111ec35 (run of 2026-12-20) gave the following for resnet, with ota1 passing alongside it.
 
 | check | result |
 | --- | --- |
