@@ -457,8 +457,9 @@ proc ::ammos::resnet::plan {drawn} {
             set trim [string match *_T $group]
             set capacitor [string map {_T {}} $group]
             lassign [dict get $plates $capacitor] top bottom
-            set cx [expr {($c + 1) * $pitch_x + $unit_x / 2.0}]
-            set cy [expr {($r + 1) * $pitch_y + $unit_y / 2.0}]
+            # Centres go on the grid, or a via box may round below its least size
+            set cx [snap [expr {($c + 1) * $pitch_x + $unit_x / 2.0}]]
+            set cy [snap [expr {($r + 1) * $pitch_y + $unit_y / 2.0}]]
             if {$trim} {
                 set name ${capacitor}_T
                 lassign [list $tw $tl] uw ul
@@ -566,7 +567,7 @@ proc ::ammos::resnet::plan {drawn} {
     }
     dict for {key high} $reach {
         lassign $key column layer net
-        set cx [expr {$column * $pitch_x + $unit_x / 2.0}]
+        set cx [snap [expr {$column * $pitch_x + $unit_x / 2.0}]]
         set x [expr {$cx + [dict get $offsets $key]}]
         lassign [dict get $collectors $net] y1 y2
         if {$layer eq "bottom"} {
