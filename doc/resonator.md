@@ -125,7 +125,7 @@ For the first chip the inner array is 8 x 12 slots (96 units: 22 + 25 of each si
 
 ### Sign-off
 
-resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 111ec35 (run of 2026-12-20) gave the following for resnet, with ota1 passing alongside it.
+resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 66f04eb (run of 2026-12-20, 1 min 54 s of wall time on this machine, faults included) gave the following for resnet, with ota1 passing alongside it.
 
 | check | result |
 | --- | --- |
@@ -133,5 +133,7 @@ resnet is extracted for capacitance only, because its resistors are tens of kOhm
 | lvs | pass (after series chains and parallel units are merged, 10 devices and 9 nets on both sides) |
 | pex | pass, resnet.wiring_fF = 4492 |
 | area | resnet.area_um2 = 77633 |
+
+A variant of the first spec with `noise {resistor 5e-6 total 8e-6}`, whose Ri and R3 have three segments and so use the exit wires, passed drc, lvs and pex in a run with `--only drc,lvs,pex` on the same tree.
 
 Magic's extraction notes each dummy segment as a device that misses a terminal, because both heads sit on VSS (6 notes for the first chip). The cell's response has not been simulated on its own, since the pole bench runs on the whole resonator.
