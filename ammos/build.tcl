@@ -218,9 +218,11 @@ proc ::ammos::build::step_schematic {folder spec} {
 proc ::ammos::build::step_benches {folder spec} {
     set spec [read_data [file join $folder spec.tcl]]
     set sizing [read_data [file join $folder sizing.tcl]]
-    write_file [file join $folder benches ota_ac.sp] \
-        [::ammos::benches::ota_ac $spec [read_data [file join $folder loopfilter.tcl]] \
-            [dict get $sizing sizes]]
+    set loopfilter [read_data [file join $folder loopfilter.tcl]]
+    foreach bench {ota_ac pole supply} {
+        write_file [file join $folder benches $bench.sp] \
+            [::ammos::benches::$bench $spec $loopfilter [dict get $sizing sizes]]
+    }
 }
 
 proc ::ammos::build::step_layout {folder spec} {
