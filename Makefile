@@ -12,7 +12,7 @@ PYTHON ?= .venv/bin/python
 BUILD_TESTS = tests/test_guard_ring_layout.py tests/test_loopfilter_build.py tests/test_predict.py \
 	tests/test_resonator_scipy.py tests/test_second_simulation.py tests/test_ntf_build.py \
 	tests/test_swing_build.py tests/test_swing_scipy.py tests/test_swing_sweep_build.py \
-	tests/test_detector_range.py
+	tests/test_detector_range.py tests/test_resonator_benches_build.py
 PYTEST = $(PYTHON) -m pytest -q -p no:cacheprovider
 
 # Python environment, made from requirements.txt unless PYTHON names another

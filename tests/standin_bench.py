@@ -89,12 +89,16 @@ def run(folder, text):
     return folder / "run.log"
 
 
-def figure(log, name):
-    """The one value printed as 'name = number' in a log."""
-    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", Path(log).read_text(), re.MULTILINE)
+def figure_text(text, name):
+    """The one value printed as 'name = number' in a text."""
+    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(values) != 1:
-        raise CheckFailed(f"{log} gives {name} {len(values)} times")
-    return second.number(values[0], f"{log} {name}")
+        raise CheckFailed(f"{name} is printed {len(values)} times")
+    return second.number(values[0], name)
+
+
+def figure(log, name):
+    return figure_text(Path(log).read_text(), name)
 
 
 def simulate(build, bench, corner, folder, conditions, halve_c2=False):
