@@ -34,7 +34,7 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 | sizing.tcl | size (OA1 sized by gm/ID, and its device list) |
 | predict.tcl | predict (pole frequency, Q, quantization margin and loop stability at every corner, the noise terms, the resonator's swing at every corner and the design swing) |
 | ota1.sch, ota1.sym, ota1.spice | schematic (xschem netlists the schematic) |
-| benches/ota_ac.sp | benches |
+| benches/ota_ac.sp, benches/pole.sp, benches/supply.sp | benches (doc/resonator.md for pole and supply) |
 | ota1.mag, ota1.gds | layout (Magic, then the marker step) |
 | table1.md | `make loopfilter-report`, after the steps (the Table I comparison) |
 
@@ -81,6 +81,6 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | doc/ota1.md | OA1's design and its figures |
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
 | doc/loopfilter.md | the loop filter from coefficients to drawn values |
-| doc/resonator.md | the resonator's Q, pole frequency, quantization margin and signal swing over corners |
+| doc/resonator.md | the resonator's Q, pole frequency, quantization margin and signal swing over corners, and its pole and supply benches |
 | doc/reports/table1.md | the component values beside the paper's Table I |
 | doc/ci_timing.md | measured CI times |

@@ -45,6 +45,41 @@ The loop is stable at every corner, and the largest closed-loop pole is 0.914 (s
 
 The earlier coefficients {a1 0.92446 a2 0.57654 a3 0.065067 g1 0.0010539}, larger root and rhigh network, gave 11.2 dB at tt, -1.8 dB at ss_cold and an unstable loop at ff_hot (largest pole 1.109). With an all-rppd network the same coefficients are stable at every corner, but they fail the robustness rules that specs/ntf/mems_mic_20k.py now holds every candidate to: with every time constant at 0.7 of its value the peak |NTF| reaches 11.8 against 4.0, and the -1 dBFS time-domain run needs 10.6 LSB at the quantizer against 8 or runs away. The present coefficients give up margin at tt (11.2 dB to 4.8 dB) to hold every corner and factor.
 
+## Pole and supply benches
+
+Two sign-off benches hold the drawn resonator to the prediction and to the supply row. Ammos writes both in the `benches` step (`::ammos::benches::pole` and `::ammos::benches::supply`, into build/CHIP/benches/), and `make views` copies them into views/CHIP/benches/. Each instantiates the cell `resonator` by its ports (INP, INN, SUMP, SUMN, OUTP, OUTN, VCM, IBIAS, VDD, VSS) and loads each output as the chip does, with the integrator's R4 and Cf to a virtual ground at output_cm. R4 follows one of its drawn rppd segments at the corner, as R1 and R4 do in the ota_ac bench, and Cf is one cap_cmim of its drawn size, so that it follows the corner as the prediction's Cf does. IBIAS is drawn from VDD and follows the rppd-set reference of the ota_ac bench.
+
+| bench | analysis | figure |
+| --- | --- | --- |
+| pole | .ac from 1 Hz to 1 MHz, 100 points per decade, differential drive at INP and INN | `f0_hz`, the first frequency at which the phase of OUTP - OUTN, relative to the 1 Hz point, reaches -90 degrees |
+| supply | .op with INP and INN at input_cm and IBIAS 5 % above its rppd-set value | `idd_ua`, the current from VDD, IBIAS included |
+
+The post script ammos/pole_check.py reads `f0_hz` from the run's log and the pole frequency of the corner named by SIGNOFF_CORNER from predict.tcl, and prints `f0_error_pct`, 100 (f0_hz / predicted - 1). It prints no figure and exits with 1 when the corner, the prediction or the log is missing, or when the log holds no `f0_hz` line, more than one, or one that is not a plain positive number. ngspice's measure interpolates the phase linearly between points, so the sweep needs its 100 points per decade. At 40 points per decade the crossing at tt read 0.4 % high against a 2000-point sweep, and at 100 it reads 0.06 % high.
+
+Newton starts from nodesets at the common modes, and gmin stepping is switched off. On the closed stage at ff_cold, gmin stepping failed with a warning where source stepping converges, and a longer Newton run let the rppd lines inside OA1 pass the model's vmax, which the kit also reports as a warning.
+
+### Stand-in runs
+
+Until the resonator cell is drawn, tests/test_resonator_benches_build.py runs both decks in ngspice on a stand-in (tests/cases/pole/resonator_standin.spice). The stand-in wraps the built ota1 netlist in the first chip's drawn network as ideal parts, scaled by the corner's resistor and capacitor ratios, with C1 less its 0.0584 pF line share because R1 is lumped there. The test runs tt and ff_cold. It holds the pole error to the row, the crossing to within 0.5 % of tests/second_simulation.py at the same corner, and the supply current to the row and to within 2 % of the sizing's supply current at the corner raised by 5 %. After `make`, you run it with `.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_resonator_benches_build.py`, and `make test` runs it with the other build tests. The figures below are from that test on commit 56d3a0c (run of 2026-12-20).
+
+| corner | pole bench | prediction | f0_error_pct | second simulation | supply bench | sizing, raised by 5 % |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 19241.05 Hz | 19226.15 Hz | +0.077 | 19227.72 Hz | 51.43 uA | 51.10 uA |
+| ff_cold | 23995.37 Hz | 23993.78 Hz | +0.007 | 23992.60 Hz | 57.32 uA | 57.33 uA |
+
+A one-off run, not kept in the repository, put both decks on the schematic netlists of ota1 and resnet joined into a resonator, with the kit's rppd segments and cap_cmim units, on the tree of commit c3c9347 merged with branch i11-resnet at commit f0a6fed. It gave these figures at every corner.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| f0_error_pct | +0.003 | +0.027 | +0.111 | -0.178 | -0.078 | -0.012 | +0.017 |
+| idd_ua | 51.43 | 45.46 | 46.46 | 57.32 | 57.95 | 51.03 | 51.82 |
+
+The supply current is highest at ff_hot, 2.05 uA under the 60 uA row.
+
+### Halved C2
+
+The fault halve_c2 (tests/faults/halve_c2.patch) hands resnet's schematic and layout writers a C2 of half its whole units, 12 of the first chip's 25 (0.48 of its value), after the loop filter, the drawn-set check, the sizing and the prediction have run on the true values. With the first chip's values and C2 halved, the ideal-opamp stage has real poles at 17.8 kHz and 42.3 kHz and a zero at 120 kHz, and its phase reaches -90 degrees at 38.79 kHz. The stand-in with C2 at exactly half reads 37393.92 Hz at tt, +94.5 % against the prediction, in the same test run. In the one-off run above, the faulted resnet (12 units) read 38758.73 Hz at tt and put f0_error_pct between +100.2 % (ff_hot) and +102.9 % (ss_cold) at every corner.
+
 ## Margin out of reach
 
 The quantization margin is below the spec's 15 dB at every corner, and the rows are listed in signoff/pending as `ammos:miss:quantization_margin_CORNER` with the figures above. Three attempts were run through the same model on the worst corner, ss_hot, before the row was left open. Each was run with specs/ntf/mems_mic_20k.py, which optimises the NTF poles and g1 on the lossy loop, sizes OA1 for each candidate and checks stability, peak |NTF| and the time-domain quantizer input at every corner and at time-constant factors of 0.7 and 1.3 (doc/loopfilter.md).
