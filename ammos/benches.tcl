@@ -112,12 +112,15 @@ meas ac ugb_hz when gain_db = 0 fall = 1
 }]
 }
 
-# Integrator load on the resonator's outputs
+# Values of the resonator benches
 #
 # R4 goes from each output to OA2's virtual ground at output_cm, scaled at the
 # corner by one drawn segment as in ota_ac. Cf is one kit cap_cmim of its drawn
 # size, so it follows the corner as the prediction's Cf does.
-proc ::ammos::benches::integrator_values {spec loopfilter} {
+proc ::ammos::benches::resonator_values {spec loopfilter sizes} {
+    if {![dict exists $sizes ibias]} {
+        error "benches: the sizing has no ibias"
+    }
     foreach {key name} {components R4 drawn R4 drawn Cf} {
         if {![dict exists $loopfilter $key $name]} {
             error "benches: the loop filter has no $key $name"
@@ -144,6 +147,8 @@ proc ::ammos::benches::integrator_values {spec loopfilter} {
         @CFL@ [format %.6g [dict get $plate length]] \
         @VICM@ [dict get $spec input_cm] \
         @VOCM@ [dict get $spec output_cm] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @IREF@ $::ammos::benches::iref \
     ]
 }
 
@@ -172,8 +177,8 @@ xcf2 OUTN virtual cap_cmim w=@CFW@ l=@CFL@ m=1
 .nodeset v(OUTP)=@VOCM@ v(OUTN)=@VOCM@ v(SUMP)=@VICM@ v(SUMN)=@VICM@
 .option gminsteps=0
 
-* Shunt every node with 1 TOhm, because the first operating point can otherwise
-* meet a singular matrix inside a chain of rppd segments during gmin stepping
+* Shunt every node with 1 TOhm, because a chain of rppd segments can otherwise
+* leave the first operating point with a singular matrix
 .option rshunt=1e12
 }]
 }
@@ -183,11 +188,9 @@ xcf2 OUTN virtual cap_cmim w=@CFW@ l=@CFL@ m=1
 # The figure is the first -90 degree crossing of the differential transfer's
 # phase relative to its first point, which lies at 1 Hz, far below the pole.
 proc ::ammos::benches::pole {spec loopfilter sizes} {
-    set values [integrator_values $spec $loopfilter]
-    dict set values @IBIAS@ [dict get $sizes ibias]
+    set values [resonator_values $spec $loopfilter $sizes]
     dict set values @IBIASFACTOR@ {}
     dict set values @IBIASNOTE@ {}
-    dict set values @IREF@ $::ammos::benches::iref
     set frame [resonator_frame $values]
 
     return [string map [list @FRAME@ $frame] [string map $values {Resonator pole frequency, outputs loaded by R4 and Cf
@@ -217,11 +220,9 @@ meas ac f0_hz when phase = -90 cross = 1
 # IBIAS is drawn from VDD, so the figure counts it. It is set 5 % above the
 # rppd-set current, the most that the bandgap's bias bench accepts.
 proc ::ammos::benches::supply {spec loopfilter sizes} {
-    set values [integrator_values $spec $loopfilter]
-    dict set values @IBIAS@ [dict get $sizes ibias]
+    set values [resonator_values $spec $loopfilter $sizes]
     dict set values @IBIASFACTOR@ {1.05 * }
     dict set values @IBIASNOTE@ {, raised by 5 %}
-    dict set values @IREF@ $::ammos::benches::iref
     set frame [resonator_frame $values]
 
     return [string map [list @FRAME@ $frame] [string map $values {Resonator supply current, IBIAS 5 % above its rppd-set value

@@ -320,6 +320,11 @@ test benches-resonator-no-cf "a loop filter without a drawn Cf is refused" -body
     list [catch {::ammos::benches::pole $spec $loopfilter $benches_test::sizes} message] $message
 } -result {1 {benches: the loop filter has no drawn Cf}}
 
+test benches-resonator-no-ibias "a sizing without IBIAS is refused" -body {
+    lassign [benches_test::chip rppd] spec loopfilter
+    list [catch {::ammos::benches::pole $spec $loopfilter {operating {wiring 5e-12}}} message] $message
+} -result {1 {benches: the sizing has no ibias}}
+
 test benches-resonator-garbled-r4 "a drawn R4 without its width is refused" -body {
     lassign [benches_test::chip rppd] spec loopfilter
     dict unset loopfilter drawn R4 width

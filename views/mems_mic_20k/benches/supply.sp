@@ -24,8 +24,8 @@ xcf2 OUTN virtual cap_cmim w=2.1255e-05 l=2.212e-05 m=1
 .nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(SUMP)=0.6 v(SUMN)=0.6
 .option gminsteps=0
 
-* Shunt every node with 1 TOhm, because the first operating point can otherwise
-* meet a singular matrix inside a chain of rppd segments during gmin stepping
+* Shunt every node with 1 TOhm, because a chain of rppd segments can otherwise
+* leave the first operating point with a singular matrix
 .option rshunt=1e12
 
 * inputs at the input common mode
