@@ -215,6 +215,7 @@ proc ::ammos::build::step_schematic {folder spec} {
     ::ammos::schematic::netlist ota1 $folder
     set loopfilter [read_data [file join $folder loopfilter.tcl]]
     ::ammos::resnet::write_schematic [dict get $loopfilter drawn] $folder
+    ::ammos::stage::write_schematic $folder
 }
 
 proc ::ammos::build::step_benches {folder spec} {
@@ -232,6 +233,7 @@ proc ::ammos::build::step_layout {folder spec} {
     ::ammos::layout::build_ota1 [dict get $sizing records] [dict get $sizing ports] $folder
     set loopfilter [read_data [file join $folder loopfilter.tcl]]
     ::ammos::resnet::build [dict get $loopfilter drawn] $folder
+    ::ammos::stage::build $folder
 }
 
 # Printed sizing of OA1

@@ -441,6 +441,10 @@ proc ::ammos::schematic::run_xschem {cell dir rcfile} {
     }
     set saved [expr {[info exists ::env(PDK)] ? [list $::env(PDK)] : {}}]
     set ::env(PDK) $kit
+
+    # Run in the cell's folder, where xschem looks for the built symbols of a hierarchical sheet
+    set previous [pwd]
+    cd $dir
     try {
         set status [catch {
             exec xschem -n -s -q -x -r --rcfile $rcfile \
@@ -448,6 +452,7 @@ proc ::ammos::schematic::run_xschem {cell dir rcfile} {
                 -o $dir -N $cell.spice [file join $dir $cell.sch] </dev/null 2>@1
         } log]
     } finally {
+        cd $previous
         if {[llength $saved]} {
             set ::env(PDK) [lindex $saved 0]
         } else {
