@@ -335,16 +335,27 @@ proc ::ammos::stage::plan {ota1 resnet} {
     lassign [dict get $collectors VSS] vy1 vy2
     set vy1 [expr {$vy1 + $dy}]
     set vy2 [expr {$vy2 + $dy}]
+    set via [rule supply_via]
     dict for {side box} [dict get $pins VSS] {
         lassign $box x1 - x2 -
-        if {$x1 < $left || $x2 > $right} {
-            fail "ota1's VSS pin on the $side lies outside resnet's VSS collector"
-        }
-        set via [rule supply_via]
         lappend shapes [rect m3 $x1 $top $x2 [expr {$top + $via}]]
         lappend contacts [rect via2 $x1 $top $x2 [expr {$top + $via}]]
         lappend shapes [rect m2 $x1 $top $x2 $vy2]
-        lappend contacts [rect via2 $x1 $vy1 $x2 $vy2]
+
+        # A pin beyond a narrower resnet reaches the collector's end on Metal2
+        set cx1 [expr {max($x1, $left)}]
+        set cx2 [expr {min($x2, $right)}]
+        if {$cx2 - $cx1 < $via} {
+            if {$side eq "left"} {
+                set cx1 $left
+                set cx2 [expr {$left + $via}]
+            } else {
+                set cx1 [expr {$right - $via}]
+                set cx2 $right
+            }
+            lappend shapes [rect m2 [expr {min($x1, $cx1)}] $vy1 [expr {max($x2, $cx2)}] $vy2]
+        }
+        lappend contacts [rect via2 $cx1 $vy1 $cx2 $vy2]
     }
 
     # Label ota1's shared pins on both sides
@@ -500,6 +511,12 @@ quit -noprompt}
         fail "Magic wrote no GDS or no resonator.mag\n[string range $text end-2000 end]"
     }
     file delete -force $work
+
+    # Drop the folder that Magic writes after each subcell, since it is the temporary build folder
+    set mag [file join $dir resonator.mag]
+    set text [::ammos::schematic::read_text $mag]
+    regsub -all -line {^(use \S+ +\S+) \S+$} $text {\1} text
+    ::ammos::schematic::write_text $mag $text
 
     # Add the resistor markers to the GDS, whose subcells Magic writes afresh
     set python python3

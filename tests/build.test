@@ -183,6 +183,28 @@ test build-resnet-drawn "resnet holds the drawn set in both builds, odd segment 
     set result
 } -result {3 {} 3 {}}
 
+test build-resonator-netlist "the resonator joins ota1 and resnet as the benches do, with both subcircuits inside" -body {
+    set text [contents [file join $root mems_mic_20k resonator.spice]]
+    list [regexp -all -line {^xota1 SUMN SUMP OUTP OUTN OUTP OUTN VCM IBIAS VDD VSS ota1$} $text] \
+        [regexp -all -line {^xresnet INP INN SUMP SUMN OUTP OUTN VSS resnet$} $text] \
+        [regexp -all -line {^\.subckt (?:resonator|ota1|resnet) } $text] \
+        [regexp -all -line {^\*\* s(?:ym|ch)_path: .*/} $text]
+} -result {1 1 3 0}
+
+test build-resonator-layout "resnet sits centred over ota1, the mirrored routes are equal and no subcell names a folder" -body {
+    set folder [file join $root mems_mic_20k]
+    set plan [::ammos::stage::plan \
+        [::ammos::stage::ota1_geometry [::ammos::stage::read_mag [file join $folder ota1.mag]]] \
+        [::ammos::stage::resnet_geometry [::ammos::stage::read_mag [file join $folder resnet.mag]]]]
+    set lengths [dict get $plan lengths]
+    set mag [contents [file join $folder resonator.mag]]
+    list [dict get $plan offset] \
+        [expr {abs([dict get $lengths OUTP] - [dict get $lengths OUTN]) < 0.011}] \
+        [expr {abs([dict get $lengths SUMP] - [dict get $lengths SUMN]) < 0.011}] \
+        [regexp -all -line {^use (?:ota1|resnet) +\S+$} $mag] \
+        [lsort -unique [lmap label [dict get $plan labels] {lindex $label 0}]]
+} -result {{-147.890 32.500} 1 1 2 {IBIAS INN INP OUTN OUTP SUMN SUMP VCM VDD VSS}}
+
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]
     foreach name [list .mems_mic_20k.new.$dead .other_chip.old.$dead .mems_mic_20k.new.[pid]] {

@@ -79,11 +79,18 @@ test stage-plan-missing-port "a missing resnet port is refused" -body {
     ::ammos::stage::plan [ota1] $geometry
 } -returnCodes error -result {resonator: resnet has no port SUMN}
 
-test stage-plan-vss-outside "a VSS pin beyond resnet's collectors is refused" -body {
-    set geometry [resnet]
-    dict set geometry right 200.0
-    ::ammos::stage::plan [ota1] $geometry
-} -returnCodes error -result {resonator: ota1's VSS pin on the right lies outside resnet's VSS collector}
+test stage-plan-vss-narrow "beside a narrower resnet, VSS runs on Metal2 to its collector's ends" -body {
+    set geometry [resnet {VSS -14.5 -12.0}]
+    foreach key {left right} {
+        dict set geometry $key [expr {[dict get $geometry $key] + ($key eq "left" ? 20.0 : -20.0)}]
+    }
+    dict set geometry collectors VSS {-14.5 -12.0 12.0 283.78}
+    set plan [::ammos::stage::plan [ota1] $geometry]
+    lmap shape [dict get $plan contacts] {
+        if {[lindex $shape 0] ne "via2" || [lindex $shape 2] < 10} continue
+        lrange $shape 1 end
+    }
+} -result {{-135.890 18.000 -134.890 20.500} {134.890 18.000 135.890 20.500}}
 
 test stage-mag-collector "a collector split into strips is followed to its far end" -body {
     set mag [makeFile [join {

@@ -2,7 +2,7 @@
 
 Ammos is a Tcl sizing tool for IHP SG13G2 1.2 V CMOS. You give it one spec file per chip, and it returns a sized, drawn and signed-off block. The first release sizes the single-opamp resonator that forms the input stage of a third-order feed-forward continuous-time sigma-delta modulator for MEMS microphones. The bandgap that sits beside it belongs to the same release and is not built yet. The reference design is the paper "A 106-dB A-Weighted DR Low-Power Continuous-Time Sigma-Delta Modulator for MEMS Microphones".
 
-This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the spec's noise budget and takes it to a schematic, a layout and its sign-off. It derives every component value of the loop filter from the spec, and predicts the resonator's pole frequency, Q, quantization margin and signal swing at every corner. The passive network's layout, the whole resonator and the bandgap follow. What is not built yet is listed in signoff/pending.
+This release sizes OA1, the resonator's opamp (cell `ota1`), by gm/ID from the spec's noise budget and takes it to a schematic, a layout and its sign-off. It derives every component value of the loop filter from the spec, and predicts the resonator's pole frequency, Q, quantization margin and signal swing at every corner. It draws the passive network (cell `resnet`) and the whole stage (cell `resonator`), and the bandgap follows. What is not built yet is listed in signoff/pending.
 
 ## Getting started
 
@@ -35,9 +35,11 @@ The steps are `read`, `loopfilter`, `size`, `predict`, `schematic`, `benches` an
 | predict.tcl | predict (pole frequency, Q, quantization margin and loop stability at every corner, the noise terms, the resonator's swing at every corner and the design swing) |
 | ota1.sch, ota1.sym, ota1.spice | schematic (xschem netlists the schematic) |
 | resnet.sch, resnet.sym, resnet.spice | schematic (the passive network, doc/resonator.md) |
+| resonator.sch, resonator.sym, resonator.spice | schematic (the whole stage, with ota1 and resnet as subcircuits) |
 | benches/ota_ac.sp, benches/pole.sp, benches/supply.sp | benches (doc/resonator.md for pole and supply) |
 | ota1.mag, ota1.gds | layout (Magic, then the marker step) |
 | resnet.mag, resnet.gds | layout (Magic, the marker step, then a check against the drawn set) |
+| resonator.mag, resonator.gds | layout (Magic places the built ota1 and resnet and wires them, then the marker step) |
 | table1.md | `make loopfilter-report`, after the steps (the Table I comparison) |
 
 ## Spec file
@@ -83,6 +85,6 @@ The project's sign-off is the machine's `signoff` command, which the project nee
 | doc/ota1.md | OA1's design and its figures |
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
 | doc/loopfilter.md | the loop filter from coefficients to drawn values |
-| doc/resonator.md | the resonator's Q, pole frequency, quantization margin and signal swing over corners, and its pole and supply benches |
+| doc/resonator.md | the resonator's Q, pole frequency, quantization margin and signal swing over corners, its pole and supply benches, and the floorplan of resnet and of the whole stage |
 | doc/reports/table1.md | the component values beside the paper's Table I |
 | doc/ci_timing.md | measured CI times |
