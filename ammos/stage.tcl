@@ -512,6 +512,9 @@ quit -noprompt}
     }
     file delete -force $work
 
+    # Name the build folder as . in the log, so equal builds leave equal logs
+    ::ammos::schematic::write_text $log [string map [list $dir .] $text]
+
     # Drop the folder that Magic writes after each subcell, since it is the temporary build folder
     set mag [file join $dir resonator.mag]
     set text [::ammos::schematic::read_text $mag]

@@ -193,17 +193,19 @@ test build-resonator-netlist "the resonator joins ota1 and resnet as the benches
 
 test build-resonator-layout "resnet sits centred over ota1, the mirrored routes are equal and no subcell names a folder" -body {
     set folder [file join $root mems_mic_20k]
-    set plan [::ammos::stage::plan \
-        [::ammos::stage::ota1_geometry [::ammos::stage::read_mag [file join $folder ota1.mag]]] \
-        [::ammos::stage::resnet_geometry [::ammos::stage::read_mag [file join $folder resnet.mag]]]]
+    set ota1 [::ammos::stage::ota1_geometry [::ammos::stage::read_mag [file join $folder ota1.mag]]]
+    set resnet [::ammos::stage::resnet_geometry [::ammos::stage::read_mag [file join $folder resnet.mag]]]
+    set plan [::ammos::stage::plan $ota1 $resnet]
+    lassign [dict get $plan offset] dx dy
     set lengths [dict get $plan lengths]
     set mag [contents [file join $folder resonator.mag]]
-    list [dict get $plan offset] \
+    list [expr {abs($dx + [dict get $resnet centre]) < 0.003}] \
+        [expr {abs($dy + [dict get $resnet bottom] - [dict get $ota1 top] - 4.0) < 0.003}] \
         [expr {abs([dict get $lengths OUTP] - [dict get $lengths OUTN]) < 0.011}] \
         [expr {abs([dict get $lengths SUMP] - [dict get $lengths SUMN]) < 0.011}] \
         [regexp -all -line {^use (?:ota1|resnet) +\S+$} $mag] \
         [lsort -unique [lmap label [dict get $plan labels] {lindex $label 0}]]
-} -result {{-147.890 32.500} 1 1 2 {IBIAS INN INP OUTN OUTP SUMN SUMP VCM VDD VSS}}
+} -result {1 1 1 1 2 {IBIAS INN INP OUTN OUTP SUMN SUMP VCM VDD VSS}}
 
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]
