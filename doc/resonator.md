@@ -172,3 +172,63 @@ resnet is extracted for capacitance only, because its resistors are tens of kOhm
 A variant of the first spec with `noise {resistor 5e-6 total 8e-6}`, whose Ri and R3 have three segments and so use the exit wires, passed drc, lvs and pex in a run with `--only drc,lvs,pex` on the same tree.
 
 Magic's extraction notes each dummy segment as a device that misses a terminal, because both heads sit on VSS (6 notes for the first chip). The cell's response has not been simulated on its own, since the pole bench runs on the whole resonator.
+
+## Resonator cell
+
+The cell `resonator` is the whole stage, ota1 and resnet placed and wired. Ammos writes its schematic, symbol and netlist in the `schematic` step and its layout in the `layout` step (ammos/stage.tcl). The schematic instantiates the built ota1 and resnet symbols, and xschem netlists both from their own sheets, so resonator.spice holds the stage and the two subcircuits. ota1's INP is the virtual ground of the N side, as in the benches.
+
+| port | connects |
+| --- | --- |
+| INP, INN | resnet's INP and INN |
+| SUMP | resnet's SUMP and ota1's INN |
+| SUMN | resnet's SUMN and ota1's INP |
+| OUTP | ota1's OUTP and SENSEP, and resnet's OUTP |
+| OUTN | ota1's OUTN and SENSEN, and resnet's OUTN |
+| VCM, IBIAS, VDD | ota1 |
+| VSS | ota1 and resnet |
+
+### Floorplan
+
+ota1 keeps its own coordinates, with the input pair's axis at x = 0 and its pin edge on top. resnet is placed 4 um above that edge, with its collectors facing ota1's pins and their outline centred on the axis. Every collector runs over the full width of resnet, so each half of ota1 reaches its own end of them. The left half (INP, OUTP, SENSEP) takes the left ends of SUMN and OUTP, and the right half the right ends of SUMP and OUTN.
+
+Each signal route rises from its pin on Metal3, jogs outwards on Metal4 in the gap, climbs a Metal3 column outside both cells and enters the end of its collector on Metal4. SENSEP and SENSEN join the jogs of their outputs directly above ota1's pins. In resnet the SUMP collector lies 5 um above SUMN and OUTP 2 um above OUTN, so a mirrored route would be shorter on one side. The column of the shorter route is therefore moved outwards by half the difference, and both routes of each pair have the same length. VSS runs from both of ota1's VSS pins on Metal2, under the other collectors, to resnet's VSS collector. The ports are labelled on metal in the top cell. VCM, IBIAS, VDD and VSS are labelled on both of ota1's pins, SUMP, SUMN, OUTP and OUTN at the collector ends, INP at the left end of its collector and INN at the right end.
+
+| route | length on each side | column centre, left | column centre, right |
+| --- | --- | --- | --- |
+| OUTP, OUTN | 22.57 um | -161.36 um | 162.36 um |
+| SUMN, SUMP | 38.42 um | -165.86 um | 163.36 um |
+
+A length runs from the centre of ota1's pin at its top edge to the via on the collector, and `make` prints both lengths of each pair. tests/stage.test checks the equal lengths with the collector heights in both orders and one route by hand.
+
+| cell | width | height | area |
+| --- | --- | --- | --- |
+| ota1 | 320.72 um | 367.86 um | 117,980 um2 |
+| resnet | 311.78 um | 249.00 um | 77,633 um2 |
+| resonator | 329.62 um | 620.86 um | 204,648 um2 (0.205 mm2) |
+
+The areas are those of the sign-off run below. The stage is 9,035 um2 larger than its two cells. The columns add 8.9 um of width over the full height, and the gap and the 8.9 um by which resnet is narrower than ota1 account for the rest.
+
+### Sign-off
+
+`signoff run signoff/resonator.toml` signs off ota1, resnet and resonator. The resonator takes the default capacitance-only extraction, and its lvs flattens ota1 and resnet, so no own cell is a black box.
+The run on commit f6e1810 (2026-12-20, 1 min 47 s of wall time on this machine, faults included) gave the following. The verdict was SIGNOFF OPEN, because the rows phase_margin, cm_phase_margin, input_noise, output_cm and output_cm_mismatch have no bench yet and stay in signoff/pending.
+
+| check | result |
+| --- | --- |
+| drc | pass for ota1, resnet and resonator |
+| lvs | pass, resonator 142 devices and 10 ports (ota1 44, resnet 98) |
+| pex | pass, resonator.wiring_fF = 9517 (ota1 5046, resnet 4492) |
+| area | resonator.area_um2 = 204,648 |
+| faults | pass, halve_c2 caught by pole_frequency at every corner, and the three earlier faults caught |
+
+The pole and supply benches ran on the extracted resonator at every corner.
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| f0_error_pct | -2.82 | -2.52 | -2.44 | -3.21 | -3.14 | -2.84 | -2.81 |
+| idd_ua | 51.43 | 45.46 | 46.46 | 57.32 | 57.95 | 51.03 | 51.82 |
+| f0_error_pct, halve_c2 | between +92.99 and +96.87 at every corner, worst at ss_cold | | | | | | |
+
+At tt the extracted stage crosses -90 degrees at 18683 Hz against the predicted 19226 Hz. The supply currents equal those of the one-off schematic run above to the last digit shown, while the pole error has moved from within 0.2 % to between -2.4 % and -3.2 %, so 1.8 % of the row's 5 % is left at ff_cold. The extracted netlist puts about 0.95 pF from each virtual ground to other nets, 0.33 pF of it between SUMP and SUMN, and about 0.76 pF on each R3-C2 midpoint (mp, mn). Which of these lowers the pole has not been isolated, and the prediction does not include them.
+
+The variant of the first spec with three-segment Ri and R3 builds a narrower resnet, and its VSS connection then reaches the ends of the VSS collector on Metal2. That variant's resonator is built by tests/build.test but has not been signed off.
