@@ -189,7 +189,7 @@ def run(folder, text):
     log = result.stdout + result.stderr
     (folder / "detector.log").write_text(log)
     complaints = [line.strip() for line in log.splitlines()
-                  if re.match(r"\s*(warning|error|fatal)", line, re.IGNORECASE)]
+                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
     if result.returncode or complaints:
         first = complaints[0] if complaints else "no message"
         raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")

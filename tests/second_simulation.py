@@ -289,7 +289,7 @@ def run_ngspice(folder, deck):
 
     # Refuse every warning, because the kit's warnings are design errors here
     complaints = [line.strip() for line in log.splitlines()
-                  if re.match(r"\s*(warning|error|fatal)", line, re.IGNORECASE)]
+                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
     if result.returncode or complaints:
         first = complaints[0] if complaints else "no message"
         raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")

@@ -160,6 +160,8 @@ if behaviour == "warning":
     print("Warning: singular matrix:  check node rda1")
 if behaviour == "error":
     print("Error: no such vector steer")
+if behaviour == "kit":
+    print("OSDI(debug) xrda1.nr1: WARNING: vmax exceeded")
 """)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(folder))
@@ -168,6 +170,7 @@ if behaviour == "error":
 @pytest.mark.parametrize("behaviour, phrase", [
     ("warning", "Warning: singular matrix"),
     ("error", "Error: no such vector"),
+    ("kit", "WARNING: vmax"),
     ("silent", "wrote no"),
     ("no tail", "no tail current"),
 ])

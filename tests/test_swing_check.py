@@ -306,6 +306,8 @@ if behaviour == "warning":
     print("Warning: singular matrix:  check node xp")
 if behaviour == "error":
     print("Error: no such vector v(outp)")
+if behaviour == "kit":
+    print("OSDI(debug) xdut.xrb1.nr1: WARNING: vmax exceeded at 1.2 V")
 """)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(folder))
@@ -314,6 +316,7 @@ if behaviour == "error":
 @pytest.mark.parametrize("behaviour, phrase", [
     ("warning", "Warning: singular matrix"),
     ("error", "Error: no such vector"),
+    ("kit", "WARNING: vmax"),
     ("silent", "wrote no"),
 ])
 def test_ngspice_complaint_fails(tmp_path, monkeypatch, behaviour, phrase):
