@@ -420,7 +420,7 @@ proc ::ammos::resnet::plan {drawn} {
     set bottom_p [expr {$ring_inner + $tp}]
     set head_y [expr {$bottom_p + $track + [rule head_clear]}]
     set row_height [expr {$head_y + $longest + 2 * [rule res_contact] \
-        + [rule head_clear] + $tp + $track + [rule ring_clear] + [rule ring]}]
+        + [rule head_clear] + 2 * $tp + $track + [rule ring_clear] + [rule ring]}]
     set block_width [expr {$row_width + 2 * ([rule ring_clear] + [rule ring]) + 2.0}]
 
     # Array size and slots
@@ -595,8 +595,10 @@ proc ::ammos::resnet::plan {drawn} {
         set cy [expr {$head_y + $length / 2.0 + [rule res_contact]}]
         set top_p [expr {$top_y + [rule head_clear]}]
         set top_n [expr {$top_p + $tp}]
-        set top_extent [expr {max($top_extent, $top_n + $track)}]
-        set tracks [dict create bottom,P $bottom_p bottom,N $bottom_n top,P $top_p top,N $top_n]
+        set top_d [expr {$top_n + $tp}]
+        set top_extent [expr {max($top_extent, $top_d + $track)}]
+        set tracks [dict create bottom,P $bottom_p bottom,N $bottom_n top,P $top_p top,N $top_n \
+            top,D $top_d]
         set jumps [dict create]
         foreach item $items {
             set x [expr {$x0 + [lindex $item end]}]
@@ -604,7 +606,14 @@ proc ::ammos::resnet::plan {drawn} {
             if {[lindex $item 0] eq "dummy"} {
                 lappend instances [instance [lindex $item 1] sg13g2::rppd $gparams res \
                     $width $length $x $cy]
-                lappend shapes [rect m2 [expr {$x - $hs}] $head_y [expr {$x + $hs}] $top_y]
+                # Join the group's two dummies at the top on their own track and tie their
+                # bottoms to VSS. A dummy with both heads on VSS is a device that misses a
+                # terminal in Magic's extraction, whereas this series pair is dropped by LVS.
+                set ty [dict get $tracks top,D]
+                lappend shapes [rect m2 [expr {$x - $hs}] $top_y [expr {$x + $hs}] [expr {$ty + $track}]]
+                lappend contacts [rect via2 [expr {$x - $hs}] [expr {$ty + $ht - $hs}] \
+                    [expr {$x + $hs}] [expr {$ty + $ht + $hs}]]
+                dict lappend jumps {top D} [string tolower ${prefix}d] $x
                 lappend down [list VSS $x $head_y]
                 continue
             }
@@ -863,7 +872,117 @@ quit -noprompt}
         fail "the layout differs from the drawn set: [join $faults {; }]"
     }
     puts "resnet: layout holds the drawn set"
+
+    # Refuse any note of Magic's flat extraction
+    set log [extract $dir $rc]
+    set notes [extraction_notes $log]
+    if {[llength $notes]} {
+        fail "Magic's extraction of resnet gives [llength $notes] notes, the first '[lindex $notes 0]' (log $log)"
+    }
+    puts "resnet: Magic's extraction gives no notes"
     return $gds
+}
+
+# Extraction notes ------------------------------------------------------------------
+
+# Extract dir/resnet.gds flat in Magic, as LVS does, and log the notes into
+# dir/resnet.extract.log
+proc ::ammos::resnet::extract {dir rc} {
+    variable limit
+    set work [file join $dir resnet.extract]
+    set log [file join $dir resnet.extract.log]
+    file delete -force $work $log
+    file mkdir $work
+
+    # Read the GDS by a relative path, so the log is the same in every build folder
+    set out [open [file join $work extract.tcl] w]
+    puts $out {if {[catch {
+    drc off
+    gds read ../resnet.gds
+    load resnet
+    flatten resnet_flat
+    load resnet_flat
+    select top cell
+    extract do local
+    extract no resistance
+    extract all
+    set count [feedback count]
+    puts "ammos extraction notes: $count"
+    for {set i 1} {$i <= $count} {incr i} {
+        feedback find $i
+        puts "ammos note $i at [box values]"
+    }
+    puts "ammos extraction finished"
+} message]} {
+    puts "ammos extraction error: $message"
+}
+quit -noprompt}
+    close $out
+
+    puts "resnet: extracting the flat cell in Magic"
+    set previous [pwd]
+    cd $work
+    set failed [catch {
+        exec timeout -k 10 $limit magic -dnull -noconsole -rcfile $rc extract.tcl \
+            < /dev/null > $log 2>@1
+    } message options]
+    cd $previous
+    file delete -force $work
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            fail "Magic's extraction did not finish within $limit s (log $log)"
+        }
+        fail "Magic's extraction failed: $message (log $log)"
+    }
+    return $log
+}
+
+# Notes in an extraction log, each as 'text at x1 y1 x2 y2'
+#
+# A log that is missing, unfinished or whose count disagrees with the notes
+# it lists is refused.
+proc ::ammos::resnet::extraction_notes {log} {
+    if {![file readable $log]} {
+        fail "cannot read the extraction log $log"
+    }
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[set line [lsearch -inline -glob $lines "ammos extraction error: *"]] ne ""} {
+        fail "$log: [string range $line 6 end]"
+    }
+    if {[lsearch -exact $lines "ammos extraction finished"] < 0} {
+        fail "$log does not say that the extraction finished"
+    }
+    set counts [lsearch -all -inline -glob $lines "ammos extraction notes:*"]
+    if {[llength $counts] != 1 || ![regexp {^ammos extraction notes: (\d+)$} [lindex $counts 0] -> count]} {
+        fail "$log holds no single line with the count of notes"
+    }
+
+    # Magic prints each note's text in the line before its box
+    set notes {}
+    set text ""
+    foreach line $lines {
+        if {[regexp {^Feedback #\d+: (.*)$} $line -> found]} {
+            set text [string trimright $found ";"]
+        } elseif {[regexp {^ammos note (\d+) at (.*)$} $line -> number box]} {
+            if {$text eq ""} {
+                fail "$log: note $number has no text"
+            }
+            lappend notes "$text at $box"
+            set text ""
+        }
+    }
+    if {[llength $notes] != $count} {
+        fail "$log counts $count notes and lists [llength $notes]"
+    }
+    foreach line $lines {
+        if {[regexp {^Total of (\d+) warnings?\.$} $line -> total] && $total != $count} {
+            fail "$log counts $count notes, and Magic $total warnings"
+        }
+    }
+    return $notes
 }
 
 # Layout audit ----------------------------------------------------------------------

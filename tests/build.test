@@ -6,6 +6,7 @@ set home [file normalize [file join [file dirname [info script]] ..]]
 set ammos [file join $home bin ammos]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set first_spec [file join $home specs mems_mic_20k.spec]
+set first_build [file join $home [expr {[info exists env(AMMOS_BUILD)] ? $env(AMMOS_BUILD) : "build"}] mems_mic_20k]
 source [file join $home ammos ammos.tcl]
 
 proc ammos {root args} {
@@ -182,6 +183,14 @@ test build-resnet-drawn "resnet holds the drawn set in both builds, odd segment 
     }
     set result
 } -result {3 {} 3 {}}
+
+test build-resnet-extraction "Magic's flat extraction of resnet leaves no note in the first chip's build and both test builds" -body {
+    set result {}
+    foreach folder [list $first_build [file join $root mems_mic_20k] [file join $fresh_root mems_mic_20k]] {
+        lappend result [::ammos::resnet::extraction_notes [file join $folder resnet.extract.log]]
+    }
+    set result
+} -result {{} {} {}}
 
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]

@@ -187,4 +187,67 @@ test resnet-survey-parameters "a subcell without gencell parameters is refused" 
     ::ammos::resnet::survey $dir
 } -returnCodes error -match glob -result {*cap_cmim_X.mag has no gencell parameters}
 
+# Extraction log with its lines edited
+proc edited_log {name script} {
+    set channel [open [file join $::cases $name.txt] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set lines [apply [list lines $script] $lines]
+    return [makeFile [join $lines \n] edited.log]
+}
+
+test resnet-notes-clean "a log of the paired dummies holds no note" -body {
+    ::ammos::resnet::extraction_notes [file join $cases extract_clean.txt]
+} -result {}
+
+test resnet-notes-found "a log of dummies with both heads on VSS holds six notes" -body {
+    set notes [::ammos::resnet::extraction_notes [file join $cases extract_notes.txt]]
+    list [llength $notes] [lindex $notes 0]
+} -result {6 {device missing 1 terminal at 253.29 6.84 253.79 94.32}}
+
+test resnet-notes-one "a single note in a clean log is found" -body {
+    set log [edited_log extract_clean {
+        set at [lsearch -exact $lines "ammos extraction notes: 0"]
+        lreplace $lines $at $at "ammos extraction notes: 1" \
+            "Feedback #1: device missing 1 terminal;" " connecting remainder to node VSS" \
+            "ammos note 1 at 49.99 6.84 51.99 98.16"
+    }]
+    ::ammos::resnet::extraction_notes $log
+} -result {{device missing 1 terminal at 49.99 6.84 51.99 98.16}}
+
+test resnet-notes-missing "a missing extraction log is refused" -body {
+    ::ammos::resnet::extraction_notes [file join [temporaryDirectory] no_such.log]
+} -returnCodes error -match glob -result {resnet: cannot read the extraction log *no_such.log}
+
+test resnet-notes-unfinished "a log that stops before the extraction finished is refused" -body {
+    ::ammos::resnet::extraction_notes [edited_log extract_clean {
+        lsearch -all -inline -not -exact $lines "ammos extraction finished"
+    }]
+} -returnCodes error -match glob -result {*does not say that the extraction finished}
+
+test resnet-notes-garbled "a garbled count of notes is refused" -body {
+    ::ammos::resnet::extraction_notes [edited_log extract_clean {
+        string map {"notes: 0" "notes: 0x"} $lines
+    }]
+} -returnCodes error -match glob -result {*holds no single line with the count of notes}
+
+test resnet-notes-short "a count that disagrees with the listed notes is refused" -body {
+    ::ammos::resnet::extraction_notes [edited_log extract_notes {
+        lsearch -all -inline -not -exact $lines "ammos note 6 at 49.99 6.84 51.99 98.16"
+    }]
+} -returnCodes error -match glob -result {*counts 6 notes and lists 5}
+
+test resnet-notes-magic-total "a count that disagrees with Magic's own total is refused" -body {
+    ::ammos::resnet::extraction_notes [edited_log extract_clean {
+        set at [lsearch -exact $lines "ammos extraction notes: 0"]
+        linsert $lines $at "Total of 2 warnings."
+    }]
+} -returnCodes error -match glob -result {*counts 0 notes, and Magic 2 warnings}
+
+test resnet-notes-error "a script error in the extraction is refused" -body {
+    ::ammos::resnet::extraction_notes [edited_log extract_clean {
+        linsert $lines end "ammos extraction error: no cell resnet"
+    }]
+} -returnCodes error -match glob -result {*: extraction error: no cell resnet}
+
 cleanupTests
