@@ -154,21 +154,21 @@ Each side is wired as in the benches: R1 and C1 from OUTP to SUMP, R3 from OUTP 
 
 The capacitors form one array of cap_cmim units (19.57 x 20.15 um for the first chip) at a pitch of 1 um between bottom plates. C1 and C2 of both sides fill the inner slots, which come in pairs mirrored about the array centre. A pair holds two units of one capacitor, or a P unit and its N twin where a count is odd, and the two C1 trims take the innermost pair. A ring of dummy units surrounds the array, and slots left over inside are dummies too. Under each column, Metal4 buses carry the bottom-plate nets down to Metal3 collectors below the array. Over each column, TopMetal2 buses carry the top-plate nets down to TopMetal1 collectors, which join their Metal3 twins at the left end, where the ports are labelled.
 
-The rppd segments lie in one row under the array, inside a substrate-tap ring tied to VSS. The row holds three groups (Ri, R1, R3), and in each group the segments of the two sides alternate (P1, N1, P2, N2 and so on) between a dummy at each end. Consecutive segments of one chain are joined on their own side's Metal3 track above or below the row, and the chain ends drop on Metal2 to the collectors. A chain with an odd count ends at the top, so its group gets two exit wires at its right end. Every dummy has both heads and its body on VSS, and every dummy capacitor has both plates on VSS.
+The rppd segments lie in one row under the array, inside a substrate-tap ring tied to VSS. The row holds three groups (Ri, R1, R3), and in each group the segments of the two sides alternate (P1, N1, P2, N2 and so on) between a dummy at each end. Consecutive segments of one chain are joined on their own side's Metal3 track above or below the row, and the chain ends drop on Metal2 to the collectors. A chain with an odd count ends at the top, so its group gets two exit wires at its right end. The two dummies of a group are joined at their upper heads by a Metal3 track of their own above the P and N tracks, and their lower heads drop to VSS. Each dummy then has two distinct terminals, and LVS merges the pair into one resistor from VSS to VSS, which it drops as a shorted dummy. Every dummy capacitor has both plates on VSS.
 
-For the first chip the inner array is 8 x 12 slots (96 units: 22 + 25 of each side and two trims) inside 44 dummies, and the resistor ring covers 209 x 105 um of the 304 x 223 um array. The whole cell, including the collectors, covers 77,633 um2 (0.078 mm2). The centroid of C1 (trim included, by area) lies 0.51 um from the array centre on each side and that of C2 0.62 um, against the 1 um that the layout step and tests/resnet.test allow.
+For the first chip the inner array is 8 x 12 slots (96 units: 22 + 25 of each side and two trims) inside 44 dummies, and the resistor ring covers 209 x 106 um of the 304 x 223 um array. The whole cell, including the collectors, covers 77,633 um2 (0.078 mm2). The centroid of C1 (trim included, by area) lies 0.51 um from the array centre on each side and that of C2 0.62 um, against the 1 um that the layout step and tests/resnet.test allow.
 
 ### Sign-off
 
-resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit 66f04eb (run of 2026-12-20, 1 min 54 s of wall time on this machine, faults included) gave the following for resnet, with ota1 passing alongside it.
+resnet is extracted for capacitance only, because its resistors are tens of kOhm to MOhm and their wire resistance is negligible. `signoff run signoff/resonator.toml` on commit f190762 (run of 2026-12-20, 1 min 50 s of wall time on this machine, faults included) gave the following for resnet, with ota1 passing alongside it.
 
 | check | result |
 | --- | --- |
 | drc | pass |
-| lvs | pass (after series chains and parallel units are merged, 10 devices and 9 nets on both sides) |
+| lvs | pass (after series chains and parallel units are merged, 17 devices and 9 nets on both sides) |
 | pex | pass, resnet.wiring_fF = 4492 |
 | area | resnet.area_um2 = 77633 |
 
-A variant of the first spec with `noise {resistor 5e-6 total 8e-6}`, whose Ri and R3 have three segments and so use the exit wires, passed drc, lvs and pex in a run with `--only drc,lvs,pex` on the same tree.
+A variant of the first spec with `noise {resistor 5e-6 total 8e-6}`, whose Ri and R3 have three segments and so use the exit wires, passed drc, lvs and pex (resnet.area_um2 = 91825) in a run with `--only drc,lvs,pex` on the same commit.
 
-Magic's extraction notes each dummy segment as a device that misses a terminal, because both heads sit on VSS (6 notes for the first chip). The cell's response has not been simulated on its own, since the pole bench runs on the whole resonator.
+After the audit, the layout step extracts resnet flat in Magic, as LVS does, and writes the notes into resnet.extract.log in the build folder. The build stops if the log holds any note, or if it is missing or unfinished. For the first chip the log holds none. The cell's response has not been simulated on its own, since the pole bench runs on the whole resonator.
