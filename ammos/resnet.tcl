@@ -885,23 +885,25 @@ quit -noprompt}
 
 # Extraction notes ------------------------------------------------------------------
 
-# Extract dir/resnet.gds flat in Magic, as LVS does, and log the notes into
-# dir/resnet.extract.log
-proc ::ammos::resnet::extract {dir rc} {
+# Extract dir/CELL.gds flat in Magic, as LVS does, and log the notes into
+# dir/CELL.extract.log
+proc ::ammos::resnet::extract {dir rc {cell resnet}} {
     variable limit
-    set work [file join $dir resnet.extract]
-    set log [file join $dir resnet.extract.log]
+    set dir [file normalize $dir]
+    set work [file join $dir $cell.extract]
+    set log [file join $dir $cell.extract.log]
     file delete -force $work $log
     file mkdir $work
 
     # Read the GDS by a relative path, so the log is the same in every build folder
     set out [open [file join $work extract.tcl] w]
+    puts $out [list set cell $cell]
     puts $out {if {[catch {
     drc off
-    gds read ../resnet.gds
-    load resnet
-    flatten resnet_flat
-    load resnet_flat
+    gds read ../$cell.gds
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
     select top cell
     extract do local
     extract no resistance
@@ -919,7 +921,7 @@ proc ::ammos::resnet::extract {dir rc} {
 quit -noprompt}
     close $out
 
-    puts "resnet: extracting the flat cell in Magic"
+    puts "$cell: extracting the flat cell in Magic"
     set previous [pwd]
     cd $work
     set failed [catch {
@@ -931,9 +933,9 @@ quit -noprompt}
     if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            fail "Magic's extraction did not finish within $limit s (log $log)"
+            fail "Magic's extraction of $cell did not finish within $limit s (log $log)"
         }
-        fail "Magic's extraction failed: $message (log $log)"
+        fail "Magic's extraction of $cell failed: $message (log $log)"
     }
     return $log
 }
