@@ -6,7 +6,9 @@ set home [file normalize [file join [file dirname [info script]] ..]]
 set ammos [file join $home bin ammos]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set first_spec [file join $home specs mems_mic_20k.spec]
+set first_build [file join $home [expr {[info exists env(AMMOS_BUILD)] ? $env(AMMOS_BUILD) : "build"}] mems_mic_20k]
 source [file join $home ammos ammos.tcl]
+source [file join $home tests misses.tcl]
 
 proc ammos {root args} {
     set ::env(AMMOS_BUILD) $root
@@ -206,6 +208,23 @@ test build-resonator-layout "resnet sits centred over ota1, the mirrored routes 
         [regexp -all -line {^use (?:ota1|resnet) +\S+$} $mag] \
         [lsort -unique [lmap label [dict get $plan labels] {lindex $label 0}]]
 } -result {1 1 1 1 2 {IBIAS INN INP OUTN OUTP SUMN SUMP VCM VDD VSS}}
+
+test build-resnet-extraction "Magic's flat extraction of resnet leaves no note in the first chip's build and both test builds" -body {
+    set result {}
+    foreach folder [list $first_build [file join $root mems_mic_20k] [file join $fresh_root mems_mic_20k]] {
+        lappend result [::ammos::resnet::extraction_notes [file join $folder resnet.extract.log]]
+    }
+    set result
+} -result {{} {} {}}
+
+test build-ota1-extraction "Magic's flat extraction of the first chip's ota1 leaves no note" -body {
+    set folder [makeDirectory ota1_extraction]
+    file copy -force [file join $first_build ota1.gds] $folder
+    set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    ::misses::outcome ota1_dummy_terminals {
+        llength [::ammos::resnet::extraction_notes [::ammos::resnet::extract $folder $rc ota1]]
+    } 0
+} -result pass
 
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]
