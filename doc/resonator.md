@@ -211,7 +211,7 @@ The areas are those of the sign-off run below. The stage is 9,035 um2 larger tha
 ### Sign-off
 
 `signoff run signoff/resonator.toml` signs off ota1, resnet and resonator. The resonator takes the default capacitance-only extraction, and its lvs flattens ota1 and resnet, so no own cell is a black box.
-The run on commit f6e1810 (2026-12-20, 1 min 47 s of wall time on this machine, faults included) gave the following. The verdict was SIGNOFF OPEN, because the rows phase_margin, cm_phase_margin, input_noise, output_cm and output_cm_mismatch have no bench yet and stay in signoff/pending.
+The run on the merge commit 3a5fe70 (2026-12-20, 2 min 16 s of wall time on this machine, faults included) gave the following. The verdict was SIGNOFF OPEN, because the rows phase_margin, cm_phase_margin, input_noise, output_cm and output_cm_mismatch have no bench yet and stay in signoff/pending.
 
 | check | result |
 | --- | --- |
@@ -225,10 +225,10 @@ The pole and supply benches ran on the extracted resonator at every corner.
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| f0_error_pct | -2.82 | -2.52 | -2.44 | -3.21 | -3.14 | -2.84 | -2.81 |
+| f0_error_pct | -2.82 | -2.51 | -2.44 | -3.20 | -3.14 | -2.84 | -2.80 |
 | idd_ua | 51.43 | 45.46 | 46.46 | 57.32 | 57.95 | 51.03 | 51.82 |
-| f0_error_pct, halve_c2 | between +92.99 and +96.87 at every corner, worst at ss_cold | | | | | | |
+| f0_error_pct, halve_c2 | between +93.00 and +96.88 at every corner, worst at ss_cold | | | | | | |
 
-At tt the extracted stage crosses -90 degrees at 18683 Hz against the predicted 19226 Hz. The supply currents equal those of the one-off schematic run above to the last digit shown, while the pole error has moved from within 0.2 % to between -2.4 % and -3.2 %, so 1.8 % of the row's 5 % is left at ff_cold. The extracted netlist puts about 0.95 pF from each virtual ground to other nets, 0.33 pF of it between SUMP and SUMN, and about 0.76 pF on each R3-C2 midpoint (mp, mn). Which of these lowers the pole has not been isolated, and the prediction does not include them.
+At tt the extracted stage crosses -90 degrees at 18684 Hz against the predicted 19226 Hz. The supply currents equal those of the one-off schematic run above to the last digit shown, while the pole error has moved from within 0.2 % to between -2.4 % and -3.2 %, so 1.8 % of the row's 5 % is left at ff_cold. The extracted netlist puts about 0.95 pF from each virtual ground to other nets, 0.33 pF of it between SUMP and SUMN, and about 0.76 pF on each R3-C2 midpoint (mp, mn). Which of these lowers the pole has not been isolated, and the prediction does not include them.
 
 The variant of the first spec with three-segment Ri and R3 builds a narrower resnet, and its VSS connection then reaches the ends of the VSS collector on Metal2. That variant's resonator is built by tests/build.test but has not been signed off.
