@@ -166,7 +166,7 @@ Three changes went to a reviewer who had no part in them, with only the requirem
      - Several figures of the plan no longer hold for the new coefficients: C2 - C1 is 0.106 pF, there are about 78 active MIM units, the loop factor is 0.74 to 0.85, and halving C2 moves the -90 degree crossing by 2.0 times, not 35 %.
      - low
      - The project's documents quote the new figures. The halve_c2 fault is still caught by a crossing that moves this far.
-     - Open as ``ammos:fault:halve_c2`` until the resonator is built.
+     - halve_c2 in every sign-off run (+93.0 to +96.9 % at every corner, doc/resonator.md).
    * - 9
      - The break at SENSEP and SENSEN leaves the outer common-mode path closed, a positive loop through C1, C2, the virtual grounds and the tail capacitance. With a loop gain of about 0.22 it turns a CMFB margin of 60 degrees into a reading of 55.0.
      - low
@@ -216,8 +216,8 @@ The plan's review of the change that draws the network in rppd and places the NT
    * - 17
      - The C2 and Ri faults, planted in the mapping, stop the copy's build: a halved C2 gives a passive Q that Ammos' own check refuses, and a doubled Ri makes the sizing build another OA1, so neither is a catch of the pole row.
      - medium
-     - Not built yet. Both patches must act in the schematic and layout writers only, after every check and the sizing have run on the true values.
-     - Open as ``ammos:fault:halve_c2`` and ``ammos:fault:double_ri``.
+     - Both patches must act in the schematic and layout writers only, after every check and the sizing have run on the true values. halve_c2 is built so: it hands resnet's writers 12 of C2's 25 units (0.48 of C2). double_ri is not built yet.
+     - halve_c2 in every sign-off run, caught by pole_frequency at every corner with f0_error_pct of +93.0 to +96.9 % (doc/resonator.md). The halved stage's crossing lies near 38.8 kHz at tt rather than 33 to 35 kHz, because the first chip's R1/R3 ratio is about 10.6, not that of the plan's values. double_ri stays open as ``ammos:fault:double_ri``.
 
 Review of the root and NTF change
 ---------------------------------
@@ -271,8 +271,8 @@ The change to the smaller root, the optimised NTF, R4 held at 2 MOhm and the rpp
    * - 8
      - The halve_c2 figures of the plan no longer hold for the new network.
      - low
-     - None yet; the fault is not planted.
-     - Open as ``ammos:fault:halve_c2``.
+     - The fault is planted in resnet's writers, and doc/resonator.md gives what the run shows.
+     - halve_c2 in every sign-off run (+93.0 to +96.9 % at every corner).
    * - 9
      - With g1 optimised, f0 is no longer at a fixed fraction of the band edge, and a printout against a fixed optimum misleads.
      - low
