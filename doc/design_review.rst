@@ -26,12 +26,12 @@ The plan was reviewed once before any design work. Each finding changed the plan
      - The rhigh unit value was taken from the square count. A 0.5 x 50 um unit measures 162.2 kOhm in ngspice, not 136 kOhm, so R1 and R3 come out 19 % high and the pole frequency 16 % low at every corner.
      - high
      - Unit values come from a per-corner table of one-device ngspice runs, and resistor lengths are continuous.
-     - kit/sg13g2/units.tcl, made by ``make units``; tests/units.test holds a sample of it to fresh ngspice runs within 0.5 % (they agree within 0.0001 %). The pole row itself is open as ``resonator:spec:pole_frequency``.
+     - kit/sg13g2/units.tcl, made by ``make units``; tests/units.test holds a sample of it to fresh ngspice runs within 0.5 % (they agree within 0.0001 %). Since the resonator is drawn, the pole row is met on the extracted resonator at every corner (f0_error_pct -2.4 to -3.2 %, doc/resonator.md, section Resonator cell).
    * - 3
      - Whole MIM units cannot hold C2 - C1 = C2 R3 / R1, about 0.19 pF. Equal counts give a passive Q near 10; counts one unit apart put the poles in the right half-plane.
      - high
      - C1 is whole units plus one computed trim capacitor, and the drawn passive Q must exceed 100 and be positive.
-     - ``::ammos::passives::draw`` and tests/passives.test (Q of 99 refused, 101 accepted, C1 0.1 % low refused as negative). The first chip's drawn set has a passive Q of 999, and ``make loopfilter-report`` prints pulse_max_error_drawn (0.073). The pole row on the drawn resonator is open as ``resonator:spec:pole_frequency``.
+     - ``::ammos::passives::draw`` and tests/passives.test (Q of 99 refused, 101 accepted, C1 0.1 % low refused as negative). The first chip's drawn set has a passive Q of 999, and ``make loopfilter-report`` prints pulse_max_error_drawn (0.073). Since the resonator is drawn, the pole row is met on the extracted resonator at every corner (f0_error_pct -2.4 to -3.2 %, doc/resonator.md, section Resonator cell).
    * - 4
      - Tcl's ``file rename new build/CHIP`` with build/CHIP present moves the new folder inside the old one without an error, so a fault copy would sign off the old, clean GDS.
      - high
@@ -46,12 +46,12 @@ The plan was reviewed once before any design work. Each finding changed the plan
      - The per-corner pole prediction left out OA1's finite gain. At ff_hot f0 rises to about 1.7 times typical while the unity-gain frequency falls, and the peak sits 16 % below a prediction from passives alone.
      - high
      - The prediction at each corner includes OA1's gain and unity-gain frequency at that corner from the gm/ID tables, never the drawn components.
-     - The predict step adds OA1's gain and unity-gain frequency at each corner from the gm/ID sizing (doc/resonator.md: -2.2 % at typical, -4.4 % at ff_hot); tests/resonator.test holds a hand check at ff_hot. The sign-off pole row on the drawn resonator is open as ``resonator:spec:pole_frequency``.
+     - The predict step adds OA1's gain and unity-gain frequency at each corner from the gm/ID sizing (doc/resonator.md: -2.2 % at typical, -4.4 % at ff_hot); tests/resonator.test holds a hand check at ff_hot. Since the resonator is drawn, the pole row is met on the extracted resonator at every corner (f0_error_pct -2.4 to -3.2 %, doc/resonator.md, section Resonator cell).
    * - 7
      - With C2 halved, Q falls to about 0.14 and the poles become real, so a peak-finding bench fails its measure and the run is voided rather than caught.
      - medium
      - The pole frequency is the first -90 degree phase crossing, defined for any Q, in the bench and in the prediction.
-     - Not built yet; open as ``ammos:fault:halve_c2``.
+     - Built in resnet's writers; caught by pole_frequency in every sign-off run (+93.0 to +96.9 %).
    * - 8
      - A 0.5 dB SQNR-loss rule asked for a unity-gain frequency near 17.5 MHz, which needs about 115 uA against the 60 uA row.
      - medium
@@ -146,7 +146,7 @@ Three changes went to a reviewer who had no part in them, with only the requirem
      - With the bias set by rppd, OA1's gain at the resonator pole no longer follows the RC time constant and spans 0.60 (ff_hot) to 1.72 (ss_cold) of typical, against 0.84 to 1.29 with a bias set by rhigh.
      - medium
      - The Q and margin predictions at each corner must take the bias from the rppd factor of that corner, and OA1's unity-gain frequency must be sized at ff_hot.
-     - The gm/ID sizing scales IBIAS by the rppd factor at every corner, and the predict step takes each corner's OA1 model; doc/resonator.md lists the resulting Q. The sign-off pole row is open as ``resonator:spec:pole_frequency``.
+     - The gm/ID sizing scales IBIAS by the rppd factor at every corner, and the predict step takes each corner's OA1 model; doc/resonator.md lists the resulting Q. Since the resonator is drawn, the pole row is met on the extracted resonator at every corner (f0_error_pct -2.4 to -3.2 %, doc/resonator.md, section Resonator cell).
    * - 5
      - The rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, not 0.92 to 1.10, because rppd has a positive temperature coefficient.
      - low
@@ -212,7 +212,7 @@ The plan's review of the change that draws the network in rppd and places the NT
      - The supply row fed with the ideal bias current never sees a bias 5 % high, which the bandgap's bench would accept and which adds about 2.5 uA at ff_cold.
      - medium
      - The supply bench must run IBIAS at the corner's rppd factor plus 5 %. The faster-OA1 attempt of the margin study was bounded by this headroom (56.5 uA at ff_cold against 60 uA).
-     - Open as ``resonator:spec:supply_current``, whose reason names the +5 %; the attempt is in doc/resonator.md.
+     - The supply bench runs IBIAS at the corner's rppd factor plus 5 %, and the row is met on the extracted resonator at every corner (45.5 to 58.0 uA against 60 uA, worst at ff_hot; doc/resonator.md). The attempt is in doc/resonator.md.
    * - 17
      - The C2 and Ri faults, planted in the mapping, stop the copy's build: a halved C2 gives a passive Q that Ammos' own check refuses, and a doubled Ri makes the sizing build another OA1, so neither is a catch of the pole row.
      - medium
