@@ -208,16 +208,6 @@ proc ::ammos::layout::unit_key {unit} {
     return [list [dict get $unit gencell] [dict get $unit gparams]]
 }
 
-# Turn a unit into a dummy with every terminal on one net
-proc ::ammos::layout::dummy {unit name net} {
-    set terminals {}
-    foreach terminal [dict get $unit terminals] {
-        lappend terminals [lreplace $terminal 0 0 $net]
-    }
-    return [dict replace $unit name $name record $name role dummy \
-        terminals $terminals body $net]
-}
-
 # Interleave the units of several records
 proc ::ammos::layout::interleave {lists} {
     set result {}
@@ -307,8 +297,8 @@ proc ::ammos::layout::mirror_unit {unit} {
 
 # Group the records into blocks
 #
-# The input pair is one block of two rows (ABBA over BAAB, a dummy at each
-# row end) inside the substrate guard ring. Every other role gets a block
+# The input pair is one block of two rows (ABBA over BAAB, a unit of the
+# dummy record at each row end) inside the substrate guard ring. Every other role gets a block
 # of its own: the units that both halves share, and the units of each
 # left-hand record beside those of its mirror image. The resistors share one
 # block, because their rows are tall and narrow. NMOS sit in a substrate-tap
@@ -316,6 +306,7 @@ proc ::ammos::layout::mirror_unit {unit} {
 # without a ring.
 proc ::ammos::layout::blocks {records} {
     set pair {}
+    set dummies {}
     set keys {}
     set shared [dict create]
     set lefts [dict create]
@@ -324,6 +315,10 @@ proc ::ammos::layout::blocks {records} {
     foreach record $records {
         if {[dict get $record role] eq "pair"} {
             lappend pair [device_units $record]
+            continue
+        }
+        if {[dict get $record role] eq "dummy"} {
+            lappend dummies [device_units $record]
             continue
         }
         set side [record_side $record]
@@ -354,7 +349,7 @@ proc ::ammos::layout::blocks {records} {
 
     # Every right-hand record must be the image of a left-hand one
     foreach record $records {
-        if {[dict get $record role] ne "pair" && [record_side $record] eq "right"
+        if {[dict get $record role] ni {pair dummy} && [record_side $record] eq "right"
                 && [dict get $record name] ni $mirrored} {
             error "ota1 layout: [dict get $record name] has no mirror image in the other half"
         }
@@ -374,12 +369,32 @@ proc ::ammos::layout::blocks {records} {
         error "ota1 layout: the input pair must be two NMOS records of equal size and body"
     }
     set ground [dict get $unit_a body]
-    set top_row [list [dummy $unit_a DUMMY_1 $ground] \
+
+    # Check the dummies against the pair
+    if {[llength $dummies] != 1 || [llength [lindex $dummies 0]] != 4} {
+        error "ota1 layout: the input pair needs one dummy record with m = 4"
+    }
+    set dummy [lindex $dummies 0]
+    set unit_d [lindex $dummy 0]
+    if {[unit_key $unit_d] ne [unit_key $unit_a] || [dict get $unit_d body] ne $ground} {
+        error "ota1 layout: the dummy record must match the input pair in size and body"
+    }
+    set strips {}
+    foreach terminal [dict get $unit_d terminals] {
+        if {[lindex $terminal 4] eq "sd" && [lindex $terminal 0] ni $strips} {
+            lappend strips [lindex $terminal 0]
+        }
+    }
+    if {[llength $strips] != 2} {
+        error "ota1 layout: the dummy's source and drain must be two nets"
+    }
+
+    set top_row [list [lindex $dummy 0] \
         [lindex $a 0] [lindex $b 0] [lindex $b 1] [lindex $a 1] \
-        [dummy $unit_a DUMMY_2 $ground]]
-    set bottom_row [list [dummy $unit_a DUMMY_3 $ground] \
+        [lindex $dummy 1]]
+    set bottom_row [list [lindex $dummy 2] \
         [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] \
-        [dummy $unit_a DUMMY_4 $ground]]
+        [lindex $dummy 3]]
     set pair_block [dict create cell ota1_pair \
         rows [list [list $top_row {} {}] [list $bottom_row {} {}]] \
         ring ptap ring_net $ground guard 1]

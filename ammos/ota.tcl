@@ -1298,6 +1298,11 @@ proc ::ammos::ota::resonator_q {loopfilter model corner} {
 # drain voltage and their ratio holds over corners. This holds while input_cm
 # equals output_cm. The detector devices run at twice that density, one unit
 # each over the half tails M15, M16, M21 and M22.
+#
+# MD is the four dummies at the row ends of the input pair's array, off with
+# gate and source on VSS. Their drains go to tail rather than VSS, because
+# Magic flags a MOS whose source and drain are one net, and netgen then
+# matches them against this record instead of dropping them.
 proc ::ammos::ota::devices {sizes} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
@@ -1312,6 +1317,7 @@ proc ::ammos::ota::devices {sizes} {
         MT   tail   $n {d tail g IBIAS s VSS b VSS}    tail \
         M1   pair   $n {d o1m g INP s tail b VSS}      pair \
         M2   pair   $n {d o1p g INN s tail b VSS}      pair \
+        MD   dummy  $n {d tail g VSS s VSS b VSS}      pair \
         M3   load   $p {d o1m g vbp s VDD b VDD}       load \
         M4   load   $p {d o1p g vbp s VDD b VDD}       load \
         M5   driver $p {d OUTP g o1m s VDD b VDD}      driver \

@@ -9,13 +9,14 @@ if {[info commands ::ammos::layout::blocks] eq ""} {
     source [file join $home ammos layout.tcl]
 }
 
-# Records of the input pair and one pair of loads
+# Records of the input pair, its dummies and one pair of loads
 proc layout_records {args} {
     set pair {w 52.56 l 6.0 ng 6 m 4}
     set load {w 84.0 l 8.0 ng 15 m 1}
     set records [list \
         [dict create name M1 role pair model sg13_lv_nmos pins {d o1m g INP s tail b VSS} params $pair] \
         [dict create name M2 role pair model sg13_lv_nmos pins {d o1p g INN s tail b VSS} params $pair] \
+        [dict create name MD role dummy model sg13_lv_nmos pins {d tail g VSS s VSS b VSS} params $pair] \
         [dict create name M3 role load model sg13_lv_pmos pins {d o1m g vbp s VDD b VDD} params $load] \
         [dict create name M4 role load model sg13_lv_pmos pins {d o1p g vbp s VDD b VDD} params $load]]
     foreach {name key value} $args {
@@ -27,6 +28,33 @@ proc layout_records {args} {
         }
     }
     return $records
+}
+
+# Nets of every S/D strip, gate and body of the pair's dummies
+proc layout_dummy_nets {records} {
+    foreach block [::ammos::layout::blocks $records] {
+        if {[dict exists $block rows]} {
+            set nets {}
+            foreach row [dict get $block rows] {
+                foreach unit [lindex $row 0] {
+                    if {[dict get $unit role] ne "dummy"} continue
+                    set strips {}
+                    set gates {}
+                    foreach terminal [dict get $unit terminals] {
+                        lassign $terminal net way x y start
+                        if {$start eq "sd"} {
+                            lappend strips $net
+                        } else {
+                            lappend gates $net
+                        }
+                    }
+                    lappend nets [list [dict get $unit name] [lsort -unique $strips] \
+                        [lsort -unique $gates] [dict get $unit body]]
+                }
+            }
+            return $nets
+        }
+    }
 }
 
 proc layout_load_block {records} {
@@ -98,5 +126,25 @@ test layout-swap {swap puts the image's track first, in both orders} -body {
 test layout-garbled-length {a garbled width is refused} -body {
     ::ammos::layout::blocks [layout_records M3 params {w 84.0x l 8.0 ng 15 m 1} M4 params {w 84.0x l 8.0 ng 15 m 1}]
 } -returnCodes error -result {ota1 layout: length '84.0x' is not a number}
+
+test layout-pair-dummies {the row ends of the pair hold the dummy units with source and drain apart} -body {
+    layout_dummy_nets [layout_records]
+} -result {{MD_1 {VSS tail} VSS VSS} {MD_2 {VSS tail} VSS VSS} {MD_3 {VSS tail} VSS VSS} {MD_4 {VSS tail} VSS VSS}}
+
+test layout-dummy-shorted {a dummy with source and drain on one net is refused} -body {
+    ::ammos::layout::blocks [layout_records MD pins {d VSS g VSS s VSS b VSS}]
+} -returnCodes error -result {ota1 layout: the dummy's source and drain must be two nets}
+
+test layout-dummy-missing {a pair without its dummy record is refused} -body {
+    ::ammos::layout::blocks [layout_records MD drop {}]
+} -returnCodes error -result {ota1 layout: the input pair needs one dummy record with m = 4}
+
+test layout-dummy-count {a dummy record with three units is refused} -body {
+    ::ammos::layout::blocks [layout_records MD params {w 52.56 l 6.0 ng 6 m 3}]
+} -returnCodes error -result {ota1 layout: the input pair needs one dummy record with m = 4}
+
+test layout-dummy-size {a dummy of another length is refused} -body {
+    ::ammos::layout::blocks [layout_records MD params {w 52.56 l 5.0 ng 6 m 4}]
+} -returnCodes error -result {ota1 layout: the dummy record must match the input pair in size and body}
 
 cleanupTests

@@ -217,8 +217,9 @@ proc ota_compare {label model ngspice scale unit} {
 # Drawable records
 
 # 30 records before the swing work, plus MB6, M21, M22, two detector lines of
-# three segments and the cascode leg's line of five for the first chip
-test ota-records "forty-four records, the pair at m = 4 and every finger drawable" -body {
+# three segments, the cascode leg's line of five and the pair's dummies for
+# the first chip
+test ota-records "forty-five records, the pair at m = 4 and every finger drawable" -body {
     set bad {}
     set records [::ammos::ota::devices [ota_first_sizes]]
     foreach record $records {
@@ -235,7 +236,7 @@ test ota-records "forty-four records, the pair at m = 4 and every finger drawabl
         }
     }
     list [llength $records] $bad
-} -result {44 {}}
+} -result {45 {}}
 
 test ota-pair-length "the pair is NMOS with L of 4 to 8 um" -body {
     set pair [dict get [ota_first_sizes] pair]
