@@ -318,7 +318,7 @@ proc ::ammos::layout::blocks {records} {
             continue
         }
         if {[dict get $record role] eq "dummy"} {
-            lappend dummies [device_units $record]
+            lappend dummies $record
             continue
         }
         set side [record_side $record]
@@ -370,14 +370,27 @@ proc ::ammos::layout::blocks {records} {
     }
     set ground [dict get $unit_a body]
 
-    # Check the dummies against the pair
-    if {[llength $dummies] != 1 || [llength [lindex $dummies 0]] != 4} {
-        error "ota1 layout: the input pair needs one dummy record with m = 4"
+    # Check the dummies against the pair, one record a side
+    set ends [dict create]
+    foreach record $dummies {
+        dict lappend ends [record_side $record] $record
     }
-    set dummy [lindex $dummies 0]
-    set unit_d [lindex $dummy 0]
+    if {[llength $dummies] != 2 || ![dict exists $ends left] || ![dict exists $ends right]} {
+        error "ota1 layout: the input pair needs one dummy record on each side"
+    }
+    set left_dummy [lindex [dict get $ends left] 0]
+    partner $left_dummy $dummies
+    set left_units {}
+    foreach unit [device_units $left_dummy] {
+        lappend left_units [mirror_unit $unit]
+    }
+    set right_units [device_units [lindex [dict get $ends right] 0]]
+    if {[llength $left_units] != 2} {
+        error "ota1 layout: each dummy record of the input pair must have m = 2"
+    }
+    set unit_d [lindex $left_units 0]
     if {[unit_key $unit_d] ne [unit_key $unit_a] || [dict get $unit_d body] ne $ground} {
-        error "ota1 layout: the dummy record must match the input pair in size and body"
+        error "ota1 layout: the dummies must match the input pair in size and body"
     }
     set strips {}
     foreach terminal [dict get $unit_d terminals] {
@@ -386,15 +399,15 @@ proc ::ammos::layout::blocks {records} {
         }
     }
     if {[llength $strips] != 2} {
-        error "ota1 layout: the dummy's source and drain must be two nets"
+        error "ota1 layout: a dummy's source and drain must be two nets"
     }
 
-    set top_row [list [lindex $dummy 0] \
+    set top_row [list [lindex $left_units 0] \
         [lindex $a 0] [lindex $b 0] [lindex $b 1] [lindex $a 1] \
-        [lindex $dummy 1]]
-    set bottom_row [list [lindex $dummy 2] \
+        [lindex $right_units 0]]
+    set bottom_row [list [lindex $left_units 1] \
         [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] \
-        [lindex $dummy 3]]
+        [lindex $right_units 1]]
     set pair_block [dict create cell ota1_pair \
         rows [list [list $top_row {} {}] [list $bottom_row {} {}]] \
         ring ptap ring_net $ground guard 1]

@@ -1299,10 +1299,12 @@ proc ::ammos::ota::resonator_q {loopfilter model corner} {
 # equals output_cm. The detector devices run at twice that density, one unit
 # each over the half tails M15, M16, M21 and M22.
 #
-# MD is the four dummies at the row ends of the input pair's array, off with
-# gate and source on VSS. Their drains go to tail rather than VSS, because
-# Magic flags a MOS whose source and drain are one net, and netgen then
-# matches them against this record instead of dropping them.
+# MD1 and MD2 are the dummies at the row ends of the input pair's array, two
+# units a side. Magic flags a MOS whose source and drain are one net, so each
+# dummy lies between its side's first-stage output and tail, with its gate on
+# VSS. Its gate then sits at least the tail voltage below both ends, which
+# keeps it off at every corner. A dummy from tail to VSS would leak about
+# 1 uA out of the tail at ff_hot.
 proc ::ammos::ota::devices {sizes} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
@@ -1317,7 +1319,6 @@ proc ::ammos::ota::devices {sizes} {
         MT   tail   $n {d tail g IBIAS s VSS b VSS}    tail \
         M1   pair   $n {d o1m g INP s tail b VSS}      pair \
         M2   pair   $n {d o1p g INN s tail b VSS}      pair \
-        MD   dummy  $n {d tail g VSS s VSS b VSS}      pair \
         M3   load   $p {d o1m g vbp s VDD b VDD}       load \
         M4   load   $p {d o1p g vbp s VDD b VDD}       load \
         M5   driver $p {d OUTP g o1m s VDD b VDD}      driver \
@@ -1345,6 +1346,13 @@ proc ::ammos::ota::devices {sizes} {
     ] {
         lappend records [dict create name $name role $role model $model \
             pins $pins params [dict get $sizes $key]]
+    }
+
+    # Add the pair's dummies
+    set dummy [dict replace [dict get $sizes pair] m 2]
+    foreach {name drain} {MD1 o1m MD2 o1p} {
+        lappend records [dict create name $name role dummy model $n \
+            pins [list d $drain g VSS s tail b VSS] params $dummy]
     }
 
     # Add the lines as chains of segments

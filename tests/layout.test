@@ -12,11 +12,13 @@ if {[info commands ::ammos::layout::blocks] eq ""} {
 # Records of the input pair, its dummies and one pair of loads
 proc layout_records {args} {
     set pair {w 52.56 l 6.0 ng 6 m 4}
+    set dummy {w 52.56 l 6.0 ng 6 m 2}
     set load {w 84.0 l 8.0 ng 15 m 1}
     set records [list \
         [dict create name M1 role pair model sg13_lv_nmos pins {d o1m g INP s tail b VSS} params $pair] \
         [dict create name M2 role pair model sg13_lv_nmos pins {d o1p g INN s tail b VSS} params $pair] \
-        [dict create name MD role dummy model sg13_lv_nmos pins {d tail g VSS s VSS b VSS} params $pair] \
+        [dict create name MD1 role dummy model sg13_lv_nmos pins {d o1m g VSS s tail b VSS} params $dummy] \
+        [dict create name MD2 role dummy model sg13_lv_nmos pins {d o1p g VSS s tail b VSS} params $dummy] \
         [dict create name M3 role load model sg13_lv_pmos pins {d o1m g vbp s VDD b VDD} params $load] \
         [dict create name M4 role load model sg13_lv_pmos pins {d o1p g vbp s VDD b VDD} params $load]]
     foreach {name key value} $args {
@@ -127,24 +129,30 @@ test layout-garbled-length {a garbled width is refused} -body {
     ::ammos::layout::blocks [layout_records M3 params {w 84.0x l 8.0 ng 15 m 1} M4 params {w 84.0x l 8.0 ng 15 m 1}]
 } -returnCodes error -result {ota1 layout: length '84.0x' is not a number}
 
-test layout-pair-dummies {the row ends of the pair hold the dummy units with source and drain apart} -body {
+test layout-pair-dummies {the row ends of the pair hold the dummies, source and drain apart} -body {
     layout_dummy_nets [layout_records]
-} -result {{MD_1 {VSS tail} VSS VSS} {MD_2 {VSS tail} VSS VSS} {MD_3 {VSS tail} VSS VSS} {MD_4 {VSS tail} VSS VSS}}
+} -result {{MD1_1 {o1m tail} VSS VSS} {MD2_1 {o1p tail} VSS VSS} {MD1_2 {o1m tail} VSS VSS} {MD2_2 {o1p tail} VSS VSS}}
 
 test layout-dummy-shorted {a dummy with source and drain on one net is refused} -body {
-    ::ammos::layout::blocks [layout_records MD pins {d VSS g VSS s VSS b VSS}]
-} -returnCodes error -result {ota1 layout: the dummy's source and drain must be two nets}
+    ::ammos::layout::blocks [layout_records MD1 pins {d o1m g VSS s o1m b VSS} MD2 pins {d o1p g VSS s o1p b VSS}]
+} -returnCodes error -result {ota1 layout: a dummy's source and drain must be two nets}
 
-test layout-dummy-missing {a pair without its dummy record is refused} -body {
-    ::ammos::layout::blocks [layout_records MD drop {}]
-} -returnCodes error -result {ota1 layout: the input pair needs one dummy record with m = 4}
+test layout-dummy-missing {a pair with dummies on one side only is refused} -body {
+    ::ammos::layout::blocks [layout_records MD2 drop {}]
+} -returnCodes error -result {ota1 layout: the input pair needs one dummy record on each side}
 
-test layout-dummy-count {a dummy record with three units is refused} -body {
-    ::ammos::layout::blocks [layout_records MD params {w 52.56 l 6.0 ng 6 m 3}]
-} -returnCodes error -result {ota1 layout: the input pair needs one dummy record with m = 4}
+test layout-dummy-count {dummies of one unit a side are refused} -body {
+    set one {w 52.56 l 6.0 ng 6 m 1}
+    ::ammos::layout::blocks [layout_records MD1 params $one MD2 params $one]
+} -returnCodes error -result {ota1 layout: each dummy record of the input pair must have m = 2}
 
-test layout-dummy-size {a dummy of another length is refused} -body {
-    ::ammos::layout::blocks [layout_records MD params {w 52.56 l 5.0 ng 6 m 4}]
-} -returnCodes error -result {ota1 layout: the dummy record must match the input pair in size and body}
+test layout-dummy-size {dummies of another length are refused} -body {
+    set short {w 52.56 l 5.0 ng 6 m 2}
+    ::ammos::layout::blocks [layout_records MD1 params $short MD2 params $short]
+} -returnCodes error -result {ota1 layout: the dummies must match the input pair in size and body}
+
+test layout-dummy-unequal {dummies of unequal size on the two sides are refused} -body {
+    ::ammos::layout::blocks [layout_records MD2 params {w 52.56 l 5.0 ng 6 m 2}]
+} -returnCodes error -result {ota1 layout: MD1 has no mirror image in the other half}
 
 cleanupTests

@@ -219,7 +219,7 @@ proc ota_compare {label model ngspice scale unit} {
 # 30 records before the swing work, plus MB6, M21, M22, two detector lines of
 # three segments, the cascode leg's line of five and the pair's dummies for
 # the first chip
-test ota-records "forty-five records, the pair at m = 4 and every finger drawable" -body {
+test ota-records "forty-six records, the pair at m = 4 and every finger drawable" -body {
     set bad {}
     set records [::ammos::ota::devices [ota_first_sizes]]
     foreach record $records {
@@ -236,7 +236,7 @@ test ota-records "forty-five records, the pair at m = 4 and every finger drawabl
         }
     }
     list [llength $records] $bad
-} -result {45 {}}
+} -result {46 {}}
 
 test ota-pair-length "the pair is NMOS with L of 4 to 8 um" -body {
     set pair [dict get [ota_first_sizes] pair]
