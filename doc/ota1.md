@@ -61,6 +61,7 @@ Widths and lengths are in um. `w` is the width of one instance with `ng` fingers
 | MB6 | pbias | pmos | 11.2 | 8.0 | 2 | 1 | 0.70 uA | 14.8 |
 | MT | tail | nmos | 50.28 | 8.0 | 12 | 1 | 12.46 uA | 14.8 |
 | M1, M2 | pair | nmos | 52.56 | 6.0 | 6 | 4 | 6.23 uA | 27.5 |
+| MD1, MD2 | dummy | nmos | 52.56 | 6.0 | 6 | 2 | off | |
 | M3, M4 | load | pmos | 84.0 | 8.0 | 15 | 1 | 5.19 uA | 14.8 |
 | M5, M6 | driver | pmos | 62.14 | 1.5 | 13 | 1 | 13.82 uA | 17.1 |
 | M7, M8 | casc | nmos | 84.28 | 2.0 | 14 | 1 | 13.81 uA | 24.4 |
@@ -108,13 +109,15 @@ Every device keeps more than 50 mV at rest. The smallest margins are those of th
 
 `make` draws ota1 in Magic from the device records of the sizing (ammos/layout.tcl). The two signal halves mirror each other about one vertical axis, the centre line of the input pair's array, which is x = 0 in ota1. The half of INP, o1m, OUTP and SENSEP lies at negative x and the half of INN, o1p, OUTN and SENSEN at positive x. Every device of one half has an image of equal size in the other half, and its units are placed at the mirror image of its image's units, with the drain and source strips mirrored as well. Devices that both halves share are centred on the axis. Each role forms one block, whose rows hold the shared units across the axis and the mirrored units outside them. A row is folded when it would be wider than 265 um or the input pair's array, whichever is wider. The resistors share one row, because their segments are tall and narrow. Every NMOS block sits in a substrate-tap ring tied to VSS, every PMOS block in an n-well with an n-tap ring tied to VDD, and no finger is wider than 10 um.
 
-The input pair keeps its two-row array (ABBA over BAAB) with a dummy at each row end and its closed substrate guard ring, so M1 and M2 share one centroid on the axis. Because the pair's gate tracks cannot be mirrored, INP takes the upper track under the first row and INN the upper track under the second.
+The input pair keeps its two-row array (ABBA over BAAB) with a dummy unit at each row end and its closed substrate guard ring, so M1 and M2 share one centroid on the axis. Because the pair's gate tracks cannot be mirrored, INP takes the upper track under the first row and INN the upper track under the second.
+
+The dummies are MD1 on the left and MD2 on the right, two units each, of the pair's unit size. Each lies between its side's first-stage output (o1m or o1p) and tail, with its gate and body on VSS. Magic reports a MOS whose source and drain are one net as a device with a missing terminal, and netgen drops only a device whose terminals are all on one net. Dummies with every terminal on VSS therefore gave 24 notes in Magic's flat extraction, one per finger, and dummies with distinct terminals must be in the schematic, where LVS matches them. The gate of a dummy sits at least the tail voltage below both of its ends, so it stays off at every corner. A dummy from tail to VSS would have its source at VSS and its gate at 0 V. Drawn that way (commit 11fd8f7), the dummies leaked 1.07 uA out of the tail at ff_hot (24 fingers of 45 nA) in a one-off .op of the sign-off's ota_ac deck on the extracted ota1, and the sign-off run of that commit gave dc_gain = 73.43 dB at ff_hot and 69.69 dB at ss_hot, against 73.96 dB and 69.91 dB as drawn now. The same .op on commit 5830345 gives 25 fA per finger at ff_hot and 1 fA at tt. Each output carries the drain capacitance of two dummy units, so the halves stay balanced. The layout step refuses a dummy whose source and drain are one net, and tests/build.test (build-ota1-extraction) requires Magic's flat extraction of the first chip's ota1 to give no notes.
 
 Wiring runs on Metal4 tracks in the channels above and below each row and on Metal3 trunks along the left and right edges. A net of one half has its trunk on its own side, and its image has the mirrored trunk and the same track height. A shared net has a trunk on each side, and its tracks run from edge to edge.
 
 Every port ends on the top edge of the cell, the side that faces resnet, on the Metal3 end of its trunk. The ports take the outermost trunks. VCM, IBIAS, VDD and VSS have a trunk on each side, and both ends are labelled as one port, so the resonator's top level can reach them from either side.
 
-The cell is 320.72 um wide and 367.86 um high. Signoff measured ota1.area_um2 = 117,980 um2 in `signoff run signoff/resonator.toml` on commit ca87907 (run of 2026-12-20). In that run drc, lvs, pex and the faults passed, and dc_gain was met at every corner with the figures it had before the redraw (69.91 dB at ss_hot, the worst corner, to 78.19 dB). The strip drawn before covered 152,177 um2 in the sign-off report of commit adc746c. Its wiring capacitance was 3279 fF, and the mirrored cell has 5046 fF, most of the rise on VSS, VDD and the bias nets, whose tracks now run from edge to edge.
+The cell is 320.72 um wide and 366.51 um high. Signoff measured ota1.area_um2 = 117,547 um2 in `signoff run signoff/resonator.toml` on commit 5830345 (run of 2026-12-20). In that run drc, lvs, pex and the faults passed, and dc_gain was met at every corner with the figures it had before the redraw (69.91 dB at ss_hot, the worst corner, to 78.19 dB). The cell lost 1.35 um of height against the redraw (117,980 um2 on commit ca87907), because no dummy strip is on VSS any more and the second row of the pair needs no VSS track above it. The strip drawn before covered 152,177 um2 in the sign-off report of commit adc746c. Its wiring capacitance was 3279 fF, and the mirrored cell has 5069 fF on commit 5830345, most of the rise on VSS, VDD and the bias nets, whose tracks now run from edge to edge.
 
 | block, from the top | devices | placement |
 | --- | --- | --- |
@@ -122,7 +125,7 @@ The cell is 320.72 um wide and 367.86 um high. Signoff measured ota1.area_um2 = 
 | loads | M3, M4 | three units a side |
 | drivers | M5, M6 | one unit a side |
 | CMFB loads | M17, M18, M19, M20 | M17 and M18 across the axis, M19 and M20 outside them |
-| input pair | M1, M2, four dummies | two rows in the guard ring, centred on the axis |
+| input pair | M1, M2, MD1, MD2 | two rows in the guard ring, centred on the axis, MD1 and MD2 at the row ends |
 | NMOS bias | MB1 to MB4 | centred on the axis |
 | tail | MT | centred on the axis |
 | cascodes | M7, M8 | one unit a side |
