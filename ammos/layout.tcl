@@ -297,8 +297,8 @@ proc ::ammos::layout::mirror_unit {unit} {
 
 # Group the records into blocks
 #
-# The input pair is one block of two rows (ABBA over BAAB, a unit of the
-# dummy record at each row end) inside the substrate guard ring. Every other role gets a block
+# The input pair is one block of two rows (ABBA over BAAB, a dummy unit at
+# each row end) inside the substrate guard ring. Every other role gets a block
 # of its own: the units that both halves share, and the units of each
 # left-hand record beside those of its mirror image. The resistors share one
 # block, because their rows are tall and narrow. NMOS sit in a substrate-tap
@@ -379,12 +379,12 @@ proc ::ammos::layout::blocks {records} {
         error "ota1 layout: the input pair needs one dummy record on each side"
     }
     set left_dummy [lindex [dict get $ends left] 0]
-    partner $left_dummy $dummies
+    set right_dummy [partner $left_dummy $dummies]
     set left_units {}
     foreach unit [device_units $left_dummy] {
         lappend left_units [mirror_unit $unit]
     }
-    set right_units [device_units [lindex [dict get $ends right] 0]]
+    set right_units [device_units $right_dummy]
     if {[llength $left_units] != 2} {
         error "ota1 layout: each dummy record of the input pair must have m = 2"
     }

@@ -8,7 +8,6 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set first_spec [file join $home specs mems_mic_20k.spec]
 set first_build [file join $home [expr {[info exists env(AMMOS_BUILD)] ? $env(AMMOS_BUILD) : "build"}] mems_mic_20k]
 source [file join $home ammos ammos.tcl]
-source [file join $home tests misses.tcl]
 
 proc ammos {root args} {
     set ::env(AMMOS_BUILD) $root
@@ -197,10 +196,8 @@ test build-ota1-extraction "Magic's flat extraction of the first chip's ota1 lea
     set folder [makeDirectory ota1_extraction]
     file copy -force [file join $first_build ota1.gds] $folder
     set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    ::misses::outcome ota1_dummy_terminals {
-        llength [::ammos::resnet::extraction_notes [::ammos::resnet::extract $folder $rc ota1]]
-    } 0
-} -result pass
+    ::ammos::resnet::extraction_notes [::ammos::resnet::extract $folder $rc ota1]
+} -result {}
 
 test build-stale-folders "a build deletes the temporary folders of processes that ended" -body {
     set dead [dead_pid]
