@@ -208,16 +208,6 @@ proc ::ammos::layout::unit_key {unit} {
     return [list [dict get $unit gencell] [dict get $unit gparams]]
 }
 
-# Turn a unit into a dummy with every terminal on one net
-proc ::ammos::layout::dummy {unit name net} {
-    set terminals {}
-    foreach terminal [dict get $unit terminals] {
-        lappend terminals [lreplace $terminal 0 0 $net]
-    }
-    return [dict replace $unit name $name record $name role dummy \
-        terminals $terminals body $net]
-}
-
 # Interleave the units of several records
 proc ::ammos::layout::interleave {lists} {
     set result {}
@@ -307,8 +297,8 @@ proc ::ammos::layout::mirror_unit {unit} {
 
 # Group the records into blocks
 #
-# The input pair is one block of two rows (ABBA over BAAB, a dummy at each
-# row end) inside the substrate guard ring. Every other role gets a block
+# The input pair is one block of two rows (ABBA over BAAB, a dummy unit at
+# each row end) inside the substrate guard ring. Every other role gets a block
 # of its own: the units that both halves share, and the units of each
 # left-hand record beside those of its mirror image. The resistors share one
 # block, because their rows are tall and narrow. NMOS sit in a substrate-tap
@@ -316,6 +306,7 @@ proc ::ammos::layout::mirror_unit {unit} {
 # without a ring.
 proc ::ammos::layout::blocks {records} {
     set pair {}
+    set dummies {}
     set keys {}
     set shared [dict create]
     set lefts [dict create]
@@ -324,6 +315,10 @@ proc ::ammos::layout::blocks {records} {
     foreach record $records {
         if {[dict get $record role] eq "pair"} {
             lappend pair [device_units $record]
+            continue
+        }
+        if {[dict get $record role] eq "dummy"} {
+            lappend dummies $record
             continue
         }
         set side [record_side $record]
@@ -354,7 +349,7 @@ proc ::ammos::layout::blocks {records} {
 
     # Every right-hand record must be the image of a left-hand one
     foreach record $records {
-        if {[dict get $record role] ne "pair" && [record_side $record] eq "right"
+        if {[dict get $record role] ni {pair dummy} && [record_side $record] eq "right"
                 && [dict get $record name] ni $mirrored} {
             error "ota1 layout: [dict get $record name] has no mirror image in the other half"
         }
@@ -374,12 +369,45 @@ proc ::ammos::layout::blocks {records} {
         error "ota1 layout: the input pair must be two NMOS records of equal size and body"
     }
     set ground [dict get $unit_a body]
-    set top_row [list [dummy $unit_a DUMMY_1 $ground] \
+
+    # Check the dummies against the pair, one record a side
+    set ends [dict create]
+    foreach record $dummies {
+        dict lappend ends [record_side $record] $record
+    }
+    if {[llength $dummies] != 2 || ![dict exists $ends left] || ![dict exists $ends right]} {
+        error "ota1 layout: the input pair needs one dummy record on each side"
+    }
+    set left_dummy [lindex [dict get $ends left] 0]
+    set right_dummy [partner $left_dummy $dummies]
+    set left_units {}
+    foreach unit [device_units $left_dummy] {
+        lappend left_units [mirror_unit $unit]
+    }
+    set right_units [device_units $right_dummy]
+    if {[llength $left_units] != 2} {
+        error "ota1 layout: each dummy record of the input pair must have m = 2"
+    }
+    set unit_d [lindex $left_units 0]
+    if {[unit_key $unit_d] ne [unit_key $unit_a] || [dict get $unit_d body] ne $ground} {
+        error "ota1 layout: the dummies must match the input pair in size and body"
+    }
+    set strips {}
+    foreach terminal [dict get $unit_d terminals] {
+        if {[lindex $terminal 4] eq "sd" && [lindex $terminal 0] ni $strips} {
+            lappend strips [lindex $terminal 0]
+        }
+    }
+    if {[llength $strips] != 2} {
+        error "ota1 layout: a dummy's source and drain must be two nets"
+    }
+
+    set top_row [list [lindex $left_units 0] \
         [lindex $a 0] [lindex $b 0] [lindex $b 1] [lindex $a 1] \
-        [dummy $unit_a DUMMY_2 $ground]]
-    set bottom_row [list [dummy $unit_a DUMMY_3 $ground] \
+        [lindex $right_units 0]]
+    set bottom_row [list [lindex $left_units 1] \
         [lindex $b 2] [lindex $a 2] [lindex $a 3] [lindex $b 3] \
-        [dummy $unit_a DUMMY_4 $ground]]
+        [lindex $right_units 1]]
     set pair_block [dict create cell ota1_pair \
         rows [list [list $top_row {} {}] [list $bottom_row {} {}]] \
         ring ptap ring_net $ground guard 1]

@@ -1298,6 +1298,13 @@ proc ::ammos::ota::resonator_q {loopfilter model corner} {
 # drain voltage and their ratio holds over corners. This holds while input_cm
 # equals output_cm. The detector devices run at twice that density, one unit
 # each over the half tails M15, M16, M21 and M22.
+#
+# MD1 and MD2 are the dummies at the row ends of the input pair's array, two
+# units a side. Magic flags a MOS whose source and drain are one net, so each
+# dummy lies between its side's first-stage output and tail, with its gate on
+# VSS. Its gate then sits at least the tail voltage below both ends, which
+# keeps it off at every corner. A dummy from tail to VSS would leak about
+# 1 uA out of the tail at ff_hot.
 proc ::ammos::ota::devices {sizes} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
@@ -1339,6 +1346,13 @@ proc ::ammos::ota::devices {sizes} {
     ] {
         lappend records [dict create name $name role $role model $model \
             pins $pins params [dict get $sizes $key]]
+    }
+
+    # Add the pair's dummies
+    set dummy [dict replace [dict get $sizes pair] m 2]
+    foreach {name drain} {MD1 o1m MD2 o1p} {
+        lappend records [dict create name $name role dummy model $n \
+            pins [list d $drain g VSS s tail b VSS] params $dummy]
     }
 
     # Add the lines as chains of segments

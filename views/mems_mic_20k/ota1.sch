@@ -540,8 +540,41 @@ N 3520 630 3520 600 {lab=o1p}
 C {lab_pin.sym} 3520 600 0 1 {name=l123 sig_type=std_logic lab=o1p}
 N 3520 690 3520 720 {lab=zn}
 C {lab_pin.sym} 3520 720 0 1 {name=l124 sig_type=std_logic lab=zn}
-T {cmline} 3800 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 3840 0 0 0 {name=RDA1
+T {dummy} 3800 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 0 0 0 {name=MD1
+l=6u
+w=52.56u
+ng=6
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3860 -30 3860 -60 {lab=o1m}
+C {lab_pin.sym} 3860 -60 0 1 {name=l125 sig_type=std_logic lab=o1m}
+N 3820 0 3790 0 {lab=VSS}
+C {lab_pin.sym} 3790 0 0 0 {name=l126 sig_type=std_logic lab=VSS}
+N 3860 30 3860 60 {lab=tail}
+C {lab_pin.sym} 3860 60 0 1 {name=l127 sig_type=std_logic lab=tail}
+N 3860 0 3940 0 {lab=VSS}
+C {lab_pin.sym} 3940 0 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 220 0 0 {name=MD2
+l=6u
+w=52.56u
+ng=6
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3860 190 3860 160 {lab=o1p}
+C {lab_pin.sym} 3860 160 0 1 {name=l129 sig_type=std_logic lab=o1p}
+N 3820 220 3790 220 {lab=VSS}
+C {lab_pin.sym} 3790 220 0 0 {name=l130 sig_type=std_logic lab=VSS}
+N 3860 250 3860 280 {lab=tail}
+C {lab_pin.sym} 3860 280 0 1 {name=l131 sig_type=std_logic lab=tail}
+N 3860 220 3940 220 {lab=VSS}
+C {lab_pin.sym} 3940 220 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {cmline} 4120 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=RDA1
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -550,11 +583,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 -30 3840 -60 {lab=cta}
-C {lab_pin.sym} 3840 -60 0 1 {name=l125 sig_type=std_logic lab=cta}
-N 3840 30 3840 60 {lab=rda1}
-C {lab_pin.sym} 3840 60 0 1 {name=l126 sig_type=std_logic lab=rda1}
-C {sg13g2_pr/rppd.sym} 3840 220 0 0 {name=RDA2
+N 4160 -30 4160 -60 {lab=cta}
+C {lab_pin.sym} 4160 -60 0 1 {name=l133 sig_type=std_logic lab=cta}
+N 4160 30 4160 60 {lab=rda1}
+C {lab_pin.sym} 4160 60 0 1 {name=l134 sig_type=std_logic lab=rda1}
+C {sg13g2_pr/rppd.sym} 4160 220 0 0 {name=RDA2
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -563,11 +596,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 190 3840 160 {lab=rda1}
-C {lab_pin.sym} 3840 160 0 1 {name=l127 sig_type=std_logic lab=rda1}
-N 3840 250 3840 280 {lab=rda2}
-C {lab_pin.sym} 3840 280 0 1 {name=l128 sig_type=std_logic lab=rda2}
-C {sg13g2_pr/rppd.sym} 3840 440 0 0 {name=RDA3
+N 4160 190 4160 160 {lab=rda1}
+C {lab_pin.sym} 4160 160 0 1 {name=l135 sig_type=std_logic lab=rda1}
+N 4160 250 4160 280 {lab=rda2}
+C {lab_pin.sym} 4160 280 0 1 {name=l136 sig_type=std_logic lab=rda2}
+C {sg13g2_pr/rppd.sym} 4160 440 0 0 {name=RDA3
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -576,11 +609,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 410 3840 380 {lab=rda2}
-C {lab_pin.sym} 3840 380 0 1 {name=l129 sig_type=std_logic lab=rda2}
-N 3840 470 3840 500 {lab=cra}
-C {lab_pin.sym} 3840 500 0 1 {name=l130 sig_type=std_logic lab=cra}
-C {sg13g2_pr/rppd.sym} 3840 660 0 0 {name=RDB1
+N 4160 410 4160 380 {lab=rda2}
+C {lab_pin.sym} 4160 380 0 1 {name=l137 sig_type=std_logic lab=rda2}
+N 4160 470 4160 500 {lab=cra}
+C {lab_pin.sym} 4160 500 0 1 {name=l138 sig_type=std_logic lab=cra}
+C {sg13g2_pr/rppd.sym} 4160 660 0 0 {name=RDB1
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -589,11 +622,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 630 3840 600 {lab=ctb}
-C {lab_pin.sym} 3840 600 0 1 {name=l131 sig_type=std_logic lab=ctb}
-N 3840 690 3840 720 {lab=rdb1}
-C {lab_pin.sym} 3840 720 0 1 {name=l132 sig_type=std_logic lab=rdb1}
-C {sg13g2_pr/rppd.sym} 3840 880 0 0 {name=RDB2
+N 4160 630 4160 600 {lab=ctb}
+C {lab_pin.sym} 4160 600 0 1 {name=l139 sig_type=std_logic lab=ctb}
+N 4160 690 4160 720 {lab=rdb1}
+C {lab_pin.sym} 4160 720 0 1 {name=l140 sig_type=std_logic lab=rdb1}
+C {sg13g2_pr/rppd.sym} 4160 880 0 0 {name=RDB2
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -602,11 +635,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 850 3840 820 {lab=rdb1}
-C {lab_pin.sym} 3840 820 0 1 {name=l133 sig_type=std_logic lab=rdb1}
-N 3840 910 3840 940 {lab=rdb2}
-C {lab_pin.sym} 3840 940 0 1 {name=l134 sig_type=std_logic lab=rdb2}
-C {sg13g2_pr/rppd.sym} 3840 1100 0 0 {name=RDB3
+N 4160 850 4160 820 {lab=rdb1}
+C {lab_pin.sym} 4160 820 0 1 {name=l141 sig_type=std_logic lab=rdb1}
+N 4160 910 4160 940 {lab=rdb2}
+C {lab_pin.sym} 4160 940 0 1 {name=l142 sig_type=std_logic lab=rdb2}
+C {sg13g2_pr/rppd.sym} 4160 1100 0 0 {name=RDB3
 w=0.5e-6
 l=85.22e-6
 model=rppd
@@ -615,12 +648,12 @@ spiceprefix=X
 b=0
 m=1
 }
-N 3840 1070 3840 1040 {lab=rdb2}
-C {lab_pin.sym} 3840 1040 0 1 {name=l135 sig_type=std_logic lab=rdb2}
-N 3840 1130 3840 1160 {lab=crb}
-C {lab_pin.sym} 3840 1160 0 1 {name=l136 sig_type=std_logic lab=crb}
-T {legline} 4120 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 4160 0 0 0 {name=RB1
+N 4160 1070 4160 1040 {lab=rdb2}
+C {lab_pin.sym} 4160 1040 0 1 {name=l143 sig_type=std_logic lab=rdb2}
+N 4160 1130 4160 1160 {lab=crb}
+C {lab_pin.sym} 4160 1160 0 1 {name=l144 sig_type=std_logic lab=crb}
+T {legline} 4440 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 4480 0 0 0 {name=RB1
 w=0.5e-6
 l=96.88e-6
 model=rppd
@@ -629,11 +662,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 4160 -30 4160 -60 {lab=rb}
-C {lab_pin.sym} 4160 -60 0 1 {name=l137 sig_type=std_logic lab=rb}
-N 4160 30 4160 60 {lab=rb1}
-C {lab_pin.sym} 4160 60 0 1 {name=l138 sig_type=std_logic lab=rb1}
-C {sg13g2_pr/rppd.sym} 4160 220 0 0 {name=RB2
+N 4480 -30 4480 -60 {lab=rb}
+C {lab_pin.sym} 4480 -60 0 1 {name=l145 sig_type=std_logic lab=rb}
+N 4480 30 4480 60 {lab=rb1}
+C {lab_pin.sym} 4480 60 0 1 {name=l146 sig_type=std_logic lab=rb1}
+C {sg13g2_pr/rppd.sym} 4480 220 0 0 {name=RB2
 w=0.5e-6
 l=96.88e-6
 model=rppd
@@ -642,11 +675,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 4160 190 4160 160 {lab=rb1}
-C {lab_pin.sym} 4160 160 0 1 {name=l139 sig_type=std_logic lab=rb1}
-N 4160 250 4160 280 {lab=rb2}
-C {lab_pin.sym} 4160 280 0 1 {name=l140 sig_type=std_logic lab=rb2}
-C {sg13g2_pr/rppd.sym} 4160 440 0 0 {name=RB3
+N 4480 190 4480 160 {lab=rb1}
+C {lab_pin.sym} 4480 160 0 1 {name=l147 sig_type=std_logic lab=rb1}
+N 4480 250 4480 280 {lab=rb2}
+C {lab_pin.sym} 4480 280 0 1 {name=l148 sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} 4480 440 0 0 {name=RB3
 w=0.5e-6
 l=96.88e-6
 model=rppd
@@ -655,11 +688,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 4160 410 4160 380 {lab=rb2}
-C {lab_pin.sym} 4160 380 0 1 {name=l141 sig_type=std_logic lab=rb2}
-N 4160 470 4160 500 {lab=rb3}
-C {lab_pin.sym} 4160 500 0 1 {name=l142 sig_type=std_logic lab=rb3}
-C {sg13g2_pr/rppd.sym} 4160 660 0 0 {name=RB4
+N 4480 410 4480 380 {lab=rb2}
+C {lab_pin.sym} 4480 380 0 1 {name=l149 sig_type=std_logic lab=rb2}
+N 4480 470 4480 500 {lab=rb3}
+C {lab_pin.sym} 4480 500 0 1 {name=l150 sig_type=std_logic lab=rb3}
+C {sg13g2_pr/rppd.sym} 4480 660 0 0 {name=RB4
 w=0.5e-6
 l=96.88e-6
 model=rppd
@@ -668,11 +701,11 @@ spiceprefix=X
 b=0
 m=1
 }
-N 4160 630 4160 600 {lab=rb3}
-C {lab_pin.sym} 4160 600 0 1 {name=l143 sig_type=std_logic lab=rb3}
-N 4160 690 4160 720 {lab=rb4}
-C {lab_pin.sym} 4160 720 0 1 {name=l144 sig_type=std_logic lab=rb4}
-C {sg13g2_pr/rppd.sym} 4160 880 0 0 {name=RB5
+N 4480 630 4480 600 {lab=rb3}
+C {lab_pin.sym} 4480 600 0 1 {name=l151 sig_type=std_logic lab=rb3}
+N 4480 690 4480 720 {lab=rb4}
+C {lab_pin.sym} 4480 720 0 1 {name=l152 sig_type=std_logic lab=rb4}
+C {sg13g2_pr/rppd.sym} 4480 880 0 0 {name=RB5
 w=0.5e-6
 l=96.88e-6
 model=rppd
@@ -681,7 +714,7 @@ spiceprefix=X
 b=0
 m=1
 }
-N 4160 850 4160 820 {lab=rb4}
-C {lab_pin.sym} 4160 820 0 1 {name=l145 sig_type=std_logic lab=rb4}
-N 4160 910 4160 940 {lab=VSS}
-C {lab_pin.sym} 4160 940 0 1 {name=l146 sig_type=std_logic lab=VSS}
+N 4480 850 4480 820 {lab=rb4}
+C {lab_pin.sym} 4480 820 0 1 {name=l153 sig_type=std_logic lab=rb4}
+N 4480 910 4480 940 {lab=VSS}
+C {lab_pin.sym} 4480 940 0 1 {name=l154 sig_type=std_logic lab=VSS}
