@@ -4,8 +4,6 @@
 import argparse
 import math
 import os
-import re
-import shutil
 import subprocess
 import sys
 import time
@@ -22,7 +20,9 @@ from scipy.linalg import expm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "specs" / "ntf"))
+sys.path.insert(0, str(ROOT / "ammos"))
 import modulator  # noqa: E402
+import ngspice_run  # noqa: E402
 
 # Limits of the verdict
 CM_LIMIT = 0.030
@@ -534,42 +534,8 @@ wrdata {WAVEFORM} {vectors}
 
 def run_ngspice(folder, text):
     """Run a deck in its own folder with the kit's .spiceinit and return the waveform file."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise CheckFailed("ngspice is not on PATH")
-    kit_root = os.environ.get("PDK_ROOT", "")
-    spiceinit = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_root or not spiceinit.is_file():
-        raise CheckFailed(f"cannot read {spiceinit}; set PDK_ROOT")
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "swing.sp").write_text(text)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    report(f"running ngspice in {folder}")
-    began = time.monotonic()
-    try:
-        result = subprocess.run([executable, "-b", "swing.sp"], cwd=folder, capture_output=True,
-                                text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                                timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckFailed(f"ngspice in {folder} did not finish in {NGSPICE_TIMEOUT_S} s") from None
-    except OSError as error:
-        raise CheckFailed(f"cannot run ngspice: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "swing.log").write_text(log)
-    report(f"ngspice in {folder} finished in {time.monotonic() - began:.1f} s")
-
-    # Refuse every warning, because the kit's warnings are design errors here
-    complaints = [line.strip() for line in log.splitlines()
-                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode or complaints:
-        first = complaints[0] if complaints else "no message"
-        raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")
-    output = folder / WAVEFORM
+    ngspice_run.run(folder, "swing.sp", text, CheckFailed, report, NGSPICE_TIMEOUT_S)
+    output = Path(folder) / WAVEFORM
     if not output.is_file():
         raise CheckFailed(f"ngspice wrote no {output}")
     return output

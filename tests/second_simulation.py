@@ -2,14 +2,16 @@
 
 import math
 import os
-import re
-import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from tcl_data import read_data, tcl_dict, tcl_words
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "ammos"))
+import ngspice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT_PCT = 1.0
@@ -262,38 +264,8 @@ wrdata response.dat response
 
 def run_ngspice(folder, deck):
     """Run a deck in its own folder with the kit's .spiceinit and return response.dat."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise CheckFailed("ngspice is not on PATH")
-    kit_root = os.environ.get("PDK_ROOT", "")
-    spiceinit = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_root or not spiceinit.is_file():
-        raise CheckFailed(f"cannot read {spiceinit}; set PDK_ROOT")
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "stage.sp").write_text(deck)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    report(f"running ngspice in {folder}")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run([executable, "-b", "stage.sp"], cwd=folder, capture_output=True,
-                                text=True, env=environment)
-    except OSError as error:
-        raise CheckFailed(f"cannot run ngspice: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "stage.log").write_text(log)
-
-    # Refuse every warning, because the kit's warnings are design errors here
-    complaints = [line.strip() for line in log.splitlines()
-                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode or complaints:
-        first = complaints[0] if complaints else "no message"
-        raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")
-    output = folder / "response.dat"
+    ngspice_run.run(folder, "stage.sp", deck, CheckFailed, report)
+    output = Path(folder) / "response.dat"
     if not output.is_file():
         raise CheckFailed(f"ngspice wrote no {output}")
     return output

@@ -2,11 +2,10 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import second_simulation as second
+from second_simulation import ngspice_run
 from second_simulation import CheckFailed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,34 +58,8 @@ def deck(bench, corner, conditions, scale, netlist, standin):
 
 def run(folder, text):
     """Run a deck in a fresh folder with the kit's .spiceinit; every warning fails."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise CheckFailed("ngspice is not on PATH")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise CheckFailed(f"cannot read {spiceinit}; set PDK_ROOT")
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(text)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    report(f"running ngspice in {folder}")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckFailed(f"ngspice did not finish within {NGSPICE_TIMEOUT_S} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    complaints = [line.strip() for line in log.splitlines()
-                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode or complaints:
-        first = complaints[0] if complaints else "no message"
-        raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")
-    return folder / "run.log"
+    ngspice_run.run(folder, "run.sp", text, CheckFailed, report, NGSPICE_TIMEOUT_S)
+    return Path(folder) / "run.log"
 
 
 def figure_text(text, name):

@@ -1,13 +1,11 @@
 # OA1 under the design swing
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import second_simulation as second
+from second_simulation import ngspice_run
 from second_simulation import CheckFailed, dictionary, entry, number, read_file
 
 SWING_FACTOR = 1.25
@@ -157,33 +155,7 @@ def judge(points, names, differential):
 
 def run(folder, text):
     """Run a deck in its own folder with the kit's .spiceinit; any warning or error fails."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise CheckFailed("ngspice is not on PATH")
-    kit_root = os.environ.get("PDK_ROOT", "")
-    spiceinit = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_root or not spiceinit.is_file():
-        raise CheckFailed(f"cannot read {spiceinit}; set PDK_ROOT")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "swing.sp").write_text(text)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    report(f"running ngspice in {folder}")
-    try:
-        result = subprocess.run([executable, "-b", "swing.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise CheckFailed(f"cannot run ngspice: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "swing.log").write_text(log)
-    complaints = [line.strip() for line in log.splitlines()
-                  if re.search(r"\bwarning\b|^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode or complaints:
-        first = complaints[0] if complaints else "no message"
-        raise CheckFailed(f"ngspice failed in {folder} (exit {result.returncode}): {first}")
-    return result.stdout
+    return ngspice_run.run(folder, "swing.sp", text, CheckFailed, report, 300)
 
 
 def measure(build, corner, folder, conditions, swing=None):
