@@ -71,7 +71,7 @@ R1 takes most of the network's area, and at a fixed value that area grows with t
 
 kit/sg13g2/units.tcl holds the unit values of rhigh (0.5, 1 and 2 um wide), rppd (0.5 and 2 um) and cap_cmim at every corner, from one-device ngspice runs (`make units`). A resistor is R(L) = rate L + ends and a capacitor C = area W L + perimeter 2 (W + L). The rhigh model narrows the body by 0.08 um, so a 0.5 x 50 um segment measures 162.2 kOhm at tt, 19 % above its square count. The rppd model widens it by 0.012 um. Each resistor line also gives the body capacitance of one instance to the substrate, Cb(L) = body_rate L + body_ends, which the kit's model places half at each terminal. The model holds it at every corner, at 0.095 fF/um plus 0.107 fF for a 0.5 um strip of either device and 0.230 fF/um plus 0.298 fF for a 2 um strip.
 
-Every resistor is drawn as equal segments of continuous length, at most 100 um long, in the network resistor. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 1000.
+Every resistor is drawn as equal segments of continuous length, at most 100 um long, in the network resistor. C2 is a whole number of cap_cmim units whose size is chosen so that the count is exact, and C1 is whole units plus one trim capacitor. The resonator stays lossless only while R1 C1 + R3 C2 - R1 C2 is zero, so C1 is trimmed to leave a small positive remainder, which gives a passive Q of 1000. This holds for the drawn values. The layout's parasitic capacitance is not part of the trim, and it lowers the passive Q of the extracted network far below 1000.
 
 A resistor of N equal segments acts to first order as the resistor in parallel with -Cb/6 (1 - 1/N^2), with Cb/2 from each end to the substrate. R1 lies across C1, so its segments take some of C1, and a C1 drawn without them puts the resonator poles in the right half-plane. C1 is therefore aimed at the lossless value of the drawn R1, R3 and C2, plus the aimed loss, plus R1's -Cb/6 (1 - 1/N^2). R3's segments load the C2 node with Cb (1/3 + 1/(6 N^2)), because their own -Cb/6 lies in series with the Cb/2 at that end, and R3/R1 times this load is added as well. This line share is then refined on the pole of the ideal-opamp stage with R1 and R3 as segment chains. The passive Q is the Q of that pole, and Ammos refuses a drawn set whose passive Q is below 100 or negative.
 

@@ -41,6 +41,8 @@ The figures come from predict.tcl of `make` on specs/mems_mic_20k.spec with its 
 | sf | 19224 Hz | 19396 Hz | -0.89 % | 7.52 | 4.8 dB | 0.896 |
 | fs | 19228 Hz | 19396 Hz | -0.87 % | 7.52 | 4.8 dB | 0.896 |
 
+These Q figures are the prediction's, for the drawn values without layout parasitics. The layout's capacitance lowers the Q of the extracted stage, and no bench of the project measures it.
+
 The loop is stable at every corner, and the largest closed-loop pole is 0.914 (ss_hot). The thermal floor is 6.70 uV (Ri 5.60 uV, OA1 3.53 uV, R1 0.89 uV, R3 0.54 uV). OA1's term is its own input noise as the sizing gives it, raised by the stage's noise gain 1 + Ri (1/R1 + s C1 + s C2/(1 + s R3 C2)), which grows with frequency. R1 is 1.887 MOhm, a fifth of the 9.31 MOhm of the earlier coefficients, because the smaller root puts G_DC at 39.9 instead of 196.6, so R1's noise term has grown from 0.40 to 0.89 uV.
 
 The earlier coefficients {a1 0.92446 a2 0.57654 a3 0.065067 g1 0.0010539}, larger root and rhigh network, gave 11.2 dB at tt, -1.8 dB at ss_cold and an unstable loop at ff_hot (largest pole 1.109). With an all-rppd network the same coefficients are stable at every corner, but they fail the robustness rules that specs/ntf/mems_mic_20k.py now holds every candidate to: with every time constant at 0.7 of its value the peak |NTF| reaches 11.8 against 4.0, and the -1 dBFS time-domain run needs 10.6 LSB at the quantizer against 8 or runs away. The present coefficients give up margin at tt (11.2 dB to 4.8 dB) to hold every corner and factor.
