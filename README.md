@@ -64,7 +64,7 @@ A spec file holds one key and one value per line, with `#` comments. It must be 
 | full_scale | V rms | 1.0 | differential full-scale input, 0.1 to 2.0 |
 | bandgap | | {vref 0.6} | optional; vref 0.3 to 0.9 V |
 
-The common-mode ranges come from OA1's headroom at ss, 0.9 vdd and -40 C, using the kit facts in kit/sg13g2/facts.tcl. At 1.2 V the input range is 0.5 to 0.93 V and the output range 0.45 to 0.78 V. These are the values that a spec file may give. A built stage is sized for its own input_cm and must be driven at that common mode, 0.6 V for the first chip. Driven at 0.93 V, the first chip's stage fails the 66 dB DC gain row.
+The common-mode ranges come from OA1's headroom at ss, 0.9 vdd and -40 C, using the kit facts in kit/sg13g2/facts.tcl. At 1.2 V the input range is 0.5 to 0.93 V and the output range 0.45 to 0.78 V. These are the values that a spec file may give. A built stage is sized for its own input_cm and must be driven at that common mode, 0.6 V for the first chip. Driven at 0.93 V, the first chip's stage fails the 66 dB DC gain row (OA1's gain in the stage is 65.5 dB at tt and 28.0 dB at ss_hot, from a one-off run, not kept, of the pole bench on the extracted resonator of commit ff51116 with INP and INN at 0.93 V).
 
 The resistor entry sets Ri, whose noise equals it. R1 and R3 add their own noise, and the three together must stay below 0.83 of total, because the sizing holds 17 % of the total in reserve and OA1 needs a share of the rest. The reader maps the loop filter to find R1 and R3, so coefficients that the loop filter step cannot build are refused here too. For the first chip's coefficients, band and OSR the three come to 5.622 uV rms (`bin/ammos check tests/cases/spec/noise_budget.spec`), so total must be above 5.622 / 0.83 = 6.774 uV.
 

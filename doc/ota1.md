@@ -259,4 +259,4 @@ tests/test_swing_check.py runs the bench on an ideal OA1 with a gain of 1e6 and 
 
 ## Bias current over corners
 
-OA1's bias must not follow rhigh. A bandgap current set by rhigh, as the DAC reference is, rises to 1.53 times typical at ff_hot (res_bcs, 85 C) and falls to 0.69 at ss_cold, from one-device .op runs of a 0.5 x 50 um rhigh at 0.6 V. On an earlier sizing (the schematic netlist of commit b9c3f1a), an .op of OA1 at ff_hot with IBIAS scaled that way drew 69.0 uA, against the 60 uA row. Set by rppd, the same current moves only to 1.10 times typical at ff_hot, where OA1 draws 57.95 uA, IBIAS included, with IBIAS 5 % above its rppd-set value (the resonator's sign-off run on commit 3a5fe70, "Resonator Q and quantization margin", section Resonator cell, Sign-off). That leaves 2.05 uA below the 60 uA row. Over all corners the rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, because rppd has a positive temperature coefficient. The benches therefore drive IBIAS from an rppd-set reference at each corner, and the bandgap must give OA1 an output of its own set by rppd.
+OA1's bias must not follow rhigh. A bandgap current set by rhigh, as the DAC reference is, rises to 1.53 times typical at ff_hot (res_bcs, 85 C) and falls to 0.69 at ss_cold, from one-device .op runs of a 0.5 x 50 um rhigh at 0.6 V. On an earlier sizing (the schematic netlist of commit b9c3f1a), an .op of OA1 at ff_hot with IBIAS scaled that way drew 69.0 uA, against the 60 uA row. Set by rppd, the same current moves only to 1.10 times typical at ff_hot, where OA1 draws 57.95 uA, IBIAS included, with IBIAS 5 % above its rppd-set value (the resonator's sign-off run on commit 3a5fe70, "Resonator Q and quantization margin", section Resonator cell, Sign-off). Over all corners the rppd-set current spans 0.90 (ss_hot) to 1.12 (ff_cold) of typical, because rppd has a positive temperature coefficient. The benches therefore drive IBIAS from an rppd-set reference at each corner, and the bandgap must give OA1 an output of its own set by rppd.
